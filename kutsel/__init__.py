@@ -1,0 +1,3 @@
+"""Layout generators for SKY130."""
+
+__version__ = "0.1.0"
