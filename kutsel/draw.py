@@ -9,6 +9,10 @@ class LayoutError(ValueError):
     pass
 
 
+def snap(value):
+    return value // tech.GRID_NM * tech.GRID_NM
+
+
 def _box(x0, y0, x1, y1):
     left, right = sorted((x0, x1))
     bottom, top = sorted((y0, y1))
@@ -51,6 +55,13 @@ class Drawing:
     def pin(self, metal, text, x0, y0, x1, y1):
         self.rect(tech.PINS[metal], x0, y0, x1, y1)
         self.label(metal, text, (x0 + x1) // 2, (y0 + y1) // 2)
+
+    def symmetrize(self, width, height):
+        """Add the image of every shape under rotation by 180 degrees about the centre of the pitch."""
+        turn = db.Trans(db.Trans.R180, db.Vector(width, height))
+        for index in self.layout.layer_indexes():
+            region = db.Region(self.cell.shapes(index))
+            self.cell.shapes(index).insert(region.transformed(turn))
 
     def merge(self):
         for index in self.layout.layer_indexes():
@@ -117,3 +128,102 @@ def via2(drawing, x, y):
     drawing.square(tech.VIA2, x, y, size)
     drawing.around(tech.MET2, x, y, half + tech.rule("m2.5"), half + tech.rule("m2.5"))
     drawing.around(tech.MET3, x, y, half + tech.rule("via2.5"), half + tech.rule("via2.5"))
+
+
+# ties
+def tap(drawing, kind, x0, y0, x1, y1, contacts=None):
+    """A ptap or ntap with its implant; an ntap also gets its n-well enclosure."""
+    if kind not in ("ptap", "ntap"):
+        raise LayoutError(f"unknown tap kind {kind!r}; known: ptap, ntap")
+    size = tech.rule("licon.1")
+    wide, narrow = tech.rule("licon.7"), tech.rule("licon.5a")
+    width, height = x1 - x0, y1 - y0
+    along_x = width >= height
+    if min(width, height) < size + 2 * narrow or max(width, height) < size + 2 * wide:
+        raise LayoutError(f"{kind} of {width} x {height} nm cannot hold a contact")
+    drawing.rect(tech.TAP, x0, y0, x1, y1)
+
+    # implant at least one rule width across
+    implant = tech.NSDM if kind == "ntap" else tech.PSDM
+    grow_x = max(0, (tech.rule("nsd.1") - width + 1) // 2)
+    grow_y = max(0, (tech.rule("nsd.1") - height + 1) // 2)
+    grow_x += grow_x % tech.GRID_NM
+    grow_y += grow_y % tech.GRID_NM
+    drawing.rect(implant, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+
+    # contacts spread along the long side
+    length = width if along_x else height
+    pitch = size + tech.rule("licon.2")
+    count = contacts or max(1, (length - 2 * wide - size) // pitch + 1)
+    span = (count - 1) * pitch
+    middle_x, middle_y = snap((x0 + x1) // 2), snap((y0 + y1) // 2)
+    start = snap((middle_x if along_x else middle_y) - span // 2)
+    centres = []
+    for index in range(count):
+        if along_x:
+            centres.append((start + index * pitch, middle_y))
+        else:
+            centres.append((middle_x, start + index * pitch))
+    for x, y in centres:
+        drawing.square(tech.LICON, x, y, size)
+    half = size // 2
+    extra = half + tech.rule("li.5")
+    (first_x, first_y), (last_x, last_y) = centres[0], centres[-1]
+    if along_x:
+        drawing.rect(tech.LI, first_x - extra, first_y - half, last_x + extra, last_y + half)
+    else:
+        drawing.rect(tech.LI, first_x - half, first_y - extra, last_x + half, last_y + extra)
+
+    if kind == "ntap":
+        well = tech.rule("difftap.10")
+        drawing.rect(tech.NWELL, x0 - well, y0 - well, x1 + well, y1 + well)
+    return centres
+
+
+# transistors
+def mosfet(drawing, device, x, y, w, l, fingers=1):
+    """A transistor with vertical gates, its source and drain contacted, from the lower left corner of its diffusion.
+
+    Returns the centres of the source and drain contact columns, left to right."""
+    limits = tech.DEVICES.get(device)
+    if limits is None:
+        raise LayoutError(f"unknown device {device!r}; known: {', '.join(sorted(tech.DEVICES))}")
+    if not limits.min_w <= w / 1000 <= limits.max_w or l / 1000 < limits.min_l:
+        raise LayoutError(f"{device} w = {w / 1000} um, l = {l / 1000} um is outside the device limits")
+    if fingers < 1:
+        raise LayoutError(f"{device} needs at least one finger, not {fingers}")
+    size = tech.rule("licon.1")
+    to_gate = tech.rule("licon.11")
+    end = tech.rule("licon.5a")
+    column = size + 2 * to_gate
+    width = fingers * l + (fingers + 1) * column - 2 * to_gate + 2 * end
+    drawing.rect(tech.DIFF, x, y, x + width, y + w)
+
+    # implant and well
+    implant = tech.PSDM if limits.kind == "pmos" else tech.NSDM
+    margin = tech.rule("nsd.5a")
+    drawing.rect(implant, x - margin, y - margin, x + width + margin, y + w + margin)
+    if limits.kind == "pmos":
+        well = tech.rule("difftap.8")
+        drawing.rect(tech.NWELL, x - well, y - well, x + width + well, y + w + well)
+
+    # gates and contact columns
+    overhang = tech.rule("poly.8")
+    columns = []
+    left = x + end
+    for index in range(fingers + 1):
+        centre = left + size // 2
+        columns.append(centre)
+        pitch = size + tech.rule("licon.2")
+        count = max(1, (w - 2 * tech.rule("licon.5c") - size) // pitch + 1)
+        span = (count - 1) * pitch
+        bottom = snap(y + w // 2 - span // 2)
+        for row in range(count):
+            drawing.square(tech.LICON, centre, bottom + row * pitch, size)
+        drawing.rect(tech.LI, centre - size // 2, bottom - size // 2 - tech.rule("li.5"),
+                     centre + size // 2, bottom + span + size // 2 + tech.rule("li.5"))
+        if index < fingers:
+            gate = left + size + to_gate
+            drawing.rect(tech.POLY, gate, y - overhang, gate + l, y + w + overhang)
+            left = gate + l + to_gate
+    return columns

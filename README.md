@@ -48,7 +48,7 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 |---|---|
 | `kutsel.tech` | layer numbers from the kit's KLayout layer properties, the rule values the generators use (each with the kit's rule name), device limits |
 | `kutsel.circuit` | circuit model (ports, kit devices with sizes) and SPICE writer |
-| `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads |
+| `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads, `mosfet` (an `nfet_01v8` or `pfet_01v8` with fingers, implant and well) and `tap` (a ptap or ntap with its contacts, implant and well) |
 | `kutsel.cells` | the bitcell `puf6t` |
 | `kutsel.export` | GDS (without timestamps), SPICE and PNG preview |
 | `kutsel.cli` | the `kutsel` command |
@@ -75,7 +75,7 @@ The pull-ups sit in n-well bands along the top and bottom edges, which merge wit
 | VSS | met3, two horizontal rails | ground and substrate |
 | Q, QB | met1 pads | storage nodes, for probes |
 
-The cell is 2.33 um by 3.62 um (8.43 um2, from `signoff run signoff/puf.toml`), and no shape lies outside that box.
+The cell is 2.33 um by 3.62 um (8.43 um2, from `signoff run signoff/puf.toml`), and no shape lies outside that box. Shapes that meet the cell edge (wells, implants, rails) merge with those of a mirrored neighbour, and no contact or via lies on an edge, so the cell tiles with every other row and column mirrored.
 
 ## Sign-off and checks
 
