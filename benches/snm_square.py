@@ -1,34 +1,18 @@
 #!/usr/bin/env python3
-"""Read SNM by fitting squares into the butterfly directly (no axis rotation).
+"""Read SNM from fitted squares.
 
-A second method beside the deck benches/snm.sp, which finds the figure by
-Seevinck's rotation. This one reads the two plain curves that the deck writes:
-
-    snm_q_forced.dat    Q forced from 0 to VDD, QB read   (curve A: y = fa(x))
-    snm_qb_forced.dat   QB forced from 0 to VDD, Q read   (curve B: x = fb(y))
-
-each with a header line naming its columns (wrdata: "v-sweep vq vqb"), x = V(Q),
-y = V(QB). For falling curves, an axis-parallel square [a, a+s] x [b, b+s] lies
-in the Q=0 lobe {y <= fa(x), x >= fb(y)} exactly when its lower-left corner is
-on or right of curve B and its upper-right corner on or below curve A. So for
-each lower-left corner on curve B (up and left of the metastable point: beyond
-the other stable point, B runs under A again) the side is grown by bisection
-while the square still fits under curve A; the lobe's figure is the largest
-side, negative when no square fits (a lobe that has closed). The Q=1 lobe is the same with the axes
-swapped. The metastable point is the crossing of the curves where the loop gain
-exceeds one (x - fb(fa(x)) falls through zero).
-
-    python3 benches/snm_square.py [DIR]            DIR defaults to $SIGNOFF_DIR, else .
+Usage:
+    python3 benches/snm_square.py [DIR]
     python3 benches/snm_square.py QFILE QBFILE
 
-Prints snm_square_lobe1_mv (Q=0), snm_square_lobe2_mv (Q=1) and
-read_snm_square_mv (the smaller). Exits non-zero on a missing, garbled or empty file.
+DIR defaults to $SIGNOFF_DIR, or else the current folder.
 """
 
 import os
 import sys
 
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")  # no idle BLAS threads: one run, one CPU
+# pin BLAS to one thread
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
@@ -36,7 +20,8 @@ import numpy as np  # noqa: E402
 Q_FILE = "snm_q_forced.dat"
 QB_FILE = "snm_qb_forced.dat"
 COLUMNS = ("vq", "vqb")
-STEP = 1e-4  # V, spacing of candidate corners along a curve
+# corner spacing along a curve (V)
+STEP = 1e-4
 BISECTIONS = 50
 
 
@@ -45,8 +30,8 @@ class CurveError(ValueError):
 
 
 def read_curve(path):
-    """Return (q, qb) from a wrdata file with a header line. Raises on any fault."""
-    with open(path) as f:  # FileNotFoundError for a missing file
+    """Read (q, qb) from a wrdata file and reject any faulty line."""
+    with open(path) as f:
         lines = [ln for ln in f.read().splitlines() if ln.strip()]
     if not lines:
         raise CurveError(f"{path}: empty file")
@@ -74,7 +59,7 @@ def read_curve(path):
 
 
 def _function(forced, read, path):
-    """Sort a curve by its forced coordinate, which must be strictly increasing."""
+    """Sort a curve by its forced value and reject repeated values."""
     order = np.argsort(forced, kind="stable")
     xs, ys = forced[order], read[order]
     if np.any(np.diff(xs) <= 0):
@@ -83,7 +68,7 @@ def _function(forced, read, path):
 
 
 def _densify(px, py, step=STEP):
-    """Points along the polyline (px, py), at most `step` apart."""
+    """Resample the polyline (px, py) at most `step` apart."""
     seg = np.hypot(np.diff(px), np.diff(py))
     n = np.maximum(1, np.ceil(seg / step).astype(int))
     t = np.concatenate([np.arange(k) / k + i for i, k in enumerate(n)] + [[len(seg)]])
@@ -92,10 +77,10 @@ def _densify(px, py, step=STEP):
 
 
 def _largest_square(fx, fy, px, py):
-    """Largest s over corners (px, py) such that py + s <= f(px + s), f the curve (fx, fy).
+    """Bisect the largest side s with py + s <= f(px + s) over the corners (px, py).
 
-    The corner (px, py) is the square's lower-left; its upper-right (px+s, py+s)
-    must stay on or below the curve. Negative when no corner is below the curve.
+    Here f is the curve (fx, fy), and (px, py) is the lower-left corner of the
+    square. The side is negative when no corner lies below the curve.
     """
     if len(px) == 0:
         raise CurveError("no corner candidates on the lobe's side of the metastable point")
@@ -111,13 +96,15 @@ def _largest_square(fx, fy, px, py):
 
 
 def _metastable(ax, ay, bx, by):
-    """Crossing (x, y) of curve A (y = fa(x)) and curve B (x = fb(y)) where the loop gain exceeds one."""
+    """Find where curve A (y = fa(x)) crosses curve B (x = fb(y)) with a loop gain above one."""
     x, _ = _densify(ax, np.zeros_like(ax), STEP)
     y = np.interp(x, ax, ay)
     phi = x - np.interp(y, by, bx)
     pos = phi > 0
     change = np.nonzero(pos[:-1] != pos[1:])[0]
     falling = change[pos[change]]
+
+    # take the middle falling crossing, else the middle crossing
     pick = falling if len(falling) else change
     if len(pick) == 0:
         raise CurveError("the two curves do not cross")
@@ -128,17 +115,26 @@ def _metastable(ax, ay, bx, by):
 
 
 def snm_square(q_path, qb_path):
-    """Return (lobe1, lobe2) in volts: largest squares of the Q=0 and the Q=1 lobe."""
+    """Return the largest squares (V) of the Q=0 and the Q=1 lobe."""
     aq, aqb = read_curve(q_path)
     bq, bqb = read_curve(qb_path)
-    ax, ay = _function(aq, aqb, q_path)    # curve A: y = fa(x), Q forced
-    by, bx = _function(bqb, bq, qb_path)   # curve B: x = fb(y), QB forced
+
+    # order curve A (QB read) by Q and curve B (Q read) by QB
+    ax, ay = _function(aq, aqb, q_path)
+    by, bx = _function(bqb, bq, qb_path)
     xm, ym = _metastable(ax, ay, bx, by)
-    # Q=0 lobe: lower-left corners on curve B above the metastable point, under curve A
+
+    # size the Q=0 lobe
+    # A square fits when its lower-left corner is on or right of curve B and its
+    # upper-right corner is on or below curve A. Only corners above or left of the
+    # metastable point are kept, because curve B passes under curve A again beyond
+    # the other stable point. Either bound alone is ill-conditioned on a vertical
+    # or flat stretch, so both are tested.
     px, py = _densify(bx, by)
-    keep = (py >= ym) | (px <= xm)  # either test alone is ill-conditioned on a vertical or flat stretch
+    keep = (py >= ym) | (px <= xm)
     lobe1 = _largest_square(ax, ay, px[keep], py[keep])
-    # Q=1 lobe: the same with the axes swapped (x' = QB, y' = Q)
+
+    # size the Q=1 lobe with the axes swapped
     px, py = _densify(ay, ax)
     keep = (py >= xm) | (px <= ym)
     lobe2 = _largest_square(by, bx, px[keep], py[keep])
@@ -146,6 +142,7 @@ def snm_square(q_path, qb_path):
 
 
 def main(argv):
+    # locate the curve files
     if len(argv) == 0:
         d = os.environ.get("SIGNOFF_DIR", ".")
         paths = os.path.join(d, Q_FILE), os.path.join(d, QB_FILE)
@@ -161,6 +158,8 @@ def main(argv):
     except (OSError, ValueError) as e:
         print(f"snm_square: {e}", file=sys.stderr)
         return 1
+
+    # print the figures in mV
     print(f"snm_square_lobe1_mv = {1000 * lobe1:.4f}")
     print(f"snm_square_lobe2_mv = {1000 * lobe2:.4f}")
     print(f"read_snm_square_mv = {1000 * min(lobe1, lobe2):.4f}")

@@ -1,6 +1,4 @@
-# Read static noise margin: the deck benches/snm.sp (Seevinck's rotation) against
-# benches/snm_square.py (squares fitted into the plain butterfly), and unit tests of
-# the latter on ideal-inverter butterflies whose squares are known by hand.
+"""Read static noise margin tests."""
 
 import importlib.util
 import os
@@ -19,7 +17,7 @@ CELL = ROOT / "build" / "puf6t.spice"
 CASES = ROOT / "tests" / "cases"
 AGREE_MV = 5.0
 
-# what signoff's .spiceinit sets, so the figure matches `signoff sim`
+# mirror the signoff .spiceinit
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -53,10 +51,11 @@ def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
 
 
-# The deck at one point: tt, 1.80 V, 27 C, schematic, no mismatch
+# run the deck at tt, 1.80 V, 27 C, without mismatch
 
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
+    # check tools and inputs
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
     assert DECK.is_file(), f"{DECK} is missing"
@@ -66,8 +65,9 @@ def tt_run(tmp_path_factory):
     lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert lib.is_file(), f"{lib} is missing"
 
+    # replace the deck title with a header
     folder = tmp_path_factory.mktemp("snm_tt")
-    body = DECK.read_text().splitlines()[1:]  # the deck's title gives way to ours
+    body = DECK.read_text().splitlines()[1:]
     header = [
         "* snm bench at tt, 1.80 V, 27 C (tests/test_snm.py)",
         f".lib {lib} tt",
@@ -77,6 +77,8 @@ def tt_run(tmp_path_factory):
     ]
     (folder / "run.sp").write_text("\n".join(header + body) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # run ngspice and check the log
     result = subprocess.run(
         [ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300
     )
@@ -94,7 +96,7 @@ def test_deck_prints_figures(tt_run):
     for name in ("snm_lobe1_mv", "snm_lobe2_mv", "read_snm_mv"):
         assert name in fig, f"the deck printed no {name}"
     assert fig["read_snm_mv"] == pytest.approx(min(fig["snm_lobe1_mv"], fig["snm_lobe2_mv"]))
-    # a bistable cell at 1.8 V: a lobe is positive and cannot exceed half the supply
+    # A bistable cell has two positive lobes, and neither can exceed half the 1.8 V supply.
     assert 0 < fig["read_snm_mv"] < 900
 
 
@@ -117,7 +119,7 @@ def test_deck_and_squares_agree(tt_run):
 
 
 def test_post_script_reads_signoff_dir(tt_run):
-    # as signoff's post: no argument, the run's folder in $SIGNOFF_DIR, started in the root
+    # call it as the signoff post step does, with the run folder in $SIGNOFF_DIR
     folder, fig = tt_run
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = run_square(env=env)
@@ -126,11 +128,13 @@ def test_post_script_reads_signoff_dir(tt_run):
     assert abs(post["read_snm_square_mv"] - fig["read_snm_mv"]) <= AGREE_MV
 
 
-# snm_square.py on ideal inverters. Curve A (file _q): QB = VOH_A for Q < Vm_A, else
-# VOL_A; curve B (file _qb): Q = VOH_B for QB < Vm_B, else VOL_B; each step 2 nV wide.
-# The lobes are rectangles, so the squares' sides are
-#   Q=0 lobe: [VOL_B, Vm_A] x [Vm_B, VOH_A]  ->  min(Vm_A - VOL_B, VOH_A - Vm_B)
-#   Q=1 lobe: [Vm_A, VOH_B] x [VOL_A, Vm_B]  ->  min(VOH_B - Vm_A, Vm_B - VOL_A)
+# Ideal inverters give rectangular lobes with squares known by hand. Curve A
+# (file _q) steps QB from VOH_A down to VOL_A at Q = Vm_A, and curve B (file _qb)
+# steps Q from VOH_B down to VOL_B at QB = Vm_B. Each step is 2 nV wide.
+#
+#   lobe   rectangle                      side
+#   Q=0    [VOL_B, Vm_A] x [Vm_B, VOH_A]  min(Vm_A - VOL_B, VOH_A - Vm_B)
+#   Q=1    [Vm_A, VOH_B] x [VOL_A, Vm_B]  min(VOH_B - Vm_A, Vm_B - VOL_A)
 #
 #   case        VDD  Vm_A VOL_A VOH_A  Vm_B VOL_B VOH_B   lobe1              lobe2
 #   ideal_sym   1.0  0.5  0     1.0    0.5  0     1.0     0.5                0.5
@@ -143,7 +147,7 @@ IDEAL = [
 ]
 
 
-# VDD, then (Vm, VOL, VOH) of curve A and of curve B
+# VDD and (Vm, VOL, VOH) of curves A and B
 SHAPES = {
     "ideal_sym": (1.0, (0.5, 0.0, 1.0), (0.5, 0.0, 1.0)),
     "ideal_low1": (1.8, (0.7, 0.1, 1.8), (0.9, 0.2, 1.8)),
@@ -186,7 +190,7 @@ def test_ideal_lobes(case, name, lobe1_mv, lobe2_mv):
 
 @pytest.mark.parametrize("name, lobe1_mv, lobe2_mv", IDEAL)
 def test_ideal_smaller_lobe_printed(case, name, lobe1_mv, lobe2_mv):
-    # low1 has the smaller lobe first, low2 second: the figure is the smaller either way
+    # ideal_low1 has the smaller lobe first and ideal_low2 has it second
     result = run_square(*case(name))
     assert result.returncode == 0
     fig = figures(result.stdout)
@@ -195,7 +199,7 @@ def test_ideal_smaller_lobe_printed(case, name, lobe1_mv, lobe2_mv):
     assert fig["read_snm_square_mv"] == pytest.approx(min(lobe1_mv, lobe2_mv), abs=1e-3)
 
 
-# Faults: each must fail with an error, and the script must print no figure
+# reject faults without printing a figure
 
 def test_missing_file(case):
     missing = CASES / "snm_missing_q.dat"
