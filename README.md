@@ -75,7 +75,7 @@ The pull-ups sit in n-well bands along the top and bottom edges, which merge wit
 | VSS | met3, two horizontal rails | ground and substrate |
 | Q, QB | met1 pads | storage nodes, for probes |
 
-The cell is 2.33 um by 3.62 um (8.43 um2, from `signoff run signoff/puf.toml`), and no shape lies outside that box. Shapes that meet the cell edge (wells, implants, rails) merge with those of a mirrored neighbour, and no contact or via lies on an edge, so the cell tiles with every other row and column mirrored.
+The bitcell report (`doc/puf6t.rst`) gives its floorplan, the measured figures and how each was cross-checked. The cell is 2.33 um by 3.62 um (8.43 um2, from `signoff run signoff/puf.toml`), and no shape lies outside that box. Shapes that meet the cell edge (wells, implants, rails) merge with those of a mirrored neighbour, and no contact or via lies on an edge, so the cell tiles with every other row and column mirrored.
 
 ## Sign-off and checks
 
