@@ -74,60 +74,49 @@ class Drawing:
 
 
 # contacts and vias, each with its landing pads
-def licon_diff(drawing, x, y, li_along="y"):
-    size = tech.rule("licon.1")
-    drawing.square(tech.LICON, x, y, size)
-    return li_pad(drawing, x, y, li_along)
+def landing(drawing, layer, x, y, cut, narrow, wide, along):
+    """A pad around a square cut, with the wider enclosure on the two sides that face along."""
+    half = cut // 2
+    if along == "x":
+        return drawing.around(layer, x, y, half + wide, half + narrow)
+    return drawing.around(layer, x, y, half + narrow, half + wide)
 
 
 def li_pad(drawing, x, y, along):
-    half = tech.rule("licon.1") // 2
-    extra = half + tech.rule("li.5")
-    if along == "x":
-        return drawing.around(tech.LI, x, y, extra, half)
-    return drawing.around(tech.LI, x, y, half, extra)
+    return landing(drawing, tech.LI, x, y, tech.rule("licon.1"), 0, tech.rule("li.5"), along)
+
+
+def licon_diff(drawing, x, y, li_along="y"):
+    drawing.square(tech.LICON, x, y, tech.rule("licon.1"))
+    return li_pad(drawing, x, y, li_along)
 
 
 def licon_poly(drawing, x, y, pad_along="y", li_along="y"):
     size = tech.rule("licon.1")
-    half = size // 2
     drawing.square(tech.LICON, x, y, size)
-    wide = half + tech.rule("licon.8a")
-    narrow = half + tech.rule("licon.8")
-    if pad_along == "y":
-        drawing.around(tech.POLY, x, y, narrow, wide)
-    else:
-        drawing.around(tech.POLY, x, y, wide, narrow)
-    npc = half + tech.rule("licon.15")
-    drawing.around(tech.NPC, x, y, npc, npc)
+    landing(drawing, tech.POLY, x, y, size, tech.rule("licon.8"), tech.rule("licon.8a"), pad_along)
+    landing(drawing, tech.NPC, x, y, size, tech.rule("licon.15"), tech.rule("licon.15"), pad_along)
     return li_pad(drawing, x, y, li_along)
 
 
 def mcon(drawing, x, y, met1_along="y"):
     size = tech.rule("ct.1")
-    half = size // 2
     drawing.square(tech.MCON, x, y, size)
-    wide = half + tech.rule("m1.5")
-    narrow = half + tech.rule("m1.4")
-    if met1_along == "y":
-        return drawing.around(tech.MET1, x, y, narrow, wide)
-    return drawing.around(tech.MET1, x, y, wide, narrow)
+    return landing(drawing, tech.MET1, x, y, size, tech.rule("m1.4"), tech.rule("m1.5"), met1_along)
 
 
 def via1(drawing, x, y):
     size = tech.rule("via.1a")
-    half = size // 2
     drawing.square(tech.VIA, x, y, size)
-    drawing.around(tech.MET1, x, y, half + tech.rule("via.5a"), half + tech.rule("via.5a"))
-    drawing.around(tech.MET2, x, y, half + tech.rule("m2.5"), half + tech.rule("m2.5"))
+    landing(drawing, tech.MET1, x, y, size, tech.rule("via.5a"), tech.rule("via.5a"), "y")
+    landing(drawing, tech.MET2, x, y, size, tech.rule("m2.5"), tech.rule("m2.5"), "y")
 
 
 def via2(drawing, x, y):
     size = tech.rule("via2.1a")
-    half = size // 2
     drawing.square(tech.VIA2, x, y, size)
-    drawing.around(tech.MET2, x, y, half + tech.rule("m2.5"), half + tech.rule("m2.5"))
-    drawing.around(tech.MET3, x, y, half + tech.rule("via2.5"), half + tech.rule("via2.5"))
+    landing(drawing, tech.MET2, x, y, size, tech.rule("m2.5"), tech.rule("m2.5"), "y")
+    landing(drawing, tech.MET3, x, y, size, tech.rule("via2.5"), tech.rule("via2.5"), "y")
 
 
 # ties
@@ -166,13 +155,9 @@ def tap(drawing, kind, x0, y0, x1, y1, contacts=None):
             centres.append((middle_x, start + index * pitch))
     for x, y in centres:
         drawing.square(tech.LICON, x, y, size)
-    half = size // 2
-    extra = half + tech.rule("li.5")
+        li_pad(drawing, x, y, "x" if along_x else "y")
     (first_x, first_y), (last_x, last_y) = centres[0], centres[-1]
-    if along_x:
-        drawing.rect(tech.LI, first_x - extra, first_y - half, last_x + extra, last_y + half)
-    else:
-        drawing.rect(tech.LI, first_x - half, first_y - extra, last_x + half, last_y + extra)
+    drawing.rect(tech.LI, first_x - size // 2, first_y - size // 2, last_x + size // 2, last_y + size // 2)
 
     if kind == "ntap":
         well = tech.rule("difftap.10")
