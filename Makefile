@@ -26,8 +26,12 @@ $(BIN)/kutsel: pyproject.toml
 
 install: $(BIN)/kutsel
 
-layouts: install
-	@for cell in $(CELLS); do echo "== kutsel cell $$cell"; kutsel cell $$cell -o build/$$cell.gds || exit 1; done
+layouts: $(CELLS:%=build/%.gds)
+
+# redraw a cell only when the library has changed since
+build/%.gds: $(shell find kutsel -name '*.py') | install
+	@echo "== kutsel cell $*"
+	kutsel cell $* -o $@
 
 test: layouts unit checks signoff pending
 

@@ -13,6 +13,10 @@ def snap(value):
     return value // tech.GRID_NM * tech.GRID_NM
 
 
+def snap_up(value):
+    return -(-value // tech.GRID_NM) * tech.GRID_NM
+
+
 def _box(x0, y0, x1, y1):
     left, right = sorted((x0, x1))
     bottom, top = sorted((y0, y1))
@@ -134,10 +138,8 @@ def tap(drawing, kind, x0, y0, x1, y1, contacts=None):
 
     # implant at least one rule width across
     implant = tech.NSDM if kind == "ntap" else tech.PSDM
-    grow_x = max(0, (tech.rule("nsd.1") - width + 1) // 2)
-    grow_y = max(0, (tech.rule("nsd.1") - height + 1) // 2)
-    grow_x += grow_x % tech.GRID_NM
-    grow_y += grow_y % tech.GRID_NM
+    grow_x = snap_up(-(-max(0, tech.rule("nsdm.2") - width) // 2))
+    grow_y = snap_up(-(-max(0, tech.rule("nsdm.2") - height) // 2))
     drawing.rect(implant, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
 
     # contacts spread along the long side

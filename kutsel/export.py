@@ -36,11 +36,11 @@ def write_gds(layout, path):
     layout.write(str(path), options)
 
 
-def write_png(layout, cell, path, width=800):
+def write_png(cell, path, width=800):
     import klayout.lay as lay
 
     view = lay.LayoutView()
-    index = view.load_layout(str(path.with_suffix(".gds")), True)
+    view.load_layout(str(path.with_suffix(".gds")), True)
     if LYP.exists():
         view.load_layer_props(str(LYP))
     view.max_hier()
@@ -48,7 +48,6 @@ def write_png(layout, cell, path, width=800):
     box = cell.dbbox()
     height = max(1, int(width * box.height() / max(box.width(), 1e-9)))
     view.save_image(str(path), width, height)
-    view.active_cellview_index = index
 
 
 def write_cell(drawing, netlist, gds_path):
@@ -58,5 +57,5 @@ def write_cell(drawing, netlist, gds_path):
     png_path = gds_path.with_suffix(".png")
     write_gds(drawing.layout, gds_path)
     spice_path.write_text(netlist)
-    write_png(drawing.layout, drawing.cell, png_path)
+    write_png(drawing.cell, png_path)
     return [gds_path, spice_path, png_path]

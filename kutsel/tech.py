@@ -83,18 +83,18 @@ _RULES = [
     Rule("npc.1", 270, "npc width"),
     Rule("npc.2", 270, "npc spacing"),
     Rule("nsd.5a", 125, "implant enclosure of diff"),
-    Rule("nsd.1", 380, "implant width and spacing"),
+    Rule("nsdm.2", 380, "implant width"),
     Rule("li.1", 170, "li width"),
     Rule("li.3", 170, "li spacing"),
     Rule("li.5", 80, "li enclosure of licon, two opposite sides"),
-    Rule("li.6", 56100, "li area, nm2 / 1000"),
+    Rule("li.6", 56100, "li area, nm2"),
     Rule("ct.1", 170, "mcon size"),
     Rule("ct.2", 190, "mcon spacing"),
     Rule("m1.1", 140, "met1 width"),
     Rule("m1.2", 140, "met1 spacing"),
     Rule("m1.4", 30, "met1 enclosure of mcon"),
     Rule("m1.5", 60, "met1 enclosure of mcon, two adjacent sides"),
-    Rule("m1.6", 83000, "met1 area, nm2 / 1000"),
+    Rule("m1.6", 83000, "met1 area, nm2"),
     Rule("via.1a", 150, "via size"),
     Rule("via.2", 170, "via spacing"),
     Rule("via.4a", 55, "met1 enclosure of via"),
@@ -103,7 +103,7 @@ _RULES = [
     Rule("m2.2", 140, "met2 spacing"),
     Rule("m2.4", 55, "met2 enclosure of via"),
     Rule("m2.5", 85, "met2 enclosure of via, two adjacent sides"),
-    Rule("m2.6", 67600, "met2 area, nm2 / 1000"),
+    Rule("m2.6", 67600, "met2 area, nm2"),
     Rule("via2.1a", 200, "via2 size"),
     Rule("via2.2", 200, "via2 spacing"),
     Rule("via2.4", 40, "met2 enclosure of via2"),
@@ -131,6 +131,6 @@ class Device:
 
 # kit devices that the generators draw
 DEVICES = {
-    "nfet_01v8": Device("sky130_fd_pr__nfet_01v8", "nmos", 0.36, 100.0, 0.15),
+    "nfet_01v8": Device("sky130_fd_pr__nfet_01v8", "nmos", 0.42, 100.0, 0.15),
     "pfet_01v8": Device("sky130_fd_pr__pfet_01v8", "pmos", 0.42, 100.0, 0.15),
 }

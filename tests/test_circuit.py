@@ -13,9 +13,9 @@ def test_unknown_device_refused():
 
 def test_width_limits():
     cell = Circuit("c", ["A"])
-    cell.mosfet("M1", "nfet_01v8", "A", "A", "A", "A", 0.36, 0.15)
-    with pytest.raises(CircuitError, match="outside 0.36 to 100.0 um"):
-        cell.mosfet("M2", "nfet_01v8", "A", "A", "A", "A", 0.355, 0.15)
+    cell.mosfet("M1", "nfet_01v8", "A", "A", "A", "A", 0.42, 0.15)
+    with pytest.raises(CircuitError, match="outside 0.42 to 100.0 um"):
+        cell.mosfet("M2", "nfet_01v8", "A", "A", "A", "A", 0.415, 0.15)
 
 
 def test_length_under_minimum_refused():

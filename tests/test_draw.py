@@ -35,7 +35,7 @@ def test_pfet_in_well():
 
 @pytest.mark.parametrize("arguments, message", [
     (("nokit_nfet", 0, 0, 420, 150), "unknown device 'nokit_nfet'"),
-    (("nfet_01v8", 0, 0, 355, 150), "outside the device limits"),
+    (("nfet_01v8", 0, 0, 415, 150), "outside the device limits"),
     (("pfet_01v8", 0, 0, 420, 140), "outside the device limits"),
     (("nfet_01v8", 0, 0, 420, 150, 0), "at least one finger"),
 ])
@@ -49,7 +49,7 @@ def test_tap_contacts_and_implant():
     centres = tap(drawing, "ptap", 0, 0, 1500, 250)
     assert len(centres) == 4
     implant = shapes(drawing, tech.PSDM)
-    assert implant.bbox().height() >= tech.rule("nsd.1")
+    assert implant.bbox().height() >= tech.rule("nsdm.2")
     assert shapes(drawing, tech.LI).count() == 1
 
 
@@ -72,3 +72,12 @@ def test_tap_refuses(arguments, message):
 def test_off_grid_refused():
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
         Drawing("test").rect(tech.MET1, 0, 0, 142, 300)
+
+
+@pytest.mark.parametrize("height", [250, 255, 375, 380, 410])
+def test_tap_implant_on_grid_and_wide_enough(height):
+    drawing = Drawing("test")
+    tap(drawing, "ptap", 0, 0, 500, height)
+    box = shapes(drawing, tech.PSDM).bbox()
+    assert box.height() >= tech.rule("nsdm.2")
+    assert box.bottom % tech.GRID_NM == 0 and box.top % tech.GRID_NM == 0
