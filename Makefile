@@ -6,6 +6,8 @@ BIN := $(abspath $(VENV))/bin
 CELLS := puf6t
 BENCHES := snm
 CONFIG := signoff/puf.toml
+SHELL := /bin/bash
+JOBS ?= $(shell nproc)
 
 # the specification's corners and largest sample count
 LOCKED_CORNERS := tt ss ff
@@ -15,7 +17,7 @@ MC ?= $(LOCKED_MC)
 
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all install layouts test unit checks signoff pending clean
+.PHONY: all install layouts extracted test unit checks signoff pending study-cell noise-tables clean
 
 all: layouts
 
@@ -35,14 +37,22 @@ build/%.gds: $(shell find kutsel -name '*.py') | install
 
 test: layouts unit checks signoff pending
 
-unit: install
+# the netlist that signoff simulates, which the noise study and its tests read
+extracted: build/extracted/puf6t.spice
+
+build/extracted/puf6t.spice: build/puf6t.gds build/puf6t.spice
+	@echo "== signoff extract $(CONFIG) puf6t"
+	signoff extract $(CONFIG) puf6t
+
+unit: install extracted
 	@echo "== unit tests"
 	pytest -q -p no:cacheprovider tests
 
-checks: layouts
+checks: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
-	signoff extract $(CONFIG) puf6t
 	python checks/symmetry.py build/extracted/puf6t.spice
+	@echo "== noise table of tt against hand calculations"
+	python checks/noise_table.py studies/noise/tt.tsv
 
 signoff: layouts
 	@echo "== signoff run $(CONFIG)"
@@ -56,6 +66,26 @@ signoff: layouts
 pending:
 	@echo "== open items (signoff/pending)"
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
+
+# studies, outside CI
+$(VENV)/study.stamp: $(BIN)/kutsel
+	$(BIN)/pip install --quiet --disable-pip-version-check --editable '.[study]'
+	touch $@
+
+noise-tables: layouts
+	@echo "== noise density tables from .noise at the trip point"
+	python studies/noise_sizing.py
+
+study-cell: layouts extracted $(VENV)/study.stamp
+	@echo "== noise tables, their hand check, floating nodes and the cell offset study"
+	python studies/noise_sizing.py --out build/study/noise_tables
+	for corner in tt ss ff; do \
+	  cmp -s <(grep -v '^#' build/study/noise_tables/$$corner.tsv) <(grep -v '^#' studies/noise/$$corner.tsv) \
+	    || { echo "studies/noise/$$corner.tsv differs from a fresh run; run make noise-tables"; exit 1; }; \
+	done
+	python checks/noise_table.py studies/noise/tt.tsv
+	python studies/floating.py
+	python studies/cell_study.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

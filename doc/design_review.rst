@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the ``puf`` macro was changed for every fault found in it, and this document records each fault with its fix and the test or run that covers it.
-The first table holds the nine findings of *Design review of the plan*, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
+The first table holds the findings of *Design review of the plan*, from its first review and from its review of the noise model and budget change, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
 
 Findings of the design review
 -----------------------------
@@ -88,7 +88,45 @@ Findings of the design review
      - low
      - The amplitude is sized for each corner from its temperature and bias.
      - The noise sizing study at each corner.
-     - Not built yet (noise sizing study).
+     - Exists. ``studies/noise_sizing.py`` writes one table for each of tt, ss and ff, at the corner's temperature and supply.
+   * - 10
+     - CI misses 60 minutes on 2 cores by the plan's own figures.
+       120 CPU-min of signoff is 60 min on 2 cores before the 8 to 10 minutes of install, build and tests, and a 60 s fingerprint sample would add 10 CPU-min more.
+     - high
+     - CI is budgeted for 2 cores, with about 100 CPU-min for signoff and at most 33 s for a fingerprint sample.
+       The sample meets it through the NT chosen at the fastest corner and a second ``tran`` in place of ``reset``.
+     - The timed sample of the fingerprint bench, and the duration of CI on a clean clone.
+     - Not built yet (fingerprint bench). The cell study gives the CPU time of one power-up of one cell at the chosen NT.
+   * - 11
+     - The fingerprint timing was taken on a faster ramp and a smaller netlist than CI runs.
+       Behind the ramp gate VDDA passes 1.0 V about 14 us after PWR_EN, and the dummy ring, periphery and gate were left out.
+     - high
+     - The real bench is timed at the slowest corner when first built and again when it holds ``puf``.
+       Over 33 s goes to the next review, with a VDDA source that replays the extracted ramp as the fallback.
+     - The two timed samples, in the fingerprint and top macro issues.
+     - Not built yet (fingerprint bench and top macro ``puf``).
+   * - 12
+     - A hand check of the noise table at full supply alone cannot see an error in the entries near 0.45 V, which are about 1e5 times smaller.
+       A 1 Gohm hold resistor adds 66 % at 0.4 V and nothing visible at 1.8 V.
+     - medium
+     - The table is checked at full supply against 4 k T gamma (gm_n + gm_p), with gamma stated, and at 0.45 V against 2 q (I_PD + I_PU).
+       The check must fail a table scaled by 2 or by 1/2 at either point.
+     - ``checks/noise_table.py``, run by ``make checks``, and its tests in ``tests/test_noise.py`` with the table scaled by 2 and by 1/2 at each point.
+     - Exists. CI runs both.
+   * - 13
+     - A rule for NT based on a flip probability near 0.7 cannot see half the noise power in 200 power-ups, and NT chosen at tt ignores ff at -40 C, where the cell regenerates about three times faster.
+     - medium
+     - NT is chosen at ff and -40 C as the largest step whose variance of V(Q) - V(QB) at a fixed VDDA just before the cell resolves holds within 10 % when NT is halved, from at least 200 power-ups.
+     - The NT comparison of ``studies/cell_study.py``, reported in the cell study.
+     - Exists. It runs outside CI with ``make study-cell``, and ``tests/test_cell_study.py`` holds its choice on made-up variances.
+   * - 14
+     - ``reset`` keeps the mismatch draw only when the deck sets ``.option seed``.
+       Without it one drain current went from 76 to 664 nA after ``reset``.
+     - medium
+     - Every deck outside signoff sets ``.option seed``, and later power-ups are a second ``tran``.
+       A test compares one device current in the first and the last power-up.
+     - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, and the same test in ``make fingerprint`` when it is built.
+     - Exists for the cell study. Not built yet for ``make fingerprint``.
 
 Cases found by reading the plan
 -------------------------------
@@ -126,8 +164,8 @@ Cases found by reading the plan
      - Noise model of the fingerprint bench
      - During the ramp, scale each source with the density that ``.noise`` gives at the present VDDA.
        Check that the rms noise of a floating node stays at or below sqrt(kT/C).
-     - Not built yet (noise sizing study and fingerprint bench).
-     - ``kutsel:study:noise_sizing``, ``puf:spec:hd_intra``
+     - Exists for the cell study. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). The fingerprint bench is not built yet.
+     - ``puf:spec:hd_intra``
    * - 4
      - When PWR_EN rises, the gate falls from VDD to its plateau near 1.25 V, and VDDA follows it through the gate-to-VDDA capacitor (about 5 pF against well under 1 pF of array rail).
        VDDA is pulled about 0.5 V below ground and forward-biases the array n-wells just before the cells decide, which the 10 to 90 % ramp row does not see.

@@ -1,0 +1,129 @@
+"""ngspice runs for studies and tests."""
+
+import os
+import re
+import shutil
+import signal
+import subprocess
+import threading
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "puf.limits.toml"
+
+# the same start-up lines that signoff gives its runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# "name = number", as echo prints it and as meas prints it before its from= or at=
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$",
+                    re.M)
+
+# ngspice reports these and still exits 0
+FAULTS = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed!|.*no such vector|.*singular matrix|.*timestep too small)",
+                    re.I | re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+def corners(path=LIMITS):
+    """Read the corners of the specification."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners from {path}: {error}") from error
+    found = {}
+    for entry in data.get("corner", []):
+        try:
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpiceError(f"{path}: corner {entry!r} is incomplete: {error}") from error
+    if not found:
+        raise SpiceError(f"{path} holds no corner")
+    return found
+
+
+def kit_library():
+    """Return the kit's combined model library."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    return path
+
+
+def header(title, corner, includes=(), mismatch=False, seed=None):
+    """Start a deck with its title, models, temperature and includes."""
+    section = f"{corner.process}_mm" if mismatch else corner.process
+    lines = [title, f".lib {kit_library()} {section}", f".temp {corner.temp:g}"]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".include {Path(path).resolve()}" for path in includes]
+    return lines
+
+
+def run(deck, folder, timeout=3600, usage=None):
+    """Run a deck in its own folder and return the log; any ngspice fault raises.
+
+    With a dict as `usage`, the run's CPU seconds are added under "cpu_s".
+    """
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck if deck.endswith("\n") else deck + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # wait for this child alone, so its CPU time is its own
+    with open(folder / "run.log", "w") as output:
+        process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                                   stdin=subprocess.DEVNULL)
+        timer = threading.Timer(timeout, process.kill)
+        timer.start()
+        try:
+            _, status, resources = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "run.log").read_text(errors="replace")
+    if usage is not None:
+        usage["cpu_s"] = usage.get("cpu_s", 0.0) + resources.ru_utime + resources.ru_stime
+    if process.returncode == -signal.SIGKILL:
+        raise SpiceError(f"{folder}: ngspice ran past {timeout} s and was stopped")
+    if process.returncode != 0:
+        raise SpiceError(f"{folder}: ngspice exited {process.returncode}")
+    faults = [match.group(0).strip() for match in FAULTS.finditer(log)]
+    if faults:
+        raise SpiceError(f"{folder}: ngspice reported {faults[0]!r}" + (f" and {len(faults) - 1} more" if faults[1:] else ""))
+    return log
+
+
+def figures(log):
+    """Collect every 'name = number' line of a log, in order, by name."""
+    found = {}
+    for name, value in FIGURE.findall(log):
+        found.setdefault(name, []).append(float(value))
+    return found

@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Scaled noise sources on floating nodes."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "studies"))
+
+import powerup  # noqa: E402
+from kutsel import noise, spice  # noqa: E402
+
+RESISTANCE = 10e6
+# parallel resistor and capacitor pairs, each with its own source
+COPIES = 8
+RC_TIME = 20e-6
+UNPOWERED_TIME = 5e-6
+
+
+def storage_capacitance(extracted=powerup.EXTRACTED):
+    """Sum the extracted wiring capacitance on Q."""
+    found = powerup.read_extracted(extracted)
+    total = sum(value for first, second, value in found.capacitors if "Q" in (first, second))
+    if total <= 0:
+        raise powerup.StudyError(f"{extracted}: no capacitor on Q")
+    return total
+
+
+def flat_table(density, corner):
+    points = [noise.Point(vdda, 0.0, density, 0.0) for vdda in (0.0, 1.0)]
+    return noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points)
+
+
+def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_name="tt"):
+    """Drive resistor and capacitor pairs with the scaled source of the resistor's own noise.
+
+    Returns the rms voltage over the pairs and the hand value sqrt(k T / C).
+    The resistors are noiseless in a transient, so the source stands in for
+    their thermal noise, 4 k T / R, times `scale`.
+    """
+    corner = spice.corners()[corner_name]
+    capacitance = capacitance or storage_capacitance()
+    density = 4 * noise.BOLTZMANN * corner.kelvin / RESISTANCE * scale
+    lines = [f"scaled noise source on {COPIES} resistor and capacitor pairs", f".temp {corner.temp:g}",
+             ".option seed=11", "Vref ref 0 dc 0"]
+    nodes = []
+    for index in range(COPIES):
+        lines += [f"R{index} n{index} 0 {RESISTANCE:g}", f"C{index} n{index} 0 {capacitance:g}"]
+        nodes.append(f"n{index}")
+    lines += noise.source_lines(nodes, "ref", flat_table(density, corner), step, kind, 0.0)
+    # skip ten time constants so every pair starts in equilibrium
+    settle = 10 * RESISTANCE * capacitance
+    lines += [".control", f"tran {step:g} {settle + RC_TIME:g}"]
+    for index in range(COPIES):
+        lines.append(f"meas tran rms{index} rms v(n{index}) from={settle:g} to={settle + RC_TIME:g}")
+    lines += [".endc", ".end"]
+    log = spice.run("\n".join(lines), folder, timeout=600)
+    values = spice.figures(log)
+    rms = [values.get(f"rms{index}", [None])[0] for index in range(COPIES)]
+    if any(value is None for value in rms):
+        raise spice.SpiceError(f"{folder}: an rms figure is missing")
+    measured = math.sqrt(sum(value ** 2 for value in rms) / COPIES)
+    return measured, math.sqrt(noise.BOLTZMANN * corner.kelvin / capacitance)
+
+
+def unpowered_run(folder, step, kind="trrandom", constant=None, corner_name="tt"):
+    """Hold VDDA at 0 V with the scaled sources on Q and QB; return the largest excursions and sqrt(k T / C)."""
+    corner = spice.corners()[corner_name]
+    table = powerup.table(corner_name)
+    cell = powerup.write_cell("pmos", folder)
+    lines = spice.header("scaled noise on the unpowered cell", corner, [cell], seed=13)
+    lines += [f"Xdut 0 0 0 vdda 0 q qb qb {powerup.STUDY_CELL}", "Vdd vdda 0 dc 0"]
+    if constant is None:
+        lines += noise.source_lines(["q", "qb"], "vdda", table, step, kind, 0.0)
+    else:
+        # a constant amplitude, for comparison only
+        lines += noise.source_lines(["q", "qb"], "vdda", flat_table(constant, corner), step, kind, 0.0)
+    lines += [".control", f"tran {step:g} {UNPOWERED_TIME:g}",
+              "let aq = abs(v(q))", "let aqb = abs(v(qb))",
+              "meas tran worst_q max aq", "meas tran worst_qb max aqb", ".endc", ".end"]
+    log = spice.run("\n".join(lines), folder, timeout=600)
+    values = spice.figures(log)
+    try:
+        worst = (values["worst_q"][0], values["worst_qb"][0])
+    except KeyError as error:
+        raise spice.SpiceError(f"{folder}: no {error} in the log") from None
+    return worst, math.sqrt(noise.BOLTZMANN * corner.kelvin / storage_capacitance())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the floating-node checks of the noise sources.")
+    parser.add_argument("--step", type=float, default=1e-9, help="noise time step NT in s")
+    parser.add_argument("--kind", default="trrandom", choices=noise.KINDS)
+    parser.add_argument("--work", default=str(ROOT / "build" / "study" / "floating"))
+    options = parser.parse_args(argv)
+    work = Path(options.work)
+
+    measured, hand = rc_run(work / "rc", options.step, options.kind)
+    print(f"floating: {RESISTANCE / 1e6:g} Mohm and C(Q): rms {measured * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV, "
+          f"ratio {measured / hand:.3f}")
+    worst, hand = unpowered_run(work / "unpowered", options.step, options.kind)
+    print(f"floating: unpowered cell over {UNPOWERED_TIME * 1e6:g} us: largest |V(Q)| {worst[0] * 1e3:.3f} mV, "
+          f"|V(QB)| {worst[1] * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV")
+    full = powerup.table("tt").points[-1].density
+    worst, hand = unpowered_run(work / "constant", options.step, options.kind, constant=full)
+    print(f"floating: unpowered cell with a constant source of {full:.3g} A2/Hz: largest |V(Q)| "
+          f"{worst[0] * 1e3:.1f} mV, |V(QB)| {worst[1] * 1e3:.1f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+"""Cell study tests: power-up runs, seeds and the 0.9 crossing."""
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "studies"))
+
+import cell_study  # noqa: E402
+import powerup  # noqa: E402
+from kutsel import spice  # noqa: E402
+
+TT = spice.corners()["tt"]
+
+
+# 0.9 crossing
+
+def curve(pairs, count=200):
+    offsets = [offset for offset, _ in pairs]
+    ones = [round(share * count) for _, share in pairs]
+    return offsets, ones, [count] * len(pairs)
+
+
+def test_crossing_interpolates_on_each_side():
+    # P(1) falls with offset: 0.9 of ones at -1.5 mV, 0.9 of zeros at +2.5 mV
+    points = [(-0.003, 0.95), (-0.002, 0.85), (-0.001, 0.7), (0.0, 0.5), (0.001, 0.35),
+              (0.002, 0.15), (0.003, 0.05)]
+    up = cell_study.crossing(*curve(points), favoured=0, sign=1)
+    down = cell_study.crossing(*curve(points), favoured=1, sign=-1)
+    print(f"zeros reach 0.9 at +{up[0] * 1e3:.3f} mV, ones at -{down[0] * 1e3:.3f} mV")
+    assert up[0] == pytest.approx(0.0025, abs=1e-9)
+    assert down[0] == pytest.approx(0.0025, abs=1e-9)
+    assert 0 < up[1] < 0.001
+
+
+def test_crossing_does_not_depend_on_order():
+    points = [(0.0, 0.52), (0.001, 0.6), (0.002, 0.8), (0.004, 0.96), (0.01, 1.0)]
+    forward = cell_study.crossing(*curve(points), favoured=1, sign=1)
+    backward = cell_study.crossing(*curve(points[::-1]), favoured=1, sign=1)
+    print(f"forward {forward}, backward {backward}")
+    assert forward == backward
+    assert forward[0] == pytest.approx(0.002 + 0.002 * (0.9 - 0.8) / (0.96 - 0.8), abs=1e-9)
+
+
+def test_crossing_just_either_side_of_a_point():
+    below = cell_study.crossing([0.0, 0.001, 0.002], [100, 179, 200], [200] * 3, favoured=1, sign=1)
+    at = cell_study.crossing([0.0, 0.001, 0.002], [100, 180, 200], [200] * 3, favoured=1, sign=1)
+    print(f"179 of 200 at 1 mV: {below}, 180 of 200: {at}")
+    assert below[0] > 0.001
+    assert at[0] == pytest.approx(0.001)
+
+
+def test_curve_that_never_reaches_level():
+    points = [(0.0, 0.5), (0.05, 0.7), (0.1, 0.85)]
+    assert cell_study.crossing(*curve(points), favoured=1, sign=1) is None
+    print(cell_study.fmt(None))
+    assert "never" in cell_study.fmt(None)
+
+
+@pytest.mark.parametrize("offsets, ones, counts, message", [
+    ([0.0, 0.001], [100, "x"], [200, 200], "not a finite number"),
+    ([0.0, 0.001], [100, 250], [200, 200], "ones of 200"),
+    ([0.0, 0.001], [100], [200, 200], "differ in length"),
+    ([0.001, 0.002], [150, 190], [200, 200], "zero offset"),
+    ([0.0, 0.001, 0.001], [100, 150, 190], [200] * 3, "repeats"),
+    ([0.0, 0.001], [190, 199], [200, 200], "already"),
+])
+def test_bad_curves_fail(offsets, ones, counts, message):
+    with pytest.raises(cell_study.CurveError, match=message):
+        cell_study.crossing(offsets, ones, counts, favoured=1, sign=1)
+
+
+def exact_curve(centre, width, offsets, count=100000):
+    ones = [round(count * 0.5 * (1 + math.erf((centre - x) / width / math.sqrt(2)))) for x in offsets]
+    return offsets, ones, [count] * len(offsets)
+
+
+def test_probit_recovers_a_known_curve():
+    offsets = [0.0, 0.0005, 0.001, 0.002, 0.005, -0.0005, -0.001, -0.002, -0.005]
+    curve_points = exact_curve(0.0002, 0.0007, offsets)
+    up = cell_study.probit_crossing(*curve_points, favoured=0, sign=1)
+    down = cell_study.probit_crossing(*curve_points, favoured=1, sign=-1)
+    print(f"probit: +{up * 1e3:.4f} mV and -{down * 1e3:.4f} mV")
+    assert up == pytest.approx(0.0002 + 1.28155 * 0.0007, rel=2e-3)
+    assert down == pytest.approx(1.28155 * 0.0007 - 0.0002, rel=2e-3)
+
+    # the same points in reverse order give the same fit
+    backward = [list(reversed(column)) for column in curve_points]
+    assert cell_study.probit_crossing(*backward, favoured=0, sign=1) == pytest.approx(up, rel=1e-9)
+
+
+def test_probit_refuses_too_few_points():
+    with pytest.raises(cell_study.CurveError, match="at least three"):
+        cell_study.probit_fit([0.0, 0.001], [100, 10], [200, 200])
+
+
+# result lines
+
+def test_garbled_outcome_line_fails():
+    log = (CASES / "powerup_garbled.log").read_text()
+    with pytest.raises(powerup.StudyError, match="garbled"):
+        powerup.outcomes(log, 2)
+
+
+def test_missing_outcome_fails():
+    log = (CASES / "powerup_short.log").read_text()
+    with pytest.raises(powerup.StudyError, match="1 outcomes for 2"):
+        powerup.outcomes(log, 2)
+
+
+def test_unresolved_cell_fails():
+    log = (CASES / "powerup_unresolved.log").read_text()
+    with pytest.raises(powerup.StudyError, match="unresolved"):
+        powerup.outcomes(log, 2)
+
+
+# NT choice
+
+def nt_results(variances):
+    """Fake pooled probe results with exactly the given variances."""
+    results = {}
+    for step, var in variances.items():
+        task = cell_study.Task("nt", "ff", step=step, count=4)
+        spread = (var * 3 / 4) ** 0.5
+        results[task] = {"bits": [0, 1, 0, 1], "probes": [spread, -spread, spread, -spread],
+                         "points": [1, 1, 1, 1], "cpu_s": 1.0}
+    return results
+
+
+CANDIDATES = (4e-9, 2e-9, 1e-9, 0.5e-9)
+
+
+def test_choose_nt_takes_largest_step_that_holds():
+    variances = {4e-9: 1.0, 2e-9: 1.3, 1e-9: 1.35, 0.5e-9: 1.36}
+    chosen, _, lines = cell_study.choose_nt(nt_results(variances), "ff", CANDIDATES)
+    print([(step, round(ratio, 3), ok) for step, _, ratio, _, ok in lines])
+    assert chosen == 2e-9
+
+
+@pytest.mark.parametrize("variances, chosen", [
+    # every halving within 10 %, in both senses
+    ({4e-9: 1.0, 2e-9: 1.09, 1e-9: 1.0, 0.5e-9: 1.05}, 4e-9),
+    ({4e-9: 1.0, 2e-9: 0.92, 1e-9: 1.0, 0.5e-9: 0.95}, 4e-9),
+    # just past 10 % at the largest step, in both senses
+    ({4e-9: 1.0, 2e-9: 1.11, 1e-9: 1.11, 0.5e-9: 1.11}, 2e-9),
+    ({4e-9: 1.0, 2e-9: 0.89, 1e-9: 0.89, 0.5e-9: 0.89}, 2e-9),
+    # a later halving that fails rules out every step above it
+    ({4e-9: 1.0, 2e-9: 1.0, 1e-9: 1.5, 0.5e-9: 1.5}, 1e-9),
+    ({4e-9: 1.0, 2e-9: 1.0, 1e-9: 1.0, 0.5e-9: 1.5}, None),
+])
+def test_choose_nt_edges(variances, chosen):
+    found, _, _ = cell_study.choose_nt(nt_results(variances), "ff", CANDIDATES)
+    assert found == chosen
+
+
+# power-ups in ngspice
+
+@pytest.mark.parametrize("pair, favoured", [("pmos", 0), ("nmos", 1)])
+def test_noiseless_offsets_land_on_opposite_values(tmp_path, pair, favoured):
+    bits = {}
+    for offset in (0.1, -0.1):
+        runs = powerup.PowerUps(TT, pair=pair, offset=offset, count=1, step=powerup.STEP, probe_vdda=0.5)
+        bits[offset] = powerup.power_up(runs, tmp_path / f"{offset:+g}")[0].bit
+    print(f"{pair}: +100 mV gives {bits[0.1]}, -100 mV gives {bits[-0.1]}")
+    assert bits[0.1] == favoured and bits[-0.1] == 1 - favoured
+
+
+def test_mismatch_repeats_across_power_ups(tmp_path):
+    # a second tran keeps the mismatch draw, so the PU1 current before the noise starts repeats
+    runs = powerup.PowerUps(TT, count=3, step=powerup.STEP, table=powerup.table("tt"), mismatch=True, seed=5,
+                            end_vdda=0.8, probe_vdda=0.5)
+    first = powerup.power_up(runs, tmp_path / "seed5")
+    print(f"PU1 current, first power-up {first[0].current:.6e} A, last {first[-1].current:.6e} A")
+    assert first[0].current == first[-1].current
+    assert len({item.probe for item in first}) == 3, "the noise did not change between power-ups"
+
+    # another seed draws another cell
+    runs.seed = 6
+    other = powerup.power_up(runs, tmp_path / "seed6")
+    print(f"seed 6: PU1 current {other[0].current:.6e} A")
+    assert other[0].current != first[0].current
+
+
+def test_trrandom_repeats_exactly(tmp_path):
+    runs = powerup.PowerUps(TT, count=3, step=powerup.STEP, table=powerup.table("tt"), seed=21, end_vdda=0.8,
+                            probe_vdda=0.5)
+    once = powerup.power_up(runs, tmp_path / "once")
+    again = powerup.power_up(runs, tmp_path / "again")
+    print("bits", [item.bit for item in once], "probes", [f"{item.probe * 1e3:.4f}" for item in once])
+    assert [(item.bit, item.probe) for item in once] == [(item.bit, item.probe) for item in again]

@@ -51,6 +51,8 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads, `mosfet` (an `nfet_01v8` or `pfet_01v8` with fingers, implant and well) and `tap` (a ptap or ntap with its contacts, implant and well) |
 | `kutsel.cells` | the bitcell `puf6t` |
 | `kutsel.export` | GDS (without timestamps), SPICE and PNG preview |
+| `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
+| `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
 
 laygo2 is not used yet. Every shape so far is placed on klayout.db directly. laygo2 grids arrive with the array generator, and `kutsel.grids` and `kutsel.prims` do not exist yet.
@@ -86,5 +88,18 @@ The bitcell report (`doc/puf6t.rst`) gives its floorplan, the measured figures a
 | read margin | `benches/snm.sp` | `read_snm_mv`, the smaller lobe of the butterfly with WL high and both bitlines at VDD, found by rotating the axes |
 | second read margin method | `benches/snm_square.py` | the largest square found directly from the two exported curves, run after every read margin run |
 | symmetry | `checks/symmetry.py` | extracted C(Q) against C(QB) and C(BL) against C(BLB), failing above 1 % |
+| noise table | `checks/noise_table.py` | the tt noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at 0.45 V, failing outside 0.8 to 1.6 times either |
 
 `make signoff CORNERS="tt ss ff" MC=40` runs `signoff run signoff/puf.toml`. With other corners or sample counts it also runs the benches through `signoff sim` at those corners and counts and says that this part is no sign-off.
+
+## Power-up noise and the cell study
+
+The fingerprint depends on the noise that decides a cell at power-up, so each storage node gets a noise current sized from the kit's own device noise. `studies/noise_sizing.py` holds Q and QB at the cell's trip voltage for VDDA from 0 V to full supply and reads the white floor of the current noise into Q from `.noise`. It writes one table for each corner to `studies/noise/`. `kutsel.noise.source_lines` turns a table into a Gaussian `trrandom` source on each node whose amplitude follows the present VDDA, so a node that floats before the cell has gain stays within sqrt(kT/C).
+
+```
+make noise-tables    # rewrite studies/noise/*.tsv
+make study-cell      # tables against a fresh run, hand check, floating nodes, offset study
+```
+
+`make study-cell` runs outside CI and takes about an hour on 8 cores. It installs matplotlib, shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
+
