@@ -101,19 +101,19 @@ def test_probit_refuses_too_few_points():
 # result lines
 
 def test_garbled_outcome_line_fails():
-    log = (CASES / "powerup_garbled.log").read_text()
+    log = (CASES / "powerup_garbled.txt").read_text()
     with pytest.raises(powerup.StudyError, match="garbled"):
         powerup.outcomes(log, 2)
 
 
 def test_missing_outcome_fails():
-    log = (CASES / "powerup_short.log").read_text()
+    log = (CASES / "powerup_short.txt").read_text()
     with pytest.raises(powerup.StudyError, match="1 outcomes for 2"):
         powerup.outcomes(log, 2)
 
 
 def test_unresolved_cell_fails():
-    log = (CASES / "powerup_unresolved.log").read_text()
+    log = (CASES / "powerup_unresolved.txt").read_text()
     with pytest.raises(powerup.StudyError, match="unresolved"):
         powerup.outcomes(log, 2)
 
