@@ -31,7 +31,7 @@ install: $(BIN)/kutsel
 layouts: $(CELLS:%=build/%.gds)
 
 # redraw a cell only when the library has changed since
-build/%.gds: $(shell find kutsel -name '*.py') | install
+build/%.gds build/%.spice: $(shell find kutsel -name '*.py') | install
 	@echo "== kutsel cell $*"
 	kutsel cell $* -o $@
 
@@ -51,7 +51,7 @@ unit: install extracted
 checks: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
 	python checks/symmetry.py build/extracted/puf6t.spice
-	@echo "== noise table of tt against hand calculations"
+	@echo "== noise tables against hand calculations"
 	python checks/noise_table.py studies/noise/tt.tsv
 
 signoff: layouts

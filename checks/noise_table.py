@@ -100,7 +100,7 @@ def judge(table, full, low):
         if abs(point.net) > TRIP_TOLERANCE * abs(point.id_n):
             raise CheckError(f"VDDA {point.vdda:g} V: {point.net:.3g} A flows into Q at the table's trip voltage "
                              f"{point.trip:g} V, over {TRIP_TOLERANCE:.0%} of the pull-down current {point.id_n:.3g} A")
-    thermal = 4 * noise.BOLTZMANN * (table.temp + 273.15) * GAMMA * (abs(full.gm_n) + abs(full.gm_p))
+    thermal = 4 * noise.BOLTZMANN * spice.Corner(table.corner, table.process, table.vdd, table.temp).kelvin * GAMMA * (abs(full.gm_n) + abs(full.gm_p))
     shot = 2 * noise.ELECTRON * (abs(low.id_n) + abs(low.id_p))
     return [
         Verdict("thermal", full.vdda, table.at(full.vdda).density, thermal, f"4 k T gamma (gm_n + gm_p), gamma = {GAMMA:g}"),

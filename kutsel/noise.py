@@ -39,17 +39,6 @@ class Table:
                 return point
         raise TableError(f"the {self.corner} table has no point at VDDA = {vdda:g} V")
 
-    def density(self, vdda):
-        """Interpolate the density linearly in VDDA, as the sources do."""
-        points = self.points
-        if vdda <= points[0].vdda:
-            return points[0].density
-        for low, high in zip(points, points[1:]):
-            if vdda <= high.vdda:
-                t = (vdda - low.vdda) / (high.vdda - low.vdda)
-                return low.density + t * (high.density - low.density)
-        return points[-1].density
-
 
 def _number(text, where):
     try:
@@ -81,6 +70,8 @@ def read_table(path):
             body = text[1:].strip()
             if "=" in body and body.split("=", 1)[0].strip() in ("corner", "process", "vdd", "temp"):
                 key, value = (part.strip() for part in body.split("=", 1))
+                if key in keys:
+                    raise TableError(f"{where}: {key} is given twice")
                 keys[key] = value
             else:
                 notes.append(body)
@@ -96,6 +87,8 @@ def read_table(path):
         vdda, trip, density, corner = (_number(value, where) for value in fields)
         if density <= 0:
             raise TableError(f"{where}: the density must be positive, not {density:g}")
+        if corner < 0:
+            raise TableError(f"{where}: the flicker corner must not be negative, not {corner:g}")
         if not 0 <= trip <= vdda + 1e-9:
             raise TableError(f"{where}: the trip voltage {trip:g} V lies outside 0 to {vdda:g} V")
         if points and vdda <= points[-1].vdda:
@@ -126,10 +119,16 @@ def write_table(table, path, generator):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def flat_table(density, name="flat", temp=27.0):
+    """Return a table of one density at every supply."""
+    points = [Point(vdda, 0.0, density, 0.0) for vdda in (0.0, 1.0)]
+    return Table(name, "none", 1.0, temp, points)
+
+
 def amplitude(density, step):
     """Return the rms current of a held sample sequence with one-sided density `density`."""
     if density < 0 or step <= 0:
-        raise ValueError(f"density {density:g} and step {step:g} must be positive")
+        raise ValueError(f"density {density:g} must not be negative and step {step:g} must be positive")
     return math.sqrt(density / (2 * step))
 
 
@@ -138,29 +137,31 @@ def source_lines(nodes, supply, table, step, kind="trrandom", delay=0.0, name="n
 
     Each node gets a unit random voltage with time step `step` and a current
     source of gain sqrt(S(VDDA) / (2 step)), piecewise linear in the present
-    supply. The gain is zero before `delay`.
+    supply. The gain is zero before `delay` and before half a step.
     """
     if kind not in KINDS:
         raise ValueError(f"unknown noise source {kind!r}; known: {', '.join(KINDS)}")
     if step <= 0 or delay < 0:
-        raise ValueError(f"step {step:g} s and delay {delay:g} s must be positive")
+        raise ValueError(f"step {step:g} s must be positive and delay {delay:g} s must not be negative")
     if not nodes:
         raise ValueError("no node to put a noise source on")
 
-    # gain against supply, flat beyond the table's ends
+    # hold the gain flat beyond the table's ends
     pairs = [(table.points[0].vdda - 10.0, amplitude(table.points[0].density, step))]
     pairs += [(point.vdda, amplitude(point.density, step)) for point in table.points]
     pairs.append((table.points[-1].vdda + 10.0, amplitude(table.points[-1].density, step)))
+    # A second tran starts trrandom on the last value of the one before, and
+    # ngspice takes u(0) as 0.5, so the gate opens no earlier than half a step
+    # to keep that value out of the operating point.
+    start = max(delay, step / 2)
     gain = f"{name}_gain"
-    lines = [f"* {kind} noise on {len(nodes)} nodes, step {step:g} s, from {delay:g} s, {table.corner} table"]
-    lines.append(f"B{gain} {gain} 0 V = u(time - {delay:g}) * pwl(v({supply}),")
+    lines = [f"* {kind} noise on {len(nodes)} nodes, step {step:g} s, from {start:g} s, {table.corner} table"]
+    lines.append(f"B{gain} {gain} 0 V = u(time - {start:g}) * pwl(v({supply}),")
     for index in range(0, len(pairs), 4):
         chunk = ", ".join(f"{vdda:.4f}, {value:.6e}" for vdda, value in pairs[index:index + 4])
         last = index + 4 >= len(pairs)
         lines.append(f"+ {chunk}{')' if last else ','}")
 
-    # A second tran starts trrandom on the last value of the one before, so the
-    # gate above, not the source's own delay, keeps it off until `delay`.
     for index, node in enumerate(nodes):
         unit = f"{name}_{index}"
         if kind == "trrandom":

@@ -85,9 +85,10 @@ def header(title, corner, includes=(), mismatch=False, seed=None):
 
 
 def run(deck, folder, timeout=3600, usage=None):
-    """Run a deck in its own folder and return the log; any ngspice fault raises.
+    """Run a deck in its own folder and return the log. Any ngspice fault raises.
 
-    With a dict as `usage`, the run's CPU seconds are added under "cpu_s".
+    With a dict as `usage`, the run's CPU seconds are added under "cpu_s". The
+    time-out only guards against a hung run, and a run that reaches it fails.
     """
     ngspice = shutil.which("ngspice")
     if ngspice is None:
@@ -98,10 +99,16 @@ def run(deck, folder, timeout=3600, usage=None):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # wait for this child alone, so its CPU time is its own
+    stopped = threading.Event()
+
+    def stop():
+        stopped.set()
+        os.kill(process.pid, signal.SIGKILL)
+
     with open(folder / "run.log", "w") as output:
         process = subprocess.Popen([ngspice, "-b", "run.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                                    stdin=subprocess.DEVNULL)
-        timer = threading.Timer(timeout, process.kill)
+        timer = threading.Timer(timeout, stop)
         timer.start()
         try:
             _, status, resources = os.wait4(process.pid, 0)
@@ -111,7 +118,7 @@ def run(deck, folder, timeout=3600, usage=None):
     log = (folder / "run.log").read_text(errors="replace")
     if usage is not None:
         usage["cpu_s"] = usage.get("cpu_s", 0.0) + resources.ru_utime + resources.ru_stime
-    if process.returncode == -signal.SIGKILL:
+    if stopped.is_set():
         raise SpiceError(f"{folder}: ngspice ran past {timeout} s and was stopped")
     if process.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited {process.returncode}")

@@ -8,6 +8,7 @@ import math
 import os
 import sys
 import time
+from statistics import NormalDist
 import zlib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import asdict, dataclass, replace
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies"))
 
+import noise_sizing  # noqa: E402
 import powerup  # noqa: E402
 from kutsel import noise, spice  # noqa: E402
 
@@ -26,21 +28,32 @@ PLOT = ROOT / "doc" / "cell_study_offset.png"
 # VDDA of the variance probe, just before the cell resolves, and of the end of a power-up
 PROBE = {"tt": 0.50, "ss": 0.25, "ff": 0.70}
 END = {"tt": 0.80, "ss": 0.60, "ff": 1.00}
-NOISE_FROM = 0.10
+# Noise runs from 0 V, because at ss the cell has gain by 0.1 V and a later start loses most of the spread.
+NOISE_FROM = 0.0
+# the later start of the NT comparison, whose findings the runs from 0 V at ff and tt confirm
+LATE_START = 0.10
 NT_CANDIDATES = (4e-9, 2e-9, 1e-9, 0.5e-9, 0.25e-9)
 NT_TOLERANCE = 0.10
-NT_POWER_UPS = {"ff": 1600, "tt": 800}
+NT_POWER_UPS = {"ff": 4800, "tt": 800}
 CHUNK = 50
 STEP_POWER_UPS = 200
 LEVEL = 0.9
 # grid of the offset sweep: multiples of the noise-equivalent offset, then fixed points out to 100 mV
 INNER = (0.5, 1.0, 1.5, 2.0, 3.0)
-OUTER = (0.005, 0.010, 0.030, 0.100)
-PAPER_OFFSETS = (0.0, 0.005, 0.010, 0.020, 0.050, 0.100)
+OUTER = (0.002, 0.003, 0.005, 0.007, 0.010, 0.015, 0.020, 0.030, 0.050, 0.100)
+PAPER_OFFSETS = (0.0, 0.001, 0.002, 0.003, 0.005, 0.010, 0.020, 0.050, 0.100)
+# the kit's densities raised by these factors, to find the noise that the paper's curve implies
+PAPER_FACTORS = (100, 1000, 4000)
 FAST_RAMP = 12.5e-9
 FAST_STEP = 10e-12
 FAST_HOLD = 20e-9
 TIGHT = "abstol=1e-15 reltol=1e-4 chgtol=1e-18"
+# supplies at which the floor runs report how far shot noise raises the table
+RAISE_AT = (0.2, 0.3, 0.45, 0.6, 0.7, 0.8, 1.0)
+
+
+# Settings that leave the seed as the name alone. The NT comparison, run first, starts its noise at LATE_START.
+SEED_DEFAULTS = {"noise_from": LATE_START, "ramp": powerup.RAMP, "stop": None, "options": ""}
 
 
 @dataclass(frozen=True)
@@ -72,10 +85,16 @@ class Task:
         return f"{self.name()}_{digest}"
 
     def seed(self):
-        return 1 + zlib.crc32(self.name().encode()) % 2_000_000_000
+        # The name leaves out the noise start, ramp, stop and options, so they join the seed when set.
+        text = self.name()
+        extra = [(field, getattr(self, field)) for field, default in SEED_DEFAULTS.items()
+                 if getattr(self, field) != default]
+        if extra:
+            text += repr(extra)
+        return 1 + zlib.crc32(text.encode()) % 2_000_000_000
 
 
-def power_ups(task, corners, tables):
+def power_ups(task, corners, tables, floors=None):
     corner = corners[task.corner]
     runs = powerup.PowerUps(
         corner, pair=task.pair, offset=task.offset, count=task.count, step=task.step, kind=task.kind,
@@ -84,6 +103,12 @@ def power_ups(task, corners, tables):
     )
     if task.variant == "scaled":
         runs.table = tables[task.corner]
+    elif task.variant == "floor":
+        runs.table = floors[task.corner]
+    elif task.variant.startswith("times"):
+        factor = float(task.variant[len("times"):])
+        table = tables[task.corner]
+        runs.table = replace(table, points=[replace(point, density=point.density * factor) for point in table.points])
     elif task.variant == "constant":
         runs.constant = tables[task.corner].points[-1].density
     elif task.variant != "none":
@@ -91,16 +116,49 @@ def power_ups(task, corners, tables):
     return runs
 
 
+def setup_digest():
+    """Hash what every run shares, the noise tables and the study cells with their extracted parts."""
+    extracted = powerup.read_extracted()
+    text = "".join(powerup.study_cell(pair, extracted) for pair in sorted(powerup.PAIRS))
+    for name in sorted(spice.corners()):
+        lines = (powerup.TABLES / f"{name}.tsv").read_text().splitlines()
+        text += "\n".join(line for line in lines if not line.startswith("#"))
+    text += repr((powerup.RESOLVED, powerup.CURRENT_VDDA))
+    return hashlib.sha1(text.encode()).hexdigest()[:16]
+
+
+def netlist_part(deck):
+    """Cut a deck at its control block, which only reads the results."""
+    return deck.split("\n.control", 1)[0]
+
+
+def task_setup(common, task, runs, work):
+    """Hash the shared inputs with the netlist of one task's deck."""
+    cell = work / "runs" / task.key() / f"{powerup.STUDY_CELL}_{task.pair}.spice"
+    text = common + netlist_part(runs.deck(cell))
+    return hashlib.sha1(text.encode()).hexdigest()[:16]
+
+
 def run_tasks(tasks, jobs, work=WORK, label=""):
-    """Run every task not already in the work folder and return all results."""
+    """Run every task whose result is missing or was made from another netlist, and return all results."""
     corners = spice.corners()
     tables = {name: powerup.table(name) for name in corners}
+    common = setup_digest()
+
+    # raise the tables to the shot noise of the cell's currents, for the floor runs
+    floors = {}
+    for name in sorted({task.corner for task in tasks if task.variant == "floor"}):
+        floors[name] = noise_sizing.shot_floor(tables[name], work / "floor" / name)
+
     results = {}
     todo = []
+    setups = {}
     for task in tasks:
+        setups[task] = task_setup(common, task, power_ups(task, corners, tables, floors), work)
         path = work / "results" / f"{task.key()}.json"
-        if path.is_file():
-            results[task] = json.loads(path.read_text())
+        found = json.loads(path.read_text()) if path.is_file() else None
+        if found is not None and found.get("setup") == setups[task]:
+            results[task] = found
         else:
             todo.append(task)
     print(f"cell_study: {label}: {len(tasks)} runs, {len(tasks) - len(todo)} done before, {len(todo)} to run "
@@ -109,9 +167,10 @@ def run_tasks(tasks, jobs, work=WORK, label=""):
     def one(task):
         usage = {}
         folder = work / "runs" / task.key()
-        found = powerup.power_up(power_ups(task, corners, tables), folder, usage=usage)
+        found = powerup.power_up(power_ups(task, corners, tables, floors), folder, usage=usage)
         result = {
             "task": asdict(task),
+            "setup": setups[task],
             "bits": [item.bit for item in found],
             "probes": [item.probe for item in found],
             "points": [item.points for item in found],
@@ -126,7 +185,12 @@ def run_tasks(tasks, jobs, work=WORK, label=""):
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(one, task) for task in todo]
         for done, future in enumerate(as_completed(futures), start=1):
-            task, result = future.result()
+            try:
+                task, result = future.result()
+            except Exception:
+                # drop the queued runs so the failure shows at once
+                pool.shutdown(wait=False, cancel_futures=True)
+                raise
             results[task] = result
             print(f"cell_study: {label} {done}/{len(todo)} {task.name()}: P(1) = {sum(result['bits']) / task.count:.3f}, "
                   f"{result['cpu_s']:.0f} CPU-s, {time.time() - start:.0f} s so far", flush=True)
@@ -202,20 +266,14 @@ def crossing(offsets, ones, counts, favoured, sign, level=LEVEL):
     return None
 
 
-def normal_quantile(p):
-    """Invert the normal distribution by bisection."""
-    low, high = -10.0, 10.0
-    for _ in range(100):
-        middle = (low + high) / 2
-        if 0.5 * (1 + math.erf(middle / math.sqrt(2))) < p:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
 def probit_fit(offsets, ones, counts, iterations=100):
     """Fit P(1) = Phi(a + b x) by maximum likelihood, with Newton steps on a and b."""
+    a, b, _ = probit_fit_covariance(offsets, ones, counts, iterations)
+    return a, b
+
+
+def probit_fit_covariance(offsets, ones, counts, iterations=100):
+    """Fit as probit_fit and also return the covariance of a and b, the inverse Fisher information."""
     import numpy as np
 
     x = np.asarray(offsets, float)
@@ -235,23 +293,48 @@ def probit_fit(offsets, ones, counts, iterations=100):
         score = n * density * (k / n - p) / (p * (1 - p))
         design = np.stack([np.ones_like(x), x], axis=1)
         information = design.T @ (weight[:, None] * design)
-        step = np.linalg.solve(information, design.T @ score)
+        try:
+            step = np.linalg.solve(information, design.T @ score)
+        except np.linalg.LinAlgError:
+            raise CurveError("the probit fit has no finite slope, the curve jumps between two steps") from None
         a, b = a + step[0], b + step[1]
         if np.all(np.abs(step) < 1e-10 * (1 + np.abs([a, b]))):
             break
     else:
         raise CurveError("the probit fit did not converge")
-    return float(a), float(b)
+
+    # information at the solution
+    z = a + b * x
+    p = np.clip(0.5 * (1 + np.vectorize(math.erf)(z / math.sqrt(2))), 1e-12, 1 - 1e-12)
+    density = np.exp(-z * z / 2) / math.sqrt(2 * math.pi)
+    weight = n * density ** 2 / (p * (1 - p))
+    design = np.stack([np.ones_like(x), x], axis=1)
+    covariance = np.linalg.inv(design.T @ (weight[:, None] * design))
+    return float(a), float(b), covariance.tolist()
 
 
 def probit_crossing(offsets, ones, counts, favoured, sign, level=LEVEL):
     """Return the offset magnitude where the fitted favoured probability reaches `level`."""
     a, b = probit_fit(offsets, ones, counts)
-    target = normal_quantile(level) if favoured == 1 else -normal_quantile(level)
+    target = NormalDist().inv_cdf(level) if favoured == 1 else -NormalDist().inv_cdf(level)
     offset = (target - a) / b
     if offset * sign <= 0:
         return None
     return abs(offset)
+
+
+def probit_crossing_error(offsets, ones, counts, favoured, sign, level=LEVEL):
+    """Return the probit crossing and its one-sigma error from the fit's covariance, or None."""
+    a, b, covariance = probit_fit_covariance(offsets, ones, counts)
+    target = NormalDist().inv_cdf(level) if favoured == 1 else -NormalDist().inv_cdf(level)
+    offset = (target - a) / b
+    if offset * sign <= 0:
+        return None
+    # first-order propagation through x = (target - a) / b
+    gradient = (-1 / b, -offset / b)
+    variance = sum(gradient[row] * covariance[row][column] * gradient[column]
+                   for row in range(2) for column in range(2))
+    return abs(offset), math.sqrt(variance)
 
 
 def favoured_values(pair):
@@ -263,28 +346,29 @@ def favoured_values(pair):
 # groups of runs
 
 def nt_tasks(corner):
-    return [Task("nt", corner, step=step, chunk=chunk) for step in NT_CANDIDATES
+    return [Task("nt", corner, step=step, noise_from=LATE_START, chunk=chunk) for step in NT_CANDIDATES
             for chunk in range(NT_POWER_UPS[corner] // CHUNK)]
 
 
 def choose_nt(results, corner, candidates=NT_CANDIDATES):
-    """Take the largest NT from which every further halving holds the probe variance within NT_TOLERANCE."""
+    """Take the largest NT whose halving, and whose distance from the finest NT, hold the probe variance.
+
+    Both ratios must lie within NT_TOLERANCE of 1. The second keeps a slow
+    drift, under the tolerance at each halving, from adding up.
+    """
     rows = []
     for step in candidates:
         pooled = merged(results, group="nt", corner=corner, step=step)
         rows.append((step, variance(pooled["probes"]), len(pooled["probes"]), pooled))
+    finest_variance, finest_count = rows[-1][1], rows[-1][2]
     lines = []
-    for (step, var, count, pooled), (half, half_var, half_count, _) in zip(rows, rows[1:]):
-        ratio = half_var / var
+    for (step, spread, count, _), (half, half_spread, half_count, _) in zip(rows, rows[1:]):
+        ratio = half_spread / spread
         error = ratio * math.sqrt(2 / (count - 1) + 2 / (half_count - 1))
-        lines.append((step, half, ratio, error, abs(ratio - 1) <= NT_TOLERANCE))
-
-    # walk up from the finest pair while the halvings hold
-    chosen = None
-    for step, _, _, _, ok in reversed(lines):
-        if not ok:
-            break
-        chosen = step
+        finest = spread / finest_variance
+        held = abs(ratio - 1) <= NT_TOLERANCE and abs(finest - 1) <= NT_TOLERANCE
+        lines.append((step, half, ratio, error, held, finest))
+    chosen = next((step for step, _, _, _, held, _ in lines if held), None)
     return chosen, rows, lines
 
 
@@ -299,7 +383,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the cell offset study of puf6t.")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--only", default="nt,sources,delay,tolerance,offset,paper", help="comma-separated parts")
+    parser.add_argument("--only", default="ntss,sources,delay,tolerance,floor,offset,paper",
+                        help="comma-separated parts to run after the NT comparison, which always runs")
     options = parser.parse_args(argv)
     work = Path(options.work)
     parts = set(options.only.split(","))
@@ -316,15 +401,28 @@ def main(argv=None):
             "cpu_per_power_up_s": [(step, pooled["cpu_s"] / count) for step, _, count, pooled in rows],
             "points_per_power_up": [(step, sum(pooled["points"]) / count) for step, _, count, pooled in rows],
         }
-        for step, half, ratio, error, ok in lines:
-            print(f"cell_study: NT at {corner}: var(NT {half * 1e9:g} ns) / var(NT {step * 1e9:g} ns) = "
-                  f"{ratio:.3f} +- {error:.3f} {'within' if ok else 'outside'} {NT_TOLERANCE:.0%}")
+        for step, half, ratio, error, held, finest in lines:
+            print(f"cell_study: NT at {corner}: var({half * 1e9:g} ns) / var({step * 1e9:g} ns) = {ratio:.3f} +- "
+                  f"{error:.3f}, var({step * 1e9:g} ns) / var(finest) = {finest:.3f}, "
+                  f"{'held' if held else 'not held'}")
     step = summary["nt_ff"]["chosen_s"]
     if step is None:
         print("cell_study: no NT candidate held within tolerance at ff", file=sys.stderr)
         (work / "summary.json").write_text(json.dumps(summary, indent=1))
         return 1
     print(f"cell_study: NT = {step * 1e9:g} ns", flush=True)
+
+    # NT at ss with noise from 0 V, where the spread builds before the cell decides
+    if "ntss" in parts:
+        tasks = [Task("ntss", "ss", step=candidate, chunk=chunk) for candidate in NT_CANDIDATES[:3]
+                 for chunk in range(800 // CHUNK)]
+        results = run_tasks(tasks, options.jobs, work, "NT at ss")
+        rows = [(candidate, variance(merged(results, group="ntss", step=candidate)["probes"]))
+                for candidate in NT_CANDIDATES[:3]]
+        summary["ntss"] = rows
+        for (large, large_variance), (small, small_variance) in zip(rows, rows[1:]):
+            print(f"cell_study: NT at ss from 0 V: var({small * 1e9:g} ns) / var({large * 1e9:g} ns) = "
+                  f"{small_variance / large_variance:.3f}", flush=True)
 
     # trnoise against trrandom at tt
     if "sources" in parts:
@@ -339,15 +437,32 @@ def main(argv=None):
                 "cpu_per_power_up_s": pooled["cpu_s"] / count, "points_per_power_up": sum(pooled["points"]) / count,
             }
 
-    # noise from 0 V against noise from NOISE_FROM, at ss where the cell decides earliest
+    # noise from 0 V against a later start, at ss where the cell decides earliest
     if "delay" in parts:
         tasks = [Task("delay", "ss", step=step, noise_from=start, chunk=chunk)
-                 for start in (0.0, NOISE_FROM) for chunk in range(400 // CHUNK)]
+                 for start in (0.0, LATE_START) for chunk in range(400 // CHUNK)]
         results = run_tasks(tasks, options.jobs, work, "delay")
-        for start in (0.0, NOISE_FROM):
+        for start in (0.0, LATE_START):
             pooled = merged(results, group="delay", noise_from=start)
             summary[f"delay_{start:g}"] = {"probe_variance": variance(pooled["probes"]), "count": len(pooled["probes"]),
                                            "p1": sum(pooled["bits"]) / len(pooled["bits"])}
+
+    # noise from 0 V with the kit's table, and with the table raised to shot noise
+    if "floor" in parts:
+        tasks = [Task("floor", corner, step=step, variant=variant, noise_from=0.0, chunk=chunk)
+                 for corner in ("ff", "tt") for variant in ("scaled", "floor") for chunk in range(800 // CHUNK)]
+        results = run_tasks(tasks, options.jobs, work, "floor")
+        for corner in ("ff", "tt"):
+            kit = powerup.table(corner)
+            raised = noise_sizing.shot_floor(kit, work / "floor" / corner)
+            summary[f"raise_{corner}"] = [(point.vdda, high.density / point.density)
+                                          for point, high in zip(kit.points, raised.points)
+                                          if any(abs(point.vdda - vdda) < 1e-6 for vdda in RAISE_AT)]
+            for variant in ("scaled", "floor"):
+                pooled = merged(results, group="floor", corner=corner, variant=variant)
+                summary[f"floor_{corner}_{variant}"] = {
+                    "probe_variance": variance(pooled["probes"]), "count": len(pooled["probes"]),
+                    "p1": sum(pooled["bits"]) / len(pooled["bits"])}
 
     # tighter solver tolerances, against the defaults of the sources comparison
     if "tolerance" in parts:
@@ -391,12 +506,14 @@ def main(argv=None):
             a, b = probit_fit(offsets, ones, counts)
             summary[f"crossing_{corner}_{pair}"] = {
                 "positive": up, "negative": down, "points": points,
-                "probit_positive": probit_crossing(offsets, ones, counts, positive, 1),
-                "probit_negative": probit_crossing(offsets, ones, counts, negative, -1),
+                "probit_positive": probit_crossing_error(offsets, ones, counts, positive, 1),
+                "probit_negative": probit_crossing_error(offsets, ones, counts, negative, -1),
                 "probit_width": 1 / abs(b), "probit_centre": -a / b,
             }
-            print(f"cell_study: {corner} {pair}: P({positive}) reaches {LEVEL} at +{fmt(up)}, "
-                  f"P({negative}) at -{fmt(down)}; probit width {1e3 / abs(b):.3f} mV", flush=True)
+            print(f"cell_study: {corner} {pair}: P({positive}) reaches {LEVEL} at +{describe(up)}, "
+                  f"P({negative}) at -{describe(down)}; probit +{describe(summary[f'crossing_{corner}_{pair}']['probit_positive'])}, "
+                  f"-{describe(summary[f'crossing_{corner}_{pair}']['probit_negative'])}, width {1e3 / abs(b):.3f} mV",
+                  flush=True)
         plot(curves, PLOT)
 
     # the paper's setting: a constant source and a fast ramp, PMOS pair at tt
@@ -407,21 +524,146 @@ def main(argv=None):
                       for chunk in range(STEP_POWER_UPS // CHUNK)]
             tasks += [Task("paper", "tt", "pmos", offset, step=FAST_STEP, ramp=FAST_RAMP, stop=FAST_RAMP + FAST_HOLD,
                            noise_from=0.0, chunk=chunk) for chunk in range(STEP_POWER_UPS // CHUNK)]
+        for factor in PAPER_FACTORS:
+            tasks += [Task("paper", "tt", "pmos", offset, step=step, variant=f"times{factor:g}", noise_from=0.0,
+                           chunk=chunk) for offset in PAPER_OFFSETS for chunk in range(STEP_POWER_UPS // CHUNK)]
         results = run_tasks(tasks, options.jobs, work, "paper")
-        for variant, ramp in (("constant", powerup.RAMP), ("scaled", FAST_RAMP)):
+        settings = [("constant", powerup.RAMP), ("scaled", FAST_RAMP)]
+        settings += [(f"times{factor:g}", powerup.RAMP) for factor in PAPER_FACTORS]
+        for variant, ramp in settings:
             points = []
             for offset in PAPER_OFFSETS:
                 pooled = merged(results, group="paper", variant=variant, ramp=ramp, offset=offset)
                 points.append((offset, sum(pooled["bits"]), len(pooled["bits"])))
             offsets, ones, counts = zip(*points)
-            summary[f"paper_{variant}_{ramp:g}"] = {"points": points, "positive": crossing(offsets, ones, counts, 0, 1)}
+            try:
+                fitted = probit_crossing_error(offsets, ones, counts, 0, 1)
+            except CurveError as error:
+                # a curve that jumps from one step to the next has no finite probit slope
+                fitted = str(error)
+            summary[f"paper_{variant}_{ramp:g}"] = {"points": points, "positive": crossing(offsets, ones, counts, 0, 1),
+                                                    "probit": fitted, "label": paper_label(variant, ramp)}
 
     (work / "summary.json").write_text(json.dumps(summary, indent=1))
-    print(f"cell_study: wrote {work / 'summary.json'}")
+    (work / "report.rst").write_text(report(summary))
+    print(f"cell_study: wrote {work / 'summary.json'} and {work / 'report.rst'}")
     return 0
 
 
-def fmt(found):
+def rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def report(summary):
+    """Write the study's tables in reStructuredText."""
+    parts = []
+    for corner in ("ff", "tt"):
+        found = summary.get(f"nt_{corner}")
+        if not found:
+            continue
+        halving = {step: (ratio, error, finest) for step, _, ratio, error, _, finest in found["halving"]}
+        cpu = dict(found["cpu_per_power_up_s"])
+        points = dict(found["points_per_power_up"])
+        rows = []
+        for step, var, count in found["variance"]:
+            error = var * math.sqrt(2 / (count - 1))
+            ratio = halving.get(step)
+            rows.append([f"{step * 1e9:g}", count, f"{var * 1e6:.2f} +- {error * 1e6:.2f}",
+                         f"{ratio[0]:.3f} +- {ratio[1]:.3f}" if ratio else "",
+                         f"{ratio[2]:.3f}" if ratio else "1", f"{points[step]:.0f}",
+                         f"{cpu[step]:.2f}"])
+        parts.append(f"NT at {corner}, variance of V(Q) - V(QB) at VDDA = {PROBE[corner]:g} V\n\n" + rst_table(
+            ["NT (ns)", "power-ups", "variance (mV2)", "var(NT/2) / var(NT)", "var(NT) / var(finest)",
+             "time points", "CPU-s"], rows))
+    if "ntss" in summary:
+        rows = [[f"{step * 1e9:g}", f"{spread * 1e6:.2f}"] for step, spread in summary["ntss"]]
+        parts.append("NT at ss with noise from 0 V, variance at VDDA = 0.25 V\n\n" + rst_table(
+            ["NT (ns)", "variance (mV2)"], rows))
+    rows = []
+    for kind in noise.KINDS:
+        found = summary.get(f"source_{kind}")
+        if found:
+            rows.append([kind, found["count"], f"{found['p1']:.3f}", f"{found['probe_variance'] * 1e6:.2f}",
+                         f"{found['points_per_power_up']:.0f}", f"{found['cpu_per_power_up_s']:.2f}"])
+    if rows:
+        parts.append("Sources at tt\n\n" + rst_table(
+            ["source", "power-ups", "P(1)", "variance (mV2)", "time points", "CPU-s"], rows))
+    rows = [[f"{key.split('_', 1)[1]} V at ss", found["count"], f"{found['p1']:.3f}",
+             f"{found['probe_variance'] * 1e6:.2f}"] for key, found in summary.items() if key.startswith("delay_")]
+    for key, found in summary.items():
+        if key.startswith("floor_"):
+            _, corner, variant = key.split("_")
+            label = "kit's table" if variant == "scaled" else "raised to 2 q (I_PD + I_PU)"
+            rows.append([f"0 V at {corner}, {label}", found["count"], f"{found['p1']:.3f}",
+                         f"{found['probe_variance'] * 1e6:.2f}"])
+    raises = [(key.split("_")[1], found) for key, found in summary.items() if key.startswith("raise_")]
+    if raises:
+        supplies = sorted({vdda for _, found in raises for vdda, _ in found})
+        table_rows = []
+        for corner, found in raises:
+            factors = dict(found)
+            table_rows.append([corner] + [f"{factors[vdda]:.3g}" if vdda in factors else "" for vdda in supplies])
+        parts.append("Factor by which 2 q (I_PD + I_PU) raises the kit's table\n\n" + rst_table(
+            ["corner"] + [f"{vdda:g} V" for vdda in supplies], table_rows))
+    if "tolerance" in summary:
+        found = summary["tolerance"]
+        rows.append([f"{NOISE_FROM:g} V at tt, {found['options']}", found["count"], f"{found['p1']:.3f}",
+                     f"{found['probe_variance'] * 1e6:.2f}"])
+    if rows:
+        parts.append("Noise start and solver tolerances\n\n" + rst_table(
+            ["noise from VDDA", "power-ups", "P(1)", "variance (mV2)"], rows))
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        for pair in powerup.PAIRS:
+            found = summary.get(f"crossing_{corner}_{pair}")
+            if not found:
+                continue
+            positive, negative = favoured_values(pair)
+            probit = [found["probit_positive"], found["probit_negative"]]
+            rows.append([corner, pair, f"P({positive}) at +{describe(found['positive'])}",
+                         describe(probit[0]),
+                         f"P({negative}) at -{describe(found['negative'])}",
+                         describe(probit[1]),
+                         f"{summary[f'noise_offset_{corner}_{pair}'] * 1e3:.2f} mV",
+                         f"{found['probit_width'] * 1e3:.2f} mV"])
+    if rows:
+        parts.append(f"Offsets at which the favoured value reaches {LEVEL}\n\n" + rst_table(
+            ["corner", "pair", "interpolated", "probit", "interpolated", "probit", "noise offset from the probe",
+             "probit width"], rows))
+    rows = []
+    for key, found in summary.items():
+        if key.startswith("paper_"):
+            shares = [f"{(count - one) / count:.3f}" for _, one, count in found["points"]]
+            fitted = found.get("probit")
+            reach = max(abs(offset) for offset, _, _ in found["points"])
+            if isinstance(fitted, str):
+                fitted = f"no fit, {fitted}"
+            elif fitted is not None and fitted[0] > reach:
+                fitted = f"{describe(fitted)}, extrapolated past {reach * 1e3:g} mV"
+            else:
+                fitted = describe(fitted)
+            rows.append([found.get("label", key[len("paper_"):])] + shares + [describe(found["positive"]), fitted])
+    if rows:
+        parts.append("Paper settings, PMOS pair at tt, P(0)\n\n" + rst_table(
+            ["setting"] + [f"{offset * 1e3:g} mV" for offset in PAPER_OFFSETS] + ["P(0) reaches 0.9, interpolated",
+                                                                                  "probit"], rows))
+    return "\n".join(parts)
+
+
+def paper_label(variant, ramp):
+    ramp_text = f"{ramp * 1e6:g} us ramp" if ramp >= 1e-6 else f"{ramp * 1e9:g} ns ramp"
+    if variant == "constant":
+        return f"constant source at the full-supply density, {ramp_text}"
+    if variant.startswith("times"):
+        return f"the kit's table times {variant[len('times'):]}, {ramp_text}"
+    return f"the kit's table, {ramp_text}"
+
+
+def describe(found):
     return "never within 100 mV" if found is None else f"{found[0] * 1e3:.2f} +- {found[1] * 1e3:.2f} mV"
 
 
@@ -444,7 +686,7 @@ def plot(curves, path):
             axis.errorbar(offsets, ones, yerr=errors, marker="o", markersize=3, label="P(1)")
             axis.errorbar(offsets, [1 - p for p in ones], yerr=errors, marker="s", markersize=3, label="P(0)")
             axis.axhline(LEVEL, color="grey", linewidth=0.6, linestyle="--")
-            axis.set_xscale("symlog", linthresh=1.0)
+            axis.set_xscale("symlog", linthresh=1.0 if pair == "pmos" else 10.0)
             axis.set_title(f"{corner}, {'PU1' if pair == 'pmos' else 'PD1'} threshold offset")
             axis.set_xlabel("offset (mV)")
             axis.grid(True, linewidth=0.3)

@@ -13,11 +13,18 @@ sys.path.insert(0, str(ROOT / "studies"))
 import powerup  # noqa: E402
 from kutsel import noise, spice  # noqa: E402
 
-RESISTANCE = 10e6
+# 100 Mohm on C(Q) gives a time constant of about 22 NT, where the held
+# samples look white; at 10 Mohm (about 2 NT) the rms falls to held_ratio
+RESISTANCE = 100e6
+# a second point, compared with held_ratio
+SHORT_RESISTANCE = 10e6
 # parallel resistor and capacitor pairs, each with its own source
 COPIES = 8
-RC_TIME = 20e-6
+RC_TIME = 100e-6
 UNPOWERED_TIME = 5e-6
+RC_TOLERANCE = 0.10
+# about ten times the statistical error of the rms at 10 Mohm
+HELD_TOLERANCE = 0.03
 
 
 def storage_capacitance(extracted=powerup.EXTRACTED):
@@ -29,12 +36,23 @@ def storage_capacitance(extracted=powerup.EXTRACTED):
     return total
 
 
-def flat_table(density, corner):
-    points = [noise.Point(vdda, 0.0, density, 0.0) for vdda in (0.0, 1.0)]
-    return noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points)
+def held_ratio(step, tau):
+    """Return the rms of held white samples through an RC low pass over sqrt(k T / C).
+
+    Samples of variance s2 held for `step` have the autocorrelation s2 (1 - |u| / step)
+    within one step. Through exp(-t / tau) / tau this gives the variance
+    s2 R2 (1 - (1 - exp(-r)) / r) with r = step / tau, and k T / C is s2 R2 r / 2
+    for the density 2 s2 step of the same samples.
+    """
+    if step <= 0 or tau <= 0:
+        raise ValueError(f"step {step:g} s and time constant {tau:g} s must be positive")
+    r = step / tau
+    if r < 1e-6:
+        return math.sqrt(1 - r / 3)
+    return math.sqrt((1 - (1 - math.exp(-r)) / r) / (r / 2))
 
 
-def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_name="tt"):
+def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_name="tt", resistance=RESISTANCE):
     """Drive resistor and capacitor pairs with the scaled source of the resistor's own noise.
 
     Returns the rms voltage over the pairs and the hand value sqrt(k T / C).
@@ -43,16 +61,16 @@ def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_na
     """
     corner = spice.corners()[corner_name]
     capacitance = capacitance or storage_capacitance()
-    density = 4 * noise.BOLTZMANN * corner.kelvin / RESISTANCE * scale
+    density = 4 * noise.BOLTZMANN * corner.kelvin / resistance * scale
     lines = [f"scaled noise source on {COPIES} resistor and capacitor pairs", f".temp {corner.temp:g}",
              ".option seed=11", "Vref ref 0 dc 0"]
     nodes = []
     for index in range(COPIES):
-        lines += [f"R{index} n{index} 0 {RESISTANCE:g}", f"C{index} n{index} 0 {capacitance:g}"]
+        lines += [f"R{index} n{index} 0 {resistance:g}", f"C{index} n{index} 0 {capacitance:g}"]
         nodes.append(f"n{index}")
-    lines += noise.source_lines(nodes, "ref", flat_table(density, corner), step, kind, 0.0)
-    # skip ten time constants so every pair starts in equilibrium
-    settle = 10 * RESISTANCE * capacitance
+    lines += noise.source_lines(nodes, "ref", noise.flat_table(density, corner.name, corner.temp), step, kind, 0.0)
+    # skip ten time constants, so every pair starts in equilibrium
+    settle = 10 * resistance * capacitance
     lines += [".control", f"tran {step:g} {settle + RC_TIME:g}"]
     for index in range(COPIES):
         lines.append(f"meas tran rms{index} rms v(n{index}) from={settle:g} to={settle + RC_TIME:g}")
@@ -77,7 +95,7 @@ def unpowered_run(folder, step, kind="trrandom", constant=None, corner_name="tt"
         lines += noise.source_lines(["q", "qb"], "vdda", table, step, kind, 0.0)
     else:
         # a constant amplitude, for comparison only
-        lines += noise.source_lines(["q", "qb"], "vdda", flat_table(constant, corner), step, kind, 0.0)
+        lines += noise.source_lines(["q", "qb"], "vdda", noise.flat_table(constant, corner.name, corner.temp), step, kind, 0.0)
     lines += [".control", f"tran {step:g} {UNPOWERED_TIME:g}",
               "let aq = abs(v(q))", "let aqb = abs(v(qb))",
               "meas tran worst_q max aq", "meas tran worst_qb max aqb", ".endc", ".end"]
@@ -92,23 +110,40 @@ def unpowered_run(folder, step, kind="trrandom", constant=None, corner_name="tt"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the floating-node checks of the noise sources.")
-    parser.add_argument("--step", type=float, default=1e-9, help="noise time step NT in s")
-    parser.add_argument("--kind", default="trrandom", choices=noise.KINDS)
+    parser.add_argument("--step", type=float, default=powerup.STEP, help="noise time step NT in s")
+    parser.add_argument("--kind", default="trrandom", choices=noise.KINDS, help="source on the unpowered cell")
     parser.add_argument("--work", default=str(ROOT / "build" / "study" / "floating"))
     options = parser.parse_args(argv)
     work = Path(options.work)
 
-    measured, hand = rc_run(work / "rc", options.step, options.kind)
-    print(f"floating: {RESISTANCE / 1e6:g} Mohm and C(Q): rms {measured * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV, "
-          f"ratio {measured / hand:.3f}")
+    failed = []
+    capacitance = storage_capacitance()
+    for kind in noise.KINDS:
+        measured, hand = rc_run(work / f"rc_{kind}", options.step, kind)
+        print(f"floating: {kind} on {RESISTANCE / 1e6:g} Mohm and C(Q) = {capacitance * 1e15:.3f} fF: "
+              f"rms {measured * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV, ratio {measured / hand:.3f}")
+        if abs(measured / hand - 1) > RC_TOLERANCE:
+            failed.append(f"{kind} rms off sqrt(kT/C) by more than {RC_TOLERANCE:.0%}")
+    # trnoise interpolates between its samples, so only trrandom is held
+    measured, hand = rc_run(work / "rc_short", options.step, resistance=SHORT_RESISTANCE)
+    expected = held_ratio(options.step, SHORT_RESISTANCE * capacitance)
+    print(f"floating: trrandom on {SHORT_RESISTANCE / 1e6:g} Mohm and C(Q): ratio {measured / hand:.3f}, "
+          f"held samples give {expected:.3f}")
+    if abs(measured / hand / expected - 1) > HELD_TOLERANCE:
+        failed.append(f"the {SHORT_RESISTANCE / 1e6:g} Mohm rms is off the held-sample value by more than "
+                      f"{HELD_TOLERANCE:.0%}")
     worst, hand = unpowered_run(work / "unpowered", options.step, options.kind)
     print(f"floating: unpowered cell over {UNPOWERED_TIME * 1e6:g} us: largest |V(Q)| {worst[0] * 1e3:.3f} mV, "
           f"|V(QB)| {worst[1] * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV")
+    if max(worst) >= hand:
+        failed.append("the unpowered cell left sqrt(kT/C)")
     full = powerup.table("tt").points[-1].density
-    worst, hand = unpowered_run(work / "constant", options.step, options.kind, constant=full)
+    worst, _ = unpowered_run(work / "constant", options.step, options.kind, constant=full)
     print(f"floating: unpowered cell with a constant source of {full:.3g} A2/Hz: largest |V(Q)| "
           f"{worst[0] * 1e3:.1f} mV, |V(QB)| {worst[1] * 1e3:.1f} mV")
-    return 0
+    for item in failed:
+        print(f"floating: FAIL: {item}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

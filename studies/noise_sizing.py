@@ -2,6 +2,7 @@
 """Noise density of puf6t at its trip point."""
 
 import argparse
+import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -20,6 +21,10 @@ STEP_V = 0.025
 F_START = 1.0
 F_STOP = 1e11
 POINTS_PER_DECADE = 10
+# VDDA at which the nominal cell resolves on the 10 us ramp, read from single power-ups of the cell study
+DECIDES = {"tt": 0.60, "ss": 0.35, "ff": 0.80}
+# band in which flicker is weighed against the white floor
+BAND_HZ = (1e5, 1e8)
 
 
 def supplies(vdd):
@@ -97,10 +102,22 @@ def fit_floor(frequency, density):
                 best = (residual, slope, coefficients / scale)
     _, slope, (white, flicker, _) = best
     if white <= 0:
-        # no flat part; the least density is an upper bound of the floor
+        # take the least density, an upper bound of the floor, where no flat part shows
+        print(f"noise_sizing: no white part in the fit, taking the least density {density.min():.4g}", flush=True)
         white = float(density.min())
     corner = (flicker / white) ** (1 / slope) if flicker > 0 else 0.0
     return float(white), float(corner), float(slope)
+
+
+def flicker_share(corner_hz, slope, low, high):
+    """Integrate (corner / f)^slope over a band, as a share of the white power there."""
+    if corner_hz <= 0:
+        return 0.0
+    if abs(slope - 1) < 1e-9:
+        flicker = corner_hz * math.log(high / low)
+    else:
+        flicker = corner_hz ** slope * (high ** (1 - slope) - low ** (1 - slope)) / (1 - slope)
+    return flicker / (high - low)
 
 
 def crossing_corner(frequency, density, white):
@@ -134,19 +151,48 @@ def size_corner(corner, folder, cell=CELL):
         white, corner_hz, slope = fit_floor(frequency, density)
         points.append(noise.Point(vdda, trip, white, corner_hz))
         slopes.append(slope)
-    # second estimate of the flicker corner at full supply and at 0.45 V
+
+    # weigh flicker at the decision
+    decides = min(grid, key=lambda vdda: abs(vdda - DECIDES[corner.name]))
+    index = grid.index(decides)
+    ratio = flicker_share(points[index].flicker_corner, slopes[index], *BAND_HZ)
+    print(f"noise_sizing: {corner.name} at {decides:g} V: flicker corner {points[index].flicker_corner:.4g} Hz, "
+          f"slope {slopes[index]:.2f}, flicker over white power from {BAND_HZ[0]:g} to {BAND_HZ[1]:g} Hz "
+          f"{ratio:.2e}", flush=True)
+    # estimate the flicker corner again from the spectrum
     for vdda in (grid[-1], 0.45):
         index = grid.index(vdda)
         frequency, density = read_spectrum(folder / f"spectrum_{index}.dat")
         second = crossing_corner(frequency, density, points[index].density)
         print(f"noise_sizing: {corner.name} at {vdda:g} V: flicker corner {points[index].flicker_corner:.4g} Hz "
               f"from the fit, {second if second is None else f'{second:.4g}'} Hz where S(f) = 2 S", flush=True)
+    fitted = [slope for slope, point in zip(slopes, points) if point.flicker_corner > 0]
     notes = [
-        f"S is the white floor of a fit W + K/f^a + H f^2 to .noise from {F_START:g} Hz to {F_STOP:g} Hz",
-        "with Q and QB held at the trip voltage by 0 V sources; the flicker corner is where K/f^a = W.",
-        f"Flicker slope a ranged from {min(slopes):.2f} to {max(slopes):.2f}.",
+        f"S is the white floor W of a fit W + K/f^a + H f^2 to .noise from {F_START:g} Hz to {F_STOP:g} Hz,",
+        "with Q and QB held at the trip voltage by 0 V sources. The flicker corner is where K/f^a = W.",
+        f"The flicker slope a ranged from {min(fitted):.2f} to {max(fitted):.2f} where flicker was found.",
     ]
     return noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points, notes)
+
+
+def shot_floor(table, folder, cell=CELL):
+    """Raise every density of a table to at least 2 q (I_PD + I_PU) at its trip point."""
+    corner = spice.Corner(table.corner, table.process, table.vdd, table.temp)
+    pull_down = "@m.xdut.xpd1.msky130_fd_pr__nfet_01v8[id]"
+    pull_up = "@m.xdut.xpu1.msky130_fd_pr__pfet_01v8[id]"
+    lines = spice.header(f"puf6t currents at the trip point, {corner.name}", corner, [cell])
+    lines += ["Xdut 0 0 0 vdda 0 q qb puf6t", "Vdd vdda 0 0", "Vm m 0 0", "Vq m q 0", "Vqb m qb 0", ".control"]
+    for point in table.points:
+        lines += [f"alter vdd dc={point.vdda:g}", f"alter vm dc={point.trip:.9g}", "op",
+                  f"let current = abs({pull_down}) + abs({pull_up})", "echo current = $&current"]
+    lines += [".endc", ".end"]
+    currents = spice.figures(spice.run("\n".join(lines), folder)).get("current", [])
+    if len(currents) != len(table.points):
+        raise spice.SpiceError(f"{folder}: {len(currents)} currents for {len(table.points)} points")
+    points = [noise.Point(point.vdda, point.trip, max(point.density, 2 * noise.ELECTRON * current),
+                          point.flicker_corner) for point, current in zip(table.points, currents)]
+    return noise.Table(table.corner, table.process, table.vdd, table.temp, points,
+                       ["every density raised to at least 2 q (I_PD + I_PU) at the trip point"])
 
 
 def main(argv=None):

@@ -18,17 +18,16 @@ STUDY_CELL = "puf6t_offset"
 RAMP = 12.5e-6
 # a power-up ends once VDDA passes this
 END_VDDA = 1.0
-# noise starts here, well before the cell has gain
-NOISE_FROM_VDDA = 0.15
+NOISE_FROM_VDDA = 0.0
 # a resolved cell has its nodes this share of VDDA apart
 RESOLVED = 0.8
 # noise time step NT, chosen at ff and -40 C by the cell study
-STEP = 1e-9
+STEP = 4e-9
 PAIRS = {"pmos": "PU1", "nmos": "PD1"}
 
 OUTCOME = re.compile(r"^outcome (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CURRENT = "@m.xdut.xpu1.msky130_fd_pr__pfet_01v8[id]"
-# the PU1 current is read here, before any noise
+# read the PU1 current here, before the noise of a normal run starts
 CURRENT_VDDA = 0.05
 
 
@@ -173,21 +172,20 @@ class PowerUps:
         ]
         if self.constant is not None:
             # a source of constant amplitude, for comparison only
-            lines += [f"Vnoise_{index} noise_{index} 0 dc 0 trrandom(2 {self.step:g} {start:g} 1 0)"
-                      for index in range(2)]
-            lines += [f"Bnoise_{index} 0 {node} I = v(noise_{index}) * u(time - {start:g}) * "
-                      f"{noise.amplitude(self.constant, self.step):.6e}"
-                      for index, node in enumerate(("q", "qb"))]
+            flat = noise.flat_table(self.constant, corner.name, corner.temp)
+            lines += noise.source_lines(["q", "qb"], "vdda", flat, self.step, self.kind, start)
         elif self.table is not None:
             lines += noise.source_lines(["q", "qb"], "vdda", self.table, self.step, self.kind, start)
         probe = self.time_at(self.probe_vdda) if self.probe_vdda is not None else stop
+        if probe > stop:
+            raise StudyError(f"the probe at {probe:g} s lies past the end of the run at {stop:g} s")
         lines += [
             ".control",
             f"save v(q) v(qb) v(vdda) {CURRENT}",
             f"repeat {self.count}",
             f"tran {self.step:g} {stop:g}",
             "let split = v(q) - v(qb)",
-            f"meas tran dprobe find split at={min(probe, stop * 0.999):.6e}",
+            f"meas tran dprobe find split at={min(probe, stop * (1 - 1e-6)):.6e}",
             "let last = length(time) - 1",
             "let fq = v(q)[last]",
             "let fqb = v(qb)[last]",

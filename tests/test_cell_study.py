@@ -26,7 +26,7 @@ def curve(pairs, count=200):
 
 
 def test_crossing_interpolates_on_each_side():
-    # P(1) falls with offset: 0.9 of ones at -1.5 mV, 0.9 of zeros at +2.5 mV
+    # P(1) falls with offset, so ones reach 0.9 at -2.5 mV and zeros at +2.5 mV
     points = [(-0.003, 0.95), (-0.002, 0.85), (-0.001, 0.7), (0.0, 0.5), (0.001, 0.35),
               (0.002, 0.15), (0.003, 0.05)]
     up = cell_study.crossing(*curve(points), favoured=0, sign=1)
@@ -57,8 +57,8 @@ def test_crossing_just_either_side_of_a_point():
 def test_curve_that_never_reaches_level():
     points = [(0.0, 0.5), (0.05, 0.7), (0.1, 0.85)]
     assert cell_study.crossing(*curve(points), favoured=1, sign=1) is None
-    print(cell_study.fmt(None))
-    assert "never" in cell_study.fmt(None)
+    print(cell_study.describe(None))
+    assert "never" in cell_study.describe(None)
 
 
 @pytest.mark.parametrize("offsets, ones, counts, message", [
@@ -70,6 +70,7 @@ def test_curve_that_never_reaches_level():
     ([0.0, 0.001], [190, 199], [200, 200], "already"),
 ])
 def test_bad_curves_fail(offsets, ones, counts, message):
+    print(f"curve {offsets}, {ones}, {counts}: expecting {message!r}")
     with pytest.raises(cell_study.CurveError, match=message):
         cell_study.crossing(offsets, ones, counts, favoured=1, sign=1)
 
@@ -93,6 +94,36 @@ def test_probit_recovers_a_known_curve():
     assert cell_study.probit_crossing(*backward, favoured=0, sign=1) == pytest.approx(up, rel=1e-9)
 
 
+def test_probit_error_matches_repeated_draws():
+    # a second estimate: the spread of the crossing over 400 binomial draws of the same curve
+    import numpy as np
+
+    offsets = [0.0, 0.0005, 0.001, 0.0015, 0.002, 0.003, -0.0005, -0.001, -0.0015, -0.002, -0.003]
+    centre, width, count = 0.0001, 0.0007, 200
+    shares = [0.5 * (1 + math.erf((centre - x) / width / math.sqrt(2))) for x in offsets]
+    generator = np.random.default_rng(5)
+    crossings = []
+    for _ in range(400):
+        ones = [int(value) for value in generator.binomial(count, shares)]
+        crossings.append(cell_study.probit_crossing_error(offsets, ones, [count] * len(offsets), 0, 1)[0])
+    exact = [round(count * share) for share in shares]
+    value, error = cell_study.probit_crossing_error(offsets, exact, [count] * len(offsets), 0, 1)
+    spread = float(np.std(crossings, ddof=1))
+    print(f"crossing {value * 1e3:.4f} mV, error {error * 1e3:.4f} mV from the fit, {spread * 1e3:.4f} mV over draws")
+    assert value == pytest.approx(centre + 1.28155 * width, rel=0.01)
+    assert error == pytest.approx(spread, rel=0.2)
+
+    # four times the power-ups halve the error
+    quadrupled = cell_study.probit_crossing_error(offsets, [4 * one for one in exact], [4 * count] * len(offsets), 0, 1)
+    assert quadrupled[1] == pytest.approx(error / 2, rel=0.05)
+
+
+def test_probit_refuses_a_jump():
+    # every power-up is decided from the first step on, as with the fast ramp
+    with pytest.raises(cell_study.CurveError, match="no finite slope|did not converge"):
+        cell_study.probit_crossing_error([0.0, 0.005, 0.01, 0.02], [99, 0, 0, 0], [200] * 4, 0, 1)
+
+
 def test_probit_refuses_too_few_points():
     with pytest.raises(cell_study.CurveError, match="at least three"):
         cell_study.probit_fit([0.0, 0.001], [100, 10], [200, 200])
@@ -101,18 +132,21 @@ def test_probit_refuses_too_few_points():
 # result lines
 
 def test_garbled_outcome_line_fails():
+    print("reading powerup_garbled.txt")
     log = (CASES / "powerup_garbled.txt").read_text()
     with pytest.raises(powerup.StudyError, match="garbled"):
         powerup.outcomes(log, 2)
 
 
 def test_missing_outcome_fails():
+    print("reading powerup_short.txt")
     log = (CASES / "powerup_short.txt").read_text()
     with pytest.raises(powerup.StudyError, match="1 outcomes for 2"):
         powerup.outcomes(log, 2)
 
 
 def test_unresolved_cell_fails():
+    print("reading powerup_unresolved.txt")
     log = (CASES / "powerup_unresolved.txt").read_text()
     with pytest.raises(powerup.StudyError, match="unresolved"):
         powerup.outcomes(log, 2)
@@ -137,7 +171,7 @@ CANDIDATES = (4e-9, 2e-9, 1e-9, 0.5e-9)
 def test_choose_nt_takes_largest_step_that_holds():
     variances = {4e-9: 1.0, 2e-9: 1.3, 1e-9: 1.35, 0.5e-9: 1.36}
     chosen, _, lines = cell_study.choose_nt(nt_results(variances), "ff", CANDIDATES)
-    print([(step, round(ratio, 3), ok) for step, _, ratio, _, ok in lines])
+    print([(step, round(ratio, 3), held) for step, _, ratio, _, held, _ in lines])
     assert chosen == 2e-9
 
 
@@ -148,12 +182,15 @@ def test_choose_nt_takes_largest_step_that_holds():
     # just past 10 % at the largest step, in both senses
     ({4e-9: 1.0, 2e-9: 1.11, 1e-9: 1.11, 0.5e-9: 1.11}, 2e-9),
     ({4e-9: 1.0, 2e-9: 0.89, 1e-9: 0.89, 0.5e-9: 0.89}, 2e-9),
-    # a later halving that fails rules out every step above it
+    # a step far from the finest fails however its own halving reads
     ({4e-9: 1.0, 2e-9: 1.0, 1e-9: 1.5, 0.5e-9: 1.5}, 1e-9),
     ({4e-9: 1.0, 2e-9: 1.0, 1e-9: 1.0, 0.5e-9: 1.5}, None),
+    # a drift of 8 % a halving adds up past 10 % from the finest
+    ({4e-9: 1.0, 2e-9: 1.08, 1e-9: 1.16, 0.5e-9: 1.25}, 1e-9),
 ])
 def test_choose_nt_edges(variances, chosen):
     found, _, _ = cell_study.choose_nt(nt_results(variances), "ff", CANDIDATES)
+    print(f"variances {variances}: chose {found}")
     assert found == chosen
 
 
@@ -172,7 +209,7 @@ def test_noiseless_offsets_land_on_opposite_values(tmp_path, pair, favoured):
 def test_mismatch_repeats_across_power_ups(tmp_path):
     # a second tran keeps the mismatch draw, so the PU1 current before the noise starts repeats
     runs = powerup.PowerUps(TT, count=3, step=powerup.STEP, table=powerup.table("tt"), mismatch=True, seed=5,
-                            end_vdda=0.8, probe_vdda=0.5)
+                            end_vdda=0.8, probe_vdda=0.5, noise_from=0.1)
     first = powerup.power_up(runs, tmp_path / "seed5")
     print(f"PU1 current, first power-up {first[0].current:.6e} A, last {first[-1].current:.6e} A")
     assert first[0].current == first[-1].current

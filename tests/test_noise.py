@@ -47,7 +47,8 @@ def test_committed_tables_read():
         print(f"{corner}: {len(table.points)} points, S = {table.points[-1].density:.3e} A2/Hz at {table.vdd:g} V")
         assert table.corner == corner
         assert table.points[0].vdda == 0 and table.points[-1].vdda == pytest.approx(table.vdd)
-        assert "studies/noise_sizing.py" in TABLE.read_text().splitlines()[0]
+        first = (ROOT / "studies" / "noise" / f"{corner}.tsv").read_text().splitlines()[0]
+        assert "studies/noise_sizing.py" in first
 
 
 @pytest.mark.parametrize("case, message", [
@@ -57,8 +58,10 @@ def test_committed_tables_read():
     ("noise_table_negative.tsv", "must be positive"),
     ("noise_table_short_line.tsv", "fields where 4 are needed"),
     ("noise_table_no_corner.tsv", "no corner"),
+    ("noise_table_twice.tsv", "given twice"),
 ])
 def test_bad_tables_refused(case, message):
+    print(f"reading {case}, expecting {message!r}")
     with pytest.raises(noise.TableError, match=message):
         noise.read_table(CASES / case)
 
@@ -98,6 +101,7 @@ def test_source_lines_refuse_bad_calls():
         noise.source_lines([], "vdda", table, 1e-9)
     with pytest.raises(ValueError, match="must be positive"):
         noise.source_lines(["q"], "vdda", table, 0)
+    print("unknown kind, no node and a zero step were refused")
 
 
 # hand check of the table
@@ -129,6 +133,7 @@ def test_scaled_table_fails(operating, where, factor):
 
 @pytest.mark.parametrize("factor, passed", [(0.799, False), (0.801, True), (1.599, True), (1.601, False)])
 def test_band_edges(factor, passed):
+    print(f"table at {factor:g} times the hand value should {'pass' if passed else 'fail'}")
     verdict = noise_table.Verdict("thermal", 1.8, factor * 1e-24, 1e-24, "")
     assert verdict.passed is passed
 
@@ -180,6 +185,34 @@ def test_rc_check_sees_doubled_density(tmp_path):
     assert abs(measured / hand - 1) > 0.10
 
 
+def test_rc_check_sees_halved_density(tmp_path):
+    measured, hand = floating.rc_run(tmp_path, powerup.STEP, scale=0.5)
+    print(f"halved density: rms {measured * 1e3:.3f} mV against sqrt(kT/C) {hand * 1e3:.3f} mV")
+    assert abs(measured / hand - 1) > 0.10
+
+
+def test_held_ratio_by_hand():
+    # r = 0.5: 1 - (1 - exp(-0.5)) / 0.5 = 0.213061, over r / 2 = 0.25 gives 0.852245, square root 0.923171
+    assert floating.held_ratio(2e-9, 4e-9) == pytest.approx(0.923171, abs=1e-6)
+    assert floating.held_ratio(1e-15, 1e-6) == pytest.approx(1.0, abs=1e-6)
+    # a longer hold against the same time constant loses more
+    assert floating.held_ratio(4e-9, 4e-9) < floating.held_ratio(2e-9, 4e-9)
+    with pytest.raises(ValueError):
+        floating.held_ratio(0.0, 4e-9)
+    with pytest.raises(ValueError):
+        floating.held_ratio(4e-9, -1.0)
+
+
+def test_rc_short_time_constant_matches_held_samples(tmp_path):
+    # a second point: at 10 Mohm the time constant is about 2 NT and the rms is below sqrt(kT/C) by held_ratio
+    capacitance = floating.storage_capacitance()
+    measured, hand = floating.rc_run(tmp_path, powerup.STEP, resistance=floating.SHORT_RESISTANCE)
+    expected = floating.held_ratio(powerup.STEP, floating.SHORT_RESISTANCE * capacitance)
+    print(f"10 Mohm: ratio {measured / hand:.4f}, held samples {expected:.4f}")
+    assert abs(measured / hand / expected - 1) <= floating.HELD_TOLERANCE
+    assert expected < 0.95
+
+
 def test_unpowered_cell_stays_within_kt_over_c(tmp_path):
     worst, hand = floating.unpowered_run(tmp_path / "scaled", powerup.STEP)
     print(f"largest excursions {worst[0] * 1e3:.3f} and {worst[1] * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV")
@@ -193,3 +226,13 @@ def test_constant_source_walks_off(tmp_path):
     print(f"constant source: largest excursions {worst[0] * 1e3:.1f} and {worst[1] * 1e3:.1f} mV")
     assert max(worst) > 10 * hand
     assert math.isfinite(max(worst))
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss kutsel:miss:unpowered_density_x4 in signoff/pending")
+def test_unpowered_check_sees_quadrupled_density(tmp_path):
+    # S(0 V) holds the node for about 0.4 ms, so 5 us of a fourfold density still stays well inside sqrt(kT/C)
+    density = noise.read_table(TABLE).points[0].density
+    worst, hand = floating.unpowered_run(tmp_path, powerup.STEP, constant=4 * density)
+    print(f"fourfold S(0 V): largest excursions {worst[0] * 1e3:.3f} and {worst[1] * 1e3:.3f} mV, "
+          f"sqrt(kT/C) {hand * 1e3:.3f} mV")
+    assert max(worst) >= hand

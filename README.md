@@ -101,5 +101,5 @@ make noise-tables    # rewrite studies/noise/*.tsv
 make study-cell      # tables against a fresh run, hand check, floating nodes, offset study
 ```
 
-`make study-cell` runs outside CI and takes about an hour on 8 cores. It installs matplotlib, shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
+`make study-cell` runs outside CI and takes about 10 CPU-hours, 1.3 hours on 8 cores. It installs matplotlib, shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
 
