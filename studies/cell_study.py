@@ -281,7 +281,7 @@ def probit_fit_covariance(offsets, ones, counts, iterations=100):
     n = np.asarray(counts, float)
     if x.size < 3 or np.any(n <= 0) or np.any(k < 0) or np.any(k > n):
         raise CurveError("a probit fit needs at least three points with 0 <= ones <= count")
-    a, b = 0.0, 0.0
+    a = 0.0
     span = np.ptp(x) or 1.0
     b = -1.0 / span if k[np.argmax(x)] < k[np.argmin(x)] else 1.0 / span
     for _ in range(iterations):
@@ -303,24 +303,14 @@ def probit_fit_covariance(offsets, ones, counts, iterations=100):
     else:
         raise CurveError("the probit fit did not converge")
 
-    # information at the solution
-    z = a + b * x
-    p = np.clip(0.5 * (1 + np.vectorize(math.erf)(z / math.sqrt(2))), 1e-12, 1 - 1e-12)
-    density = np.exp(-z * z / 2) / math.sqrt(2 * math.pi)
-    weight = n * density ** 2 / (p * (1 - p))
-    design = np.stack([np.ones_like(x), x], axis=1)
-    covariance = np.linalg.inv(design.T @ (weight[:, None] * design))
-    return float(a), float(b), covariance.tolist()
+    # the last step was below 1e-10, so its information stands for the solution's
+    return float(a), float(b), np.linalg.inv(information).tolist()
 
 
 def probit_crossing(offsets, ones, counts, favoured, sign, level=LEVEL):
     """Return the offset magnitude where the fitted favoured probability reaches `level`."""
-    a, b = probit_fit(offsets, ones, counts)
-    target = NormalDist().inv_cdf(level) if favoured == 1 else -NormalDist().inv_cdf(level)
-    offset = (target - a) / b
-    if offset * sign <= 0:
-        return None
-    return abs(offset)
+    found = probit_crossing_error(offsets, ones, counts, favoured, sign, level)
+    return None if found is None else found[0]
 
 
 def probit_crossing_error(offsets, ones, counts, favoured, sign, level=LEVEL):

@@ -9,8 +9,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies"))
+sys.path.insert(0, str(ROOT / "checks"))
 
 import powerup  # noqa: E402
+import symmetry  # noqa: E402
 from kutsel import noise, spice  # noqa: E402
 
 # 100 Mohm on C(Q) gives a time constant of about 22 NT, where the held
@@ -28,11 +30,15 @@ HELD_TOLERANCE = 0.03
 
 
 def storage_capacitance(extracted=powerup.EXTRACTED):
-    """Sum the extracted wiring capacitance on Q."""
-    found = powerup.read_extracted(extracted)
-    total = sum(value for first, second, value in found.capacitors if "Q" in (first, second))
-    if total <= 0:
-        raise powerup.StudyError(f"{extracted}: no capacitor on Q")
+    """Return the extracted wiring capacitance on Q, as the symmetry check sums it."""
+    path = Path(extracted)
+    if not path.is_file():
+        raise powerup.StudyError(f"{path} is missing; run signoff extract signoff/puf.toml puf6t")
+    try:
+        cell = symmetry.pick_subcircuit(path, symmetry.read_subcircuits(path), "puf6t")
+        total, _, _ = symmetry.total_capacitance(path, cell, symmetry.read_capacitors(path, cell), "Q")
+    except symmetry.NetlistError as error:
+        raise powerup.StudyError(str(error)) from None
     return total
 
 

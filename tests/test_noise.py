@@ -173,6 +173,17 @@ def test_check_fails_garbled_table():
 
 # floating nodes
 
+def test_storage_capacitance_reads_pieces_and_refuses_bad_netlists(tmp_path):
+    # the pieces case holds 0.6 fF on Q and 0.4 fF on its piece Q__label0xt0
+    assert floating.storage_capacitance(CASES / "symmetry_pieces.spice") == pytest.approx(1e-15)
+    for case in ("symmetry_no_subcircuit.spice", "symmetry_garbled.spice"):
+        print(f"reading {case}")
+        with pytest.raises(powerup.StudyError):
+            floating.storage_capacitance(CASES / case)
+    with pytest.raises(powerup.StudyError, match="missing"):
+        floating.storage_capacitance(tmp_path / "none.spice")
+
+
 def test_rc_rms_is_kt_over_c(tmp_path):
     measured, hand = floating.rc_run(tmp_path, powerup.STEP)
     print(f"rms {measured * 1e3:.3f} mV against sqrt(kT/C) {hand * 1e3:.3f} mV")
