@@ -58,10 +58,18 @@ class Verdict:
         return BAND[0] <= self.ratio < BAND[1]
 
 
-def operating_points(table, cell, folder):
-    """Hold Q and QB at the table's trip voltages and read both devices."""
-    corner = spice.Corner(table.corner, table.process, table.vdd, table.temp)
-    wanted = [table.at(table.vdd), table.at(LOW_VDDA)]
+def table_corner(table):
+    """Return the corner that a noise table was made at."""
+    return spice.Corner(table.corner, table.process, table.vdd, table.temp)
+
+
+def operating_points(table, cell, folder, supplies=None):
+    """Hold Q and QB at the table's trip voltages and read both devices.
+
+    The supplies are the table's full supply and LOW_VDDA unless given.
+    """
+    corner = table_corner(table)
+    wanted = [table.at(vdda) for vdda in (supplies if supplies is not None else (table.vdd, LOW_VDDA))]
     lines = spice.header(f"puf6t operating points for the noise check, {table.corner}", corner, [cell])
     lines += ["Xdut 0 0 0 vdda 0 q qb puf6t", "Vdd vdda 0 0", "Vm m 0 0", "Vq m q 0", "Vqb m qb 0", ".control"]
     for point in wanted:
@@ -100,7 +108,7 @@ def judge(table, full, low):
         if abs(point.net) > TRIP_TOLERANCE * abs(point.id_n):
             raise CheckError(f"VDDA {point.vdda:g} V: {point.net:.3g} A flows into Q at the table's trip voltage "
                              f"{point.trip:g} V, over {TRIP_TOLERANCE:.0%} of the pull-down current {point.id_n:.3g} A")
-    thermal = 4 * noise.BOLTZMANN * spice.Corner(table.corner, table.process, table.vdd, table.temp).kelvin * GAMMA * (abs(full.gm_n) + abs(full.gm_p))
+    thermal = 4 * noise.BOLTZMANN * table_corner(table).kelvin * GAMMA * (abs(full.gm_n) + abs(full.gm_p))
     shot = 2 * noise.ELECTRON * (abs(low.id_n) + abs(low.id_p))
     return [
         Verdict("thermal", full.vdda, table.at(full.vdda).density, thermal, f"4 k T gamma (gm_n + gm_p), gamma = {GAMMA:g}"),

@@ -2,6 +2,7 @@
 """Cell offset study."""
 
 import argparse
+import functools
 import hashlib
 import json
 import math
@@ -139,16 +140,19 @@ def task_setup(common, task, runs, work):
     return hashlib.sha1(text.encode()).hexdigest()[:16]
 
 
+@functools.cache
+def floor_table(name, work):
+    """Raise a corner's table to the shot noise of the cell's currents, once a run of the study."""
+    return noise_sizing.shot_floor(powerup.table(name), Path(work) / "floor" / name)
+
+
 def run_tasks(tasks, jobs, work=WORK, label=""):
     """Run every task whose result is missing or was made from another netlist, and return all results."""
     corners = spice.corners()
     tables = {name: powerup.table(name) for name in corners}
     common = setup_digest()
 
-    # raise the tables to the shot noise of the cell's currents, for the floor runs
-    floors = {}
-    for name in sorted({task.corner for task in tasks if task.variant == "floor"}):
-        floors[name] = noise_sizing.shot_floor(tables[name], work / "floor" / name)
+    floors = {name: floor_table(name, work) for name in sorted({task.corner for task in tasks if task.variant == "floor"})}
 
     results = {}
     todo = []
@@ -444,7 +448,7 @@ def main(argv=None):
         results = run_tasks(tasks, options.jobs, work, "floor")
         for corner in ("ff", "tt"):
             kit = powerup.table(corner)
-            raised = noise_sizing.shot_floor(kit, work / "floor" / corner)
+            raised = floor_table(corner, work)
             summary[f"raise_{corner}"] = [(point.vdda, high.density / point.density)
                                           for point, high in zip(kit.points, raised.points)
                                           if any(abs(point.vdda - vdda) < 1e-6 for vdda in RAISE_AT)]

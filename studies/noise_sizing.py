@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "checks"))
 
+import noise_table  # noqa: E402
 from kutsel import noise, spice  # noqa: E402
 
 CELL = ROOT / "build" / "puf6t.spice"
@@ -177,20 +179,9 @@ def size_corner(corner, folder, cell=CELL):
 
 def shot_floor(table, folder, cell=CELL):
     """Raise every density of a table to at least 2 q (I_PD + I_PU) at its trip point."""
-    corner = spice.Corner(table.corner, table.process, table.vdd, table.temp)
-    pull_down = "@m.xdut.xpd1.msky130_fd_pr__nfet_01v8[id]"
-    pull_up = "@m.xdut.xpu1.msky130_fd_pr__pfet_01v8[id]"
-    lines = spice.header(f"puf6t currents at the trip point, {corner.name}", corner, [cell])
-    lines += ["Xdut 0 0 0 vdda 0 q qb puf6t", "Vdd vdda 0 0", "Vm m 0 0", "Vq m q 0", "Vqb m qb 0", ".control"]
-    for point in table.points:
-        lines += [f"alter vdd dc={point.vdda:g}", f"alter vm dc={point.trip:.9g}", "op",
-                  f"let current = abs({pull_down}) + abs({pull_up})", "echo current = $&current"]
-    lines += [".endc", ".end"]
-    currents = spice.figures(spice.run("\n".join(lines), folder)).get("current", [])
-    if len(currents) != len(table.points):
-        raise spice.SpiceError(f"{folder}: {len(currents)} currents for {len(table.points)} points")
-    points = [noise.Point(point.vdda, point.trip, max(point.density, 2 * noise.ELECTRON * current),
-                          point.flicker_corner) for point, current in zip(table.points, currents)]
+    found = noise_table.operating_points(table, cell, folder, [point.vdda for point in table.points])
+    points = [noise.Point(point.vdda, point.trip, max(point.density, 2 * noise.ELECTRON * (abs(op.id_n) + abs(op.id_p))),
+                          point.flicker_corner) for point, op in zip(table.points, found)]
     return noise.Table(table.corner, table.process, table.vdd, table.temp, points,
                        ["every density raised to at least 2 q (I_PD + I_PU) at the trip point"])
 
