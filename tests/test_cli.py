@@ -3,6 +3,7 @@
 import hashlib
 import subprocess
 import sys
+from pathlib import Path
 
 import pytest
 
@@ -47,3 +48,72 @@ def test_bad_call_writes_nothing(tmp_path, arguments, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert sorted(path.name for path in tmp_path.rglob("*")) == before
+
+
+def test_array_writes_gds_spice_png(tmp_path):
+    result = kutsel("array", "puf6t", "--rows", "8", "--cols", "8", "-o", "build/puf8x8.gds", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "puf8x8: 27.7 um x 39.8 um" in result.stdout
+    for suffix in ("gds", "spice", "png"):
+        assert (tmp_path / f"build/puf8x8.{suffix}").stat().st_size > 0
+        assert f"wrote build/puf8x8.{suffix}" in result.stdout
+    netlist = (tmp_path / "build/puf8x8.spice").read_text()
+    assert "written by kutsel array puf6t --rows 8 --cols 8" in netlist
+    assert ".subckt puf8x8 WL0 " in netlist
+
+
+def test_array_two_runs_identical(tmp_path):
+    for folder in ("a", "b"):
+        result = kutsel("array", "puf6t", "--rows", "3", "--cols", "2", "-o", f"{folder}/puf3x2.gds", cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+    assert digest(tmp_path / "a/puf3x2.gds") == digest(tmp_path / "b/puf3x2.gds")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["array", "puf6t", "--rows", "0", "--cols", "8"], "--rows must be from 1 to 16, not 0"),
+    (["array", "puf6t", "--rows", "8", "--cols", "17"], "--cols must be from 1 to 16, not 17"),
+    (["array", "puf6t", "--rows", "-2", "--cols", "8"], "--rows must be from 1 to 16, not -2"),
+    (["array", "puf6t", "--rows", "2.5", "--cols", "8"], "--rows must be a whole number from 1 to 16, not '2.5'"),
+    (["array", "puf6t", "--rows", "eight", "--cols", "8"], "--rows must be a whole number from 1 to 16, not 'eight'"),
+    (["array", "nokit_cell", "--rows", "8", "--cols", "8"], "unknown bitcell 'nokit_cell'"),
+    (["array", "puf6t", "--cols", "8"], "the following arguments are required: --rows"),
+    (["array", "puf6t", "--rows", "8", "--cols", "8", "-o", "out/puf-8.gds"], "must be named after the array's cell"),
+    (["array", "puf6t", "--rows", "8", "--cols", "8", "-o", "x.oas"], "must end in .gds"),
+])
+def test_array_bad_call_writes_nothing(tmp_path, arguments, message):
+    if "-o" not in arguments:
+        arguments = arguments + ["-o", "out/puf8x8.gds"]
+    before = sorted(path.name for path in tmp_path.rglob("*"))
+    result = kutsel(*arguments, cwd=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*")) == before
+
+
+@pytest.mark.parametrize("arguments", [
+    ["cell", "puf6t", "-o", "/proc/x.gds"],
+    ["array", "puf6t", "--rows", "2", "--cols", "2", "-o", "/proc/x.gds"],
+])
+def test_failed_write_leaves_nothing(tmp_path, arguments):
+    # /proc passes the writable probe as root, so the write itself fails part way
+    result = kutsel(*arguments, cwd=tmp_path)
+    assert result.returncode == 2
+    assert "cannot write /proc/x.gds" in result.stderr
+    assert "Traceback" not in result.stderr
+    assert not any(path.name.startswith((".kutsel-", "x.")) for path in Path("/proc").iterdir())
+
+
+def test_failed_write_removes_staged_files(tmp_path, monkeypatch):
+    # a PNG that cannot be rendered must not leave the GDS or SPICE behind, nor the folder made for them
+    from kutsel import export
+    from kutsel.cells import puf6t
+
+    def broken(cell, path, width=800):
+        raise OSError("no preview")
+
+    monkeypatch.setattr(export, "write_png", broken)
+    target = tmp_path / "new/deeper/puf6t.gds"
+    with pytest.raises(OSError, match="no preview"):
+        export.write_cell(puf6t.layout(), puf6t.circuit().spice("test"), target)
+    assert list(tmp_path.iterdir()) == []

@@ -6,6 +6,8 @@ from kutsel.draw import Drawing, licon_diff, licon_poly, mcon, tap, via1, via2
 
 NAME = "puf6t"
 PORTS = ["BL", "BLB", "WL", "VDDA", "VSS", "Q", "QB"]
+DUMMY = "puf6t_dummy"
+DUMMY_PORTS = ["BL", "BLB", "VDDA", "VSS"]
 SIZES = {
     "pull_up": (0.42, 0.15),
     "pull_down": (0.64, 0.15),
@@ -31,9 +33,36 @@ def circuit(sizes=SIZES):
     return cell
 
 
-def layout(layout=None):
+def dummy_circuit(sizes=SIZES):
+    """The edge cell of an array: the same devices with the gates of the access pair and the latch supply at VSS."""
+    cell = Circuit(DUMMY, list(DUMMY_PORTS))
+    w, l = sizes["pull_up"]
+    cell.mosfet("PU1", "pfet_01v8", "Q", "QB", "VSS", "VDDA", w, l)
+    cell.mosfet("PU2", "pfet_01v8", "QB", "Q", "VSS", "VDDA", w, l)
+    w, l = sizes["pull_down"]
+    cell.mosfet("PD1", "nfet_01v8", "Q", "QB", "VSS", "VSS", w, l)
+    cell.mosfet("PD2", "nfet_01v8", "QB", "Q", "VSS", "VSS", w, l)
+    w, l = sizes["access"]
+    cell.mosfet("PG1", "nfet_01v8", "BL", "VSS", "Q", "VSS", w, l)
+    cell.mosfet("PG2", "nfet_01v8", "BLB", "VSS", "QB", "VSS", w, l)
+    return cell
+
+
+def layout(layout=None, labels=True):
     """Draw the cell; the lower half is drawn and rotated onto the upper half."""
-    drawing = Drawing(NAME, layout)
+    return _draw(Drawing(NAME, layout), dummy=False, labels=labels)
+
+
+def dummy_layout(layout=None):
+    """Draw the dummy, which differs from the cell only in four places of each half.
+
+    The wordline rail passes over it unconnected, and its wordline gates and latch supply are tied to
+    VSS, so nothing in it switches at power-up. Its well tie is cut from the latch supply, because the
+    well is shared with the active rows and must stay at VDDA."""
+    return _draw(Drawing(DUMMY, layout), dummy=True, labels=False)
+
+
+def _draw(drawing, dummy, labels):
     middle = HEIGHT // 2
 
     # pull-up band, shared with the mirrored row below
@@ -45,7 +74,8 @@ def layout(layout=None):
 
     # well tie
     tap(drawing, "ntap", 1560, 320, 1970, 570)
-    drawing.rect(tech.LI, 1000, 360, 1930, 530)
+    if not dummy:
+        drawing.rect(tech.LI, 1000, 360, 1930, 530)
 
     # substrate tie; its implant runs to the cell edge to merge with the mirrored neighbour's
     tap(drawing, "ptap", 1700, 970, 2195, 1220)
@@ -79,7 +109,8 @@ def layout(layout=None):
     drawing.rect(tech.MET1, 235, 935, 905, 1255)
     via1(drawing, 745, 1095)
     drawing.rect(tech.MET2, 675, 1095, 815, middle)
-    via2(drawing, 745, middle)
+    if not dummy:
+        via2(drawing, 745, middle)
     drawing.rect(tech.MET3, 0, middle - 185, WIDTH, middle + 185)
 
     # ground
@@ -90,11 +121,14 @@ def layout(layout=None):
     via1(drawing, 1650, 1110)
     via2(drawing, 1650, 1110)
     drawing.rect(tech.MET3, 0, 925, WIDTH, 1295)
+    if dummy:
+        drawing.rect(tech.MET1, 905, 950, 1050, 1255)
 
     # array supply
     mcon(drawing, 1165, 445)
     via1(drawing, 1165, 445)
-    via2(drawing, 1165, 430)
+    if not dummy:
+        via2(drawing, 1165, 430)
     drawing.rect(tech.MET2, 1095, 445, 1235, HEIGHT - 445)
     drawing.rect(tech.MET3, 0, 245, WIDTH, 615)
 
@@ -103,7 +137,13 @@ def layout(layout=None):
     drawing.rect(tech.MET1, 575, 1405, 805, 1770)
 
     drawing.symmetrize(WIDTH, HEIGHT)
+
+    # dummy latch supply to the ground strap, at the centre of the cell
+    if dummy:
+        via1(drawing, WIDTH // 2, middle)
     drawing.merge()
+    if not labels:
+        return drawing
 
     # port labels
     drawing.label("met2", "BL", 260, 300)
