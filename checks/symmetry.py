@@ -2,9 +2,15 @@
 # Capacitance symmetry check
 
 import argparse
+import logging
 import re
 import sys
+import tempfile
 from pathlib import Path
+
+from spicelib import SpiceEditor
+from spicelib.editor.editor_errors import UnrecognizedSyntaxError
+from spicelib.editor.spice_components import SpiceComponent
 
 DEFAULT_PAIRS = [("Q", "QB"), ("BL", "BLB")]
 
@@ -21,6 +27,13 @@ VALUE = re.compile(
     re.IGNORECASE,
 )
 
+# storage nodes of the array, q_R_C and qb_R_C
+CELL_NET = re.compile(r"(qb?)_(0|[1-9]\d*)_(0|[1-9]\d*)", re.IGNORECASE)
+
+# Silence spicelib's own log, which repeats every refused line together with
+# its whole pattern. The refusal itself still ends the check.
+logging.getLogger("spicelib").setLevel(logging.CRITICAL)
+
 
 class NetlistError(Exception):
     pass
@@ -34,43 +47,48 @@ def parse_value(text):
     return float(match["number"]) * (SCALES[scale.lower()] if scale else 1.0)
 
 
-def logical_lines(path):
-    lines = []
-    for number, raw in enumerate(path.read_text().splitlines(), start=1):
-        text = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
+def read_elements(path, circuit):
+    elements = []
+    for component in circuit.netlist:
+        if not isinstance(component, SpiceComponent):
             continue
-        if text.startswith("+"):
-            if not lines:
-                raise NetlistError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + text[1:].strip())
-            continue
-        lines.append((number, text))
-    return lines
+        line = component.obj.split(";", 1)[0].strip()
+        try:
+            reference = component.reference
+            nodes = [node.lower() for node in component.port_list()]
+        except (NotImplementedError, UnrecognizedSyntaxError):
+            raise NetlistError(f"{path}: cannot read the line {line!r}") from None
+        elements.append({"reference": reference, "fields": line.split(), "nodes": nodes,
+                         "value": component.value_str})
+    return elements
 
 
 def read_subcircuits(path):
+    text = path.read_text()
+    if not text.strip():
+        raise NetlistError(f"{path}: empty netlist")
+
+    # Read a copy that ends in .end, which spicelib needs and Magic leaves out
+    with tempfile.TemporaryDirectory() as folder:
+        copy = Path(folder) / "netlist.spice"
+        copy.write_text(text + "\n.end\n")
+        # spicelib raises many unrelated exception types, and each of them
+        # means that the netlist cannot be judged.
+        try:
+            editor = SpiceEditor(copy)
+            circuits = [editor.get_subcircuit_named(name) for name in editor.get_subcircuit_names()]
+        except Exception as error:
+            raise NetlistError(f"{path}: spicelib cannot read the netlist ({type(error).__name__}: {error})") from None
+
+    # Collect each subcircuit with its ports and elements
     subcircuits = {}
-    current = None
-    for number, text in logical_lines(path):
-        fields = text.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None:
-                raise NetlistError(f"{path}:{number}: .subckt inside subcircuit {current['name']}")
-            if len(fields) < 2:
-                raise NetlistError(f"{path}:{number}: .subckt without a name")
-            ports = [field for field in fields[2:] if "=" not in field and field.lower() != "params:"]
-            current = {"name": fields[1], "ports": ports, "lines": []}
-        elif keyword == ".ends":
-            if current is None:
-                raise NetlistError(f"{path}:{number}: .ends outside a subcircuit")
-            subcircuits[current["name"].lower()] = current
-            current = None
-        elif current is not None:
-            current["lines"].append((number, fields))
-    if current is not None:
-        raise NetlistError(f"{path}: subcircuit {current['name']} has no .ends")
+    for circuit in circuits:
+        header = str(circuit.netlist[0]).split()
+        name = header[1]
+        if name.lower() in subcircuits:
+            raise NetlistError(f"{path}: subcircuit {name} is defined twice")
+        ports = [field for field in header[2:] if "=" not in field and field.lower() != "params:"]
+        subcircuits[name.lower()] = {"name": name, "ports": ports, "elements": read_elements(path, circuit)}
     return subcircuits
 
 
@@ -90,23 +108,35 @@ def pick_subcircuit(path, subcircuits, cell):
 
 def read_capacitors(path, subcircuit):
     capacitors = []
-    for number, fields in subcircuit["lines"]:
-        if not fields[0].lower().startswith("c"):
+    seen = set()
+    for element in subcircuit["elements"]:
+        reference, fields = element["reference"], element["fields"]
+        if reference in seen:
+            raise NetlistError(f"{path}: {fields[0]} appears twice in subcircuit {subcircuit['name']}")
+        seen.add(reference)
+        if not reference.startswith("C"):
             continue
-        if len(fields) < 4:
-            raise NetlistError(f"{path}:{number}: capacitor {fields[0]} has {len(fields)} fields, needs 4")
+
+        # Check the fields on the line itself, because spicelib reads a missing
+        # value as empty and drops a bare word after the value.
+        if len(fields) < 4 or not element["value"]:
+            raise NetlistError(f"{path}: capacitor {fields[0]} has {len(fields)} fields, needs 4")
+
+        # Convert the value here, because spicelib takes "500a" for 500 and
+        # ignores trailing letters such as those of "1.2e-16zz".
         try:
-            value = parse_value(fields[3])
+            value = parse_value(element["value"])
             for extra in fields[4:]:
                 key, _, text = extra.partition("=")
                 if key.lower() != "m" or not text:
                     raise ValueError(extra)
                 value *= parse_value(text)
         except ValueError as error:
-            raise NetlistError(f"{path}:{number}: capacitor {fields[0]}: cannot read {error.args[0]!r}") from None
+            raise NetlistError(f"{path}: capacitor {fields[0]}: cannot read {error.args[0]!r}") from None
         if value < 0:
-            raise NetlistError(f"{path}:{number}: capacitor {fields[0]} is negative ({fields[3]})")
-        capacitors.append((fields[0], fields[1].lower(), fields[2].lower(), value))
+            raise NetlistError(f"{path}: capacitor {fields[0]} is negative ({element['value']})")
+        first, second = element["nodes"]
+        capacitors.append((fields[0], first, second, value))
     return capacitors
 
 
@@ -126,7 +156,7 @@ def belongs(node, net):
 def net_appears(subcircuit, net):
     if any(port.lower() == net for port in subcircuit["ports"]):
         return True
-    return any(belongs(field.lower(), net) for _, fields in subcircuit["lines"] for field in fields[1:])
+    return any(belongs(node, net) for element in subcircuit["elements"] for node in element["nodes"])
 
 
 def total_capacitance(path, subcircuit, capacitors, name):
@@ -151,16 +181,19 @@ def total_capacitance(path, subcircuit, capacitors, name):
     return total, count, internal
 
 
-def check(path, pairs, limit_pct, cell):
+def read_cell(path, cell):
     print(f"symmetry: reading {path}", flush=True)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
-
-    # Read the cell and its capacitors
     subcircuit = pick_subcircuit(path, read_subcircuits(path), cell)
     capacitors = read_capacitors(path, subcircuit)
     print(f"symmetry: subcircuit {subcircuit['name']}, {len(subcircuit['ports'])} ports, "
           f"{len(capacitors)} capacitors", flush=True)
+    return subcircuit, capacitors
+
+
+def check(path, pairs, limit_pct, cell):
+    subcircuit, capacitors = read_cell(path, cell)
 
     # Compare each pair
     failed = []
@@ -185,31 +218,131 @@ def check(path, pairs, limit_pct, cell):
     return failed
 
 
+def find_cells(path, subcircuit, rows, columns):
+    nodes = {port.lower() for port in subcircuit["ports"]}
+    nodes.update(node for element in subcircuit["elements"] for node in element["nodes"])
+    found = set()
+    outside = set()
+    for node in nodes:
+        match = CELL_NET.fullmatch(node.split("__", 1)[0])
+        if match is None:
+            continue
+        kind, row, column = match[1].lower(), int(match[2]), int(match[3])
+        if row >= rows or column >= columns:
+            outside.add(match[0])
+        found.add((kind, row, column))
+    if outside:
+        names = ", ".join(sorted(outside))
+        raise NetlistError(f"{path}: {names} outside the {rows} by {columns} array "
+                           f"(rows 0 to {rows - 1}, columns 0 to {columns - 1})")
+
+    missing = [f"{kind}_{row}_{column}" for row in range(rows) for column in range(columns)
+               for kind in ("q", "qb") if (kind, row, column) not in found]
+    if missing:
+        shown = ", ".join(missing[:8]) + (f" and {len(missing) - 8} more" if len(missing) > 8 else "")
+        raise NetlistError(f"{path}: no net {shown} in subcircuit {subcircuit['name']}, "
+                           f"read as a {rows} by {columns} array")
+    return [(row, column) for row in range(rows) for column in range(columns)]
+
+
+def check_array(path, rows, columns, pair_pct, spread_pct, cell):
+    subcircuit, capacitors = read_cell(path, cell)
+    cells = find_cells(path, subcircuit, rows, columns)
+
+    # Sum both storage nodes of every cell
+    totals = {}
+    for row, column in cells:
+        totals[row, column] = tuple(total_capacitance(path, subcircuit, capacitors, f"{kind}_{row}_{column}")[0]
+                                    for kind in ("q", "qb"))
+    print(f"symmetry: {len(cells)} cell{'s' if len(cells) != 1 else ''} read, "
+          f"{rows} by {columns}", flush=True)
+
+    # Find the worst q/qb pair
+    def pair_difference(key):
+        q, qb = totals[key]
+        return abs(q - qb) / max(q, qb) * 100
+
+    worst_pair = max(cells, key=pair_difference)
+    q, qb = totals[worst_pair]
+    row, column = worst_pair
+    pair_verdict = "pass" if pair_difference(worst_pair) <= pair_pct else "FAIL"
+    print(f"symmetry: worst q/qb, cell {row},{column}: C(q_{row}_{column}) = {q * 1e15:.4f} fF, "
+          f"C(qb_{row}_{column}) = {qb * 1e15:.4f} fF, difference {pair_difference(worst_pair):.3f} % "
+          f"(limit {pair_pct:g} %): {pair_verdict}", flush=True)
+
+    # Find the q farthest from the mean
+    mean = sum(q for q, _ in totals.values()) / len(totals)
+
+    def spread(key):
+        return abs(totals[key][0] - mean) / mean * 100
+
+    worst_spread = max(cells, key=spread)
+    q = totals[worst_spread][0]
+    row, column = worst_spread
+    spread_verdict = "pass" if spread(worst_spread) <= spread_pct else "FAIL"
+    print(f"symmetry: worst spread, cell {row},{column}: C(q_{row}_{column}) = {q * 1e15:.4f} fF, "
+          f"mean C(q) = {mean * 1e15:.4f} fF, difference {spread(worst_spread):.3f} % "
+          f"(limit {spread_pct:g} %): {spread_verdict}", flush=True)
+
+    failed = []
+    if pair_verdict != "pass":
+        failed.append(f"q/qb of cell {worst_pair[0]},{worst_pair[1]} over {pair_pct:g} %")
+    if spread_verdict != "pass":
+        failed.append(f"spread of cell {worst_spread[0]},{worst_spread[1]} over {spread_pct:g} %")
+    return failed, len(cells)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare the extracted capacitance of net pairs.")
+    parser = argparse.ArgumentParser(description="Compare the extracted capacitance of net pairs, "
+                                     "or of every cell of an array.")
     parser.add_argument("netlist", type=Path)
     parser.add_argument("--pair", nargs=2, action="append", metavar=("NET", "MIRROR"),
                         help="nets that must match (default: Q QB and BL BLB)")
     parser.add_argument("--limit-pct", type=float, default=1.0,
-                        help="largest difference allowed, in percent of the larger (default 1)")
+                        help="largest difference allowed within a pair, in percent of the larger (default 1)")
+    parser.add_argument("--rows", type=int, help="rows of the array, which checks cells q_R_C and qb_R_C")
+    parser.add_argument("--cols", type=int, help="columns of the array")
+    parser.add_argument("--spread-pct", type=float, default=2.0,
+                        help="largest difference allowed between C(q) of a cell and the array mean, "
+                             "in percent of the mean (default 2)")
     parser.add_argument("--cell", help="subcircuit to read when the netlist holds several")
     arguments = parser.parse_args(argv)
-    pairs = arguments.pair or DEFAULT_PAIRS
+    array = arguments.rows is not None or arguments.cols is not None
 
-    if not arguments.limit_pct >= 0:
-        parser.error(f"--limit-pct must be zero or more, not {arguments.limit_pct}")
+    # Validate the options
+    for option, value in (("--limit-pct", arguments.limit_pct), ("--spread-pct", arguments.spread_pct)):
+        if not value >= 0:
+            parser.error(f"{option} must be zero or more, not {value}")
+    if array:
+        if arguments.rows is None or arguments.cols is None:
+            parser.error("--rows and --cols go together")
+        if arguments.rows < 1 or arguments.cols < 1:
+            parser.error(f"the array needs at least one row and one column, not {arguments.rows} by {arguments.cols}")
+        if arguments.pair:
+            parser.error("--pair applies to a single cell, not with --rows and --cols")
+    pairs = arguments.pair or DEFAULT_PAIRS
 
     # Run the check
     try:
-        failed = check(arguments.netlist, pairs, arguments.limit_pct, arguments.cell)
+        if array:
+            failed, count = check_array(arguments.netlist, arguments.rows, arguments.cols,
+                                        arguments.limit_pct, arguments.spread_pct, arguments.cell)
+        else:
+            failed = check(arguments.netlist, pairs, arguments.limit_pct, arguments.cell)
     except (NetlistError, OSError, UnicodeDecodeError) as error:
         print(f"symmetry: ERROR: {error}", file=sys.stderr, flush=True)
         return 2
 
     if failed:
-        print(f"symmetry: FAIL: {', '.join(failed)} over {arguments.limit_pct:g} %", flush=True)
+        print(f"symmetry: FAIL: {'; '.join(failed)}" if array else
+              f"symmetry: FAIL: {', '.join(failed)} over {arguments.limit_pct:g} %", flush=True)
         return 1
-    print(f"symmetry: PASS: {len(pairs)} pair{'s' if len(pairs) != 1 else ''} within {arguments.limit_pct:g} %", flush=True)
+    if array:
+        print(f"symmetry: PASS: {count} cell{'s' if count != 1 else ''}, q/qb within {arguments.limit_pct:g} %, "
+              f"spread within {arguments.spread_pct:g} %", flush=True)
+    else:
+        print(f"symmetry: PASS: {len(pairs)} pair{'s' if len(pairs) != 1 else ''} within "
+              f"{arguments.limit_pct:g} %", flush=True)
     return 0
 
 
