@@ -4,6 +4,7 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CELLS := puf6t
+ARRAYS := puf8x8
 BENCHES := snm
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
@@ -28,21 +29,27 @@ $(BIN)/kutsel: pyproject.toml
 
 install: $(BIN)/kutsel
 
-layouts: $(CELLS:%=build/%.gds)
+LIBRARY := $(shell find kutsel -name '*.py')
+
+layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds)
 
 # redraw a cell only when the library has changed since
-build/%.gds build/%.spice: $(shell find kutsel -name '*.py') | install
+$(CELLS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
 	@echo "== kutsel cell $*"
 	kutsel cell $* -o $@
 
+build/puf8x8.gds: $(LIBRARY) | install
+	@echo "== kutsel array puf6t --rows 8 --cols 8"
+	kutsel array puf6t --rows 8 --cols 8 -o $@
+
 test: layouts unit checks signoff pending
 
-# the netlist that signoff simulates, which the noise study and its tests read
-extracted: build/extracted/puf6t.spice
+# the netlists that signoff simulates, which the studies, checks and tests read
+extracted: $(CELLS:%=build/extracted/%.spice) $(ARRAYS:%=build/extracted/%.spice)
 
-build/extracted/puf6t.spice: build/puf6t.gds build/puf6t.spice
-	@echo "== signoff extract $(CONFIG) puf6t"
-	signoff extract $(CONFIG) puf6t
+build/extracted/%.spice: build/%.gds
+	@echo "== signoff extract $(CONFIG) $*"
+	signoff extract $(CONFIG) $*
 
 unit: install extracted
 	@echo "== unit tests"
@@ -51,6 +58,8 @@ unit: install extracted
 checks: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
 	python checks/symmetry.py build/extracted/puf6t.spice
+	@echo "== symmetry of the extracted array"
+	python checks/symmetry.py build/extracted/puf8x8.spice --rows 8 --cols 8
 	@echo "== noise tables against hand calculations"
 	python checks/noise_table.py studies/noise/tt.tsv
 
@@ -68,15 +77,11 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^[[:space:]]*$$'
 
 # studies, outside CI
-$(VENV)/study.stamp: $(BIN)/kutsel
-	$(BIN)/pip install --quiet --disable-pip-version-check --editable '.[study]'
-	touch $@
-
 noise-tables: layouts
 	@echo "== noise density tables from .noise at the trip point"
 	python studies/noise_sizing.py
 
-study-cell: layouts extracted $(VENV)/study.stamp
+study-cell: layouts extracted
 	@echo "== noise tables, their hand check, floating nodes and the cell offset study"
 	python studies/noise_sizing.py --out build/study/noise_tables
 	for corner in tt ss ff; do \

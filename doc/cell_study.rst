@@ -472,7 +472,7 @@ At ff and -40 C these currents are mostly junction leakage, for which the kit's 
 Running the study
 -----------------
 
-``make study-cell`` builds the cell, extracts it with ``signoff extract``, installs matplotlib, compares fresh noise tables with the committed ones, runs the hand check and ``studies/floating.py``, and then ``studies/cell_study.py --jobs $(JOBS)``. Each ngspice run has one thread, the runs share ``JOBS`` workers (default ``nproc``), and every run prints a progress line. A finished run is kept under ``build/study/cell/results`` with a digest of its netlist and of the tables and study cells, so a second call repeats only what changed. The seed of each run is taken from its name, so two calls give the same bits.
+``make study-cell`` builds the cell, extracts it with ``signoff extract``, compares fresh noise tables with the committed ones, runs the hand check and ``studies/floating.py``, and then ``studies/cell_study.py --jobs $(JOBS)``. Each ngspice run has one thread, the runs share ``JOBS`` workers (default ``nproc``), and every run prints a progress line. A finished run is kept under ``build/study/cell/results`` with a digest of its netlist and of the tables and study cells, so a second call repeats only what changed. The seed of each run is taken from its name, so two calls give the same bits.
 
 The whole study took 10.4 CPU-hours for about 82,000 power-ups on this machine, 7.1 of them for the NT comparison, which is about 1.3 hours of 8 cores. The results are kept, so a call after a change to the report alone takes under a minute.
 

@@ -33,7 +33,7 @@ Findings of the design review
      - The storage nets are named ``q_R_C`` and ``qb_R_C`` and labelled on metal in the top cells of ``puf8x8`` and ``puf``.
        The pullup_widened entry lands only after ``signoff sim`` on a patched copy shows the sources attached.
      - ``signoff sim`` of the fingerprint bench on the patched copy, and the fault entry itself.
-     - Not built yet (array ``puf8x8``, fingerprint bench and the pullup_widened fault).
+     - Part built. The array ``puf8x8`` labels every ``q_R_C`` and ``qb_R_C`` on its met1 pad in the top cell, and ``tests/test_arrays.py`` holds that each label is there once and that no subcell carries a label. The fingerprint bench and the pullup_widened fault are not built yet.
    * - 3
      - One power-up of two schematic 8x8 arrays took 70 CPU-s to 7 us, and the real window is at least 11 us.
        The planned 180 power-ups came to 315 CPU-min, which is 158 min on 2 cores.
@@ -42,7 +42,7 @@ Findings of the design review
        One power-up of two extracted chips is timed first against a budget of 40 s, and the budget table totals about 150 CPU-min.
        A 4 us tau was not taken because it leaves only 25 % margin to the 2 us floor at the fast crossing.
      - A timed ``signoff sim`` of one power-up, recorded in the fingerprint issue, and the duration of CI.
-     - Not built yet (fingerprint bench).
+     - Not built yet (fingerprint bench). The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches.
    * - 4
      - A 6T cell that is an exact mirror image about a line shorts Q to QB where the cross-coupling wire meets the centre line.
        Breaking the mirror with one crossover on li1 and the other on met1 gives every cell the same bias.
@@ -50,7 +50,7 @@ Findings of the design review
      - The cell is drawn point-symmetric, so a rotation by 180 degrees maps Q onto QB and the two crossovers onto each other.
        The symmetry check compares extracted C(Q) with C(QB) and C(BL) with C(BLB) within 1 %.
      - The symmetry check and its tests, on the extracted bitcell.
-     - Exists. CI runs it through ``make test``.
+     - Exists for the bitcell and for every cell of the extracted ``puf8x8``, with a limit of 2 % on the spread of C(q) across the array. CI runs both through ``make test``.
    * - 5
      - The plain per-cell min-entropy estimate is biased low.
        Ideal cells average 0.775 at 20 chips and 0.922 at 200, and at 200 chips a true 2 % bias misses 0.9 in 9 % of runs.
@@ -82,7 +82,7 @@ Findings of the design review
      - Bit ``r * cols + c``.
        ``kutsel block puf`` refuses any array other than 8x8, and names the accepted size, until ``pufio`` is parameterised.
      - CLI tests of ``kutsel block puf``.
-     - Not built yet (top macro ``puf``).
+     - Part built. ``tests/test_arrays.py`` holds the map at 16 columns, both as a formula and against the place of each cell's storage label in the layout. The CLI test of ``kutsel block puf`` waits for the top macro.
    * - 9
      - Noise amplitude sized at one temperature is wrong at the others, because thermal noise density is 1.33 times larger at 125 C and 0.78 times at -40 C before gm changes.
      - low

@@ -1,6 +1,6 @@
 # kutsel
 
-kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t` is built so far.
+kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t` and the array `puf8x8` are built so far.
 
 ## Getting started
 
@@ -47,15 +47,18 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | Module | Contents |
 |---|---|
 | `kutsel.tech` | layer numbers from the kit's KLayout layer properties, the rule values the generators use (each with the kit's rule name), device limits |
-| `kutsel.circuit` | circuit model (ports, kit devices with sizes) and SPICE writer |
+| `kutsel.circuit` | circuit model (ports, kit devices with sizes, instances) and SPICE writer |
 | `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads, `mosfet` (an `nfet_01v8` or `pfet_01v8` with fingers, implant and well) and `tap` (a ptap or ntap with its contacts, implant and well) |
-| `kutsel.cells` | the bitcell `puf6t` |
-| `kutsel.export` | GDS (without timestamps), SPICE and PNG preview |
+| `kutsel.grids` | the laygo2 set-up for SKY130: placement grids, met1/met2 and met2/met3 routing grids with their via templates, and `Library`, which wraps the project's own drawings as laygo2 templates |
+| `kutsel.prims` | `tap_row`, a row of n-well and substrate ties with VDDA and VSS rails that abuts a row of bitcells |
+| `kutsel.cells` | the bitcell `puf6t` and its dummy `puf6t_dummy` |
+| `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
+| `kutsel.export` | laygo2 design to klayout.db layout, GDS (without timestamps), SPICE and PNG preview |
 | `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
 | `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
 
-laygo2 is not used yet. Every shape so far is placed on klayout.db directly. laygo2 grids arrive with the array generator, and `kutsel.grids` and `kutsel.prims` do not exist yet.
+Leaf cells are drawn on klayout.db, and blocks are placed and routed on laygo2 grids. The array places its cells, tap rows and vias as laygo2 instances, and routes its edge straps, rail extensions and bitline ends on laygo2 routing grids. Device shapes, contacts and the shapes inside a leaf cell are drawn with `kutsel.draw` on klayout.db, because their rule-driven offsets (enclosures on two sides, implant growth to minimum width) do not lie on any routing track. laygo2 has no KLayout interface, and its own GDS writer drops instance mirroring, so `kutsel.export.to_layout` translates a laygo2 design into a klayout.db cell, drawing each template's cell once.
 
 ## Bitcell puf6t
 
@@ -79,16 +82,42 @@ The pull-ups sit in n-well bands along the top and bottom edges, which merge wit
 
 The bitcell report (`doc/puf6t.rst`) gives its floorplan, the measured figures and how each was cross-checked. The cell is 2.33 um by 3.62 um (8.43 um2, from `signoff run signoff/puf.toml`), and no shape lies outside that box. Shapes that meet the cell edge (wells, implants, rails) merge with those of a mirrored neighbour, and no contact or via lies on an edge, so the cell tiles with every other row and column mirrored.
 
+## Array puf8x8
+
+```
+kutsel array puf6t --rows 8 --cols 8 -o build/puf8x8.gds
+```
+
+This writes `build/puf8x8.gds`, `build/puf8x8.spice` and `build/puf8x8.png`, and the top cell takes the name of the file. Sizes from 1x1 to 16x16 are accepted. A size of 0, over 16, negative or not a whole number, an unknown bitcell, or an output that cannot be written stops the command with a message, and no file is written. Files are written in a scratch folder and moved into place, so a write that fails part way leaves nothing behind. Two runs give byte-identical GDS.
+
+The active cells are surrounded by a ring of dummy cells, so every active cell has the same neighbours. Every other row and column is mirrored. Tap rows along the top and bottom tie the n-well and substrate, and edge strips on the left and right carry vertical met2 straps for VDDA and VSS. Together with the met3 rails of every row and tap row they form the supply grid.
+
+| Port | Layer | Use |
+|---|---|---|
+| WL0 to WL7 | met3, left edge | wordlines, one per row, running horizontally |
+| BL0/BLB0 to BL7/BLB7 | met2, bottom edge | bitline pairs, one per column, running vertically |
+| VDDA | met3, left edge | switched array supply |
+| VSS | met3, left edge | ground and substrate |
+
+Bit `r * cols + c` of the fingerprint is the cell in row r, column c, with row 0 at the bottom and column 0 at the left. Its storage nets are `q_r_c` and `qb_r_c`, in the array's circuit and as met1 labels in the top cell, so a bench can reach them by name on the extracted netlist. The bitcells inside the array carry no labels, because a flattened layout would otherwise hold many nets of the same name.
+
+The dummy `puf6t_dummy` has the shapes of the bitcell except in four places of each half. Its wordline gates are tied to VSS on met1 and the wordline rail passes over it without a via, its latch supply is tied to VSS through a via at the cell centre, and its well tie is cut from the latch supply, because the well is shared with the active rows. Nothing in it switches at power-up, which keeps the array's simulation cost to that of its active cells. The bitlines of the dummy columns are tied to VSS in the tap rows, and the wordline rails of the dummy rows are tied to the VSS straps.
+
+The 8x8 array is 27.7 um by 39.8 um (1102.5 um2, from `signoff run signoff/puf.toml`). Its extracted C(q_r_c) is 0.876 to 0.878 fF against 0.865 fF for the bitcell alone.
+
 ## Sign-off and checks
 
-`signoff/puf.toml` includes `signoff/puf.limits.toml`, an unchanged copy of the locked specification, and lists the cells, benches and committed views. `views/puf6t.spice` is written by `kutsel cell puf6t` and must equal the one just built.
+`signoff/puf.toml` includes `signoff/puf.limits.toml`, an unchanged copy of the locked specification, and lists the cells, benches and committed views. `views/puf6t.spice` is written by `kutsel cell puf6t` and `views/puf8x8.spice` by `kutsel array puf6t --rows 8 --cols 8`, and each must equal the one just built.
 
 | Bench or check | File | What it measures |
 |---|---|---|
 | read margin | `benches/snm.sp` | `read_snm_mv`, the smaller lobe of the butterfly with WL high and both bitlines at VDD, found by rotating the axes |
 | second read margin method | `benches/snm_square.py` | the largest square found directly from the two exported curves, run after every read margin run |
 | symmetry | `checks/symmetry.py` | extracted C(Q) against C(QB) and C(BL) against C(BLB), failing above 1 % |
+| array symmetry | `checks/symmetry.py --rows 8 --cols 8` | extracted C(q_r_c) against C(qb_r_c) in every cell of `puf8x8`, failing above 1 %, and each C(q_r_c) against the mean of all cells, failing above 2 % of the mean |
 | noise table | `checks/noise_table.py` | the tt noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at 0.45 V, failing outside 0.8 to 1.6 times either |
+
+The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
 
 `make signoff CORNERS="tt ss ff" MC=40` runs `signoff run signoff/puf.toml`. With other corners or sample counts it also runs the benches through `signoff sim` at those corners and counts and says that this part is no sign-off.
 
@@ -101,5 +130,5 @@ make noise-tables    # rewrite studies/noise/*.tsv
 make study-cell      # tables against a fresh run, hand check, floating nodes, offset study
 ```
 
-`make study-cell` runs outside CI and takes about 10 CPU-hours, 1.3 hours on 8 cores. It installs matplotlib, shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
+`make study-cell` runs outside CI and takes about 10 CPU-hours, 1.3 hours on 8 cores. It shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
 
