@@ -20,31 +20,24 @@ HEIGHT = 3620
 
 
 def circuit(sizes=SIZES):
-    cell = Circuit(NAME, list(PORTS))
-    w, l = sizes["pull_up"]
-    cell.mosfet("PU1", "pfet_01v8", "Q", "QB", "VDDA", "VDDA", w, l)
-    cell.mosfet("PU2", "pfet_01v8", "QB", "Q", "VDDA", "VDDA", w, l)
-    w, l = sizes["pull_down"]
-    cell.mosfet("PD1", "nfet_01v8", "Q", "QB", "VSS", "VSS", w, l)
-    cell.mosfet("PD2", "nfet_01v8", "QB", "Q", "VSS", "VSS", w, l)
-    w, l = sizes["access"]
-    cell.mosfet("PG1", "nfet_01v8", "BL", "WL", "Q", "VSS", w, l)
-    cell.mosfet("PG2", "nfet_01v8", "BLB", "WL", "QB", "VSS", w, l)
-    return cell
+    return _latch(Circuit(NAME, list(PORTS)), sizes, wordline="WL", supply="VDDA")
 
 
 def dummy_circuit(sizes=SIZES):
     """The edge cell of an array: the same devices with the gates of the access pair and the latch supply at VSS."""
-    cell = Circuit(DUMMY, list(DUMMY_PORTS))
+    return _latch(Circuit(DUMMY, list(DUMMY_PORTS)), sizes, wordline="VSS", supply="VSS")
+
+
+def _latch(cell, sizes, wordline, supply):
     w, l = sizes["pull_up"]
-    cell.mosfet("PU1", "pfet_01v8", "Q", "QB", "VSS", "VDDA", w, l)
-    cell.mosfet("PU2", "pfet_01v8", "QB", "Q", "VSS", "VDDA", w, l)
+    cell.mosfet("PU1", "pfet_01v8", "Q", "QB", supply, "VDDA", w, l)
+    cell.mosfet("PU2", "pfet_01v8", "QB", "Q", supply, "VDDA", w, l)
     w, l = sizes["pull_down"]
     cell.mosfet("PD1", "nfet_01v8", "Q", "QB", "VSS", "VSS", w, l)
     cell.mosfet("PD2", "nfet_01v8", "QB", "Q", "VSS", "VSS", w, l)
     w, l = sizes["access"]
-    cell.mosfet("PG1", "nfet_01v8", "BL", "VSS", "Q", "VSS", w, l)
-    cell.mosfet("PG2", "nfet_01v8", "BLB", "VSS", "QB", "VSS", w, l)
+    cell.mosfet("PG1", "nfet_01v8", "BL", wordline, "Q", "VSS", w, l)
+    cell.mosfet("PG2", "nfet_01v8", "BLB", wordline, "QB", "VSS", w, l)
     return cell
 
 
