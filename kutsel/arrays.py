@@ -162,12 +162,11 @@ def design(rows, cols, name=None):
     top = Design(name=name or cell_name(rows, cols), libname=grids.LIBRARY)
 
     # templates of the project's own drawings
-    bitcell = library.wrap(lambda layout: puf6t.layout(layout, labels=False), puf6t.WIDTH, puf6t.HEIGHT,
-                           puf6t.NAME, puf6t.PORTS)
-    dummy = library.wrap(puf6t.dummy_layout, puf6t.WIDTH, puf6t.HEIGHT, puf6t.DUMMY, puf6t.DUMMY_PORTS)
+    bitcell = library.wrap(lambda layout: puf6t.layout(layout, labels=False), puf6t.WIDTH, puf6t.HEIGHT, puf6t.NAME)
+    dummy = library.wrap(puf6t.dummy_layout, puf6t.WIDTH, puf6t.HEIGHT, puf6t.DUMMY)
     stacks = [EDGE + j * puf6t.WIDTH + puf6t.WIDTH // 2 for j in range(cols + 2)]
     taps = library.wrap(lambda layout: prims.tap_row(plan.width, stacks, layout=layout), plan.width,
-                        prims.TAP_PLAN.height, prims.TAP_ROW, prims.TAP_ROW_PORTS)
+                        prims.TAP_PLAN.height, prims.TAP_ROW)
 
     # cells on a grid of the bitcell pitch, mirrored every other row and column
     cells = grids.placement("cells", puf6t.WIDTH, puf6t.HEIGHT, EDGE, prims.TAP_PLAN.height)

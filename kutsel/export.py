@@ -39,11 +39,11 @@ def check_writable(path):
 TRANSFORMS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 
 
-def _layer(layout, layers, name):
+def _layer(layout, name):
     key = tuple(str(part) for part in name)
-    if key not in layers:
+    if key not in LAYERS:
         raise ExportError(f"laygo2 layer {list(key)} has no SKY130 layer")
-    layer = layers[key]
+    layer = LAYERS[key]
     return layout.layer(layer.number, layer.datatype)
 
 
@@ -75,16 +75,16 @@ def to_layout(design, library, layout=None):
                 x0, x1 = x0 - element.hextension, x1 + element.hextension
                 y0, y1 = y0 - element.vextension, y1 + element.vextension
             box = db.Box(int(x0), int(y0), int(x1), int(y1))
-            if box.empty() or box.width() == 0 or box.height() == 0:
+            if box.width() == 0 or box.height() == 0:
                 raise ExportError(f"{design.cellname}: empty shape {element.name} on {list(element.layer)}")
-            top.shapes(_layer(layout, LAYERS, element.layer)).insert(box)
+            top.shapes(_layer(layout, element.layer)).insert(box)
             if isinstance(element, Pin):
                 metal = str(element.layer[0])
                 text = db.Text(element.netname, db.Trans(box.center().x, box.center().y))
-                top.shapes(_layer(layout, LAYERS, (metal, "label"))).insert(text)
+                top.shapes(_layer(layout, (metal, "label"))).insert(text)
         elif isinstance(element, Text):
             x, y = (int(value) for value in element.xy)
-            top.shapes(_layer(layout, LAYERS, element.layer)).insert(db.Text(element.text, db.Trans(x, y)))
+            top.shapes(_layer(layout, element.layer)).insert(db.Text(element.text, db.Trans(x, y)))
         else:
             raise ExportError(f"{design.cellname}: cannot export {element.__class__.__name__} {element.name}")
     return drawing

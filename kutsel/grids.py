@@ -2,7 +2,6 @@
 
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin
 from laygo2.object.template import NativeInstanceTemplate
 
 from kutsel import tech
@@ -43,20 +42,17 @@ class Library:
         self.templates = {}
         self.drawers = {}
 
-    def add(self, name, bbox, draw, pins=None):
+    def add(self, name, bbox, draw):
         if name in self.templates:
             return self.templates[name]
-        template = NativeInstanceTemplate(libname=LIBRARY, cellname=name, bbox=np.asarray(bbox), pins=pins or {})
+        template = NativeInstanceTemplate(libname=LIBRARY, cellname=name, bbox=np.asarray(bbox), pins={})
         self.templates[name] = template
         self.drawers[name] = draw
         return template
 
-    def wrap(self, drawing_function, width, height, name, ports=()):
+    def wrap(self, drawing_function, width, height, name):
         """Wrap one of the project's own drawings as a template of the given pitch."""
-        pins = {}
-        for port in ports:
-            pins[port] = Pin(xy=np.array([[0, 0], [0, 0]]), layer=["met1", "pin"], netname=port)
-        return self.add(name, [[0, 0], [width, height]], drawing_function, pins)
+        return self.add(name, [[0, 0], [width, height]], drawing_function)
 
     def via(self, kind, width, height):
         """A via of as many cuts as fit in width by height nm, with its landing pads."""
@@ -94,17 +90,13 @@ def placement(name, pitch_x, pitch_y, offset_x=0, offset_y=0):
     for value in (pitch_x, pitch_y, offset_x, offset_y):
         if value % tech.GRID_NM:
             raise GridError(f"{name}: {value} nm is off the {tech.GRID_NM} nm grid")
-    vertical = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[offset_x % pitch_x])
-    horizontal = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[offset_y % pitch_y])
-    grid = PlacementGrid(name=name, vgrid=vertical, hgrid=horizontal)
-    # Keep the offset of the first point, because laygo2 folds it into the period
-    grid.first = (offset_x - offset_x % pitch_x, offset_y - offset_y % pitch_y)
-    return grid
 
-
-def place_point(grid, m, n):
-    x, y = grid[m, n]
-    return int(x + grid.first[0]), int(y + grid.first[1])
+    # laygo2 folds an offset into one period, which would move every point
+    if not (0 <= offset_x < pitch_x and 0 <= offset_y < pitch_y):
+        raise GridError(f"{name}: offset ({offset_x}, {offset_y}) nm must lie within one pitch")
+    vertical = OneDimGrid(name=f"{name}_x", scope=[0, pitch_x], elements=[offset_x])
+    horizontal = OneDimGrid(name=f"{name}_y", scope=[0, pitch_y], elements=[offset_y])
+    return PlacementGrid(name=name, vgrid=vertical, hgrid=horizontal)
 
 
 def _metal_width(metal, width):

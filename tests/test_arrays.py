@@ -175,3 +175,14 @@ def test_export_keeps_mirrors():
             assert (box.bottom - prims.TAP_PLAN.height) % puf6t.HEIGHT == 0
     assert transforms == {"r0", "m0", "m90", "r180"}
     assert drawing.bbox() == db.Box(0, 0, arrays.Floorplan(1, 1).width, arrays.Floorplan(1, 1).height)
+
+
+def test_placement_offset_within_one_pitch():
+    grid = grids.placement("ok", 2330, 3620, 2325, 0)
+    assert list(grid[1, 0]) == [2325 + 2330, 0]
+    with pytest.raises(grids.GridError, match="within one pitch"):
+        grids.placement("bad", 2330, 3620, 2330, 0)
+    with pytest.raises(grids.GridError, match="within one pitch"):
+        grids.placement("bad", 2330, 3620, 0, -5)
+    with pytest.raises(grids.GridError, match="off the 5 nm grid"):
+        grids.placement("bad", 2330, 3620, 3, 0)
