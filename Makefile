@@ -5,7 +5,7 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CELLS := puf6t
 ARRAYS := puf8x8
-BENCHES := snm
+BENCHES := snm fingerprint
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
@@ -33,14 +33,19 @@ LIBRARY := $(shell find kutsel -name '*.py')
 
 layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds)
 
+# Draw from the sources in this folder with python -m, not the kutsel script,
+# because a copied .venv (as in a fault run) still points at the tree it was
+# installed from.
+KUTSEL := $(BIN)/python -m kutsel.cli
+
 # redraw a cell only when the library has changed since
 $(CELLS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
 	@echo "== kutsel cell $*"
-	kutsel cell $* -o $@
+	$(KUTSEL) cell $* -o $@
 
 build/puf8x8.gds: $(LIBRARY) | install
 	@echo "== kutsel array puf6t --rows 8 --cols 8"
-	kutsel array puf6t --rows 8 --cols 8 -o $@
+	$(KUTSEL) array puf6t --rows 8 --cols 8 -o $@
 
 test: layouts unit checks signoff pending
 
@@ -66,10 +71,14 @@ checks: layouts extracted
 signoff: layouts
 	@echo "== signoff run $(CONFIG)"
 	signoff run $(CONFIG)
+	@echo "== fingerprint figures recomputed from the exported power-up states"
+	python checks/fingerprint_states.py build/signoff/puf/spec/fingerprint
 	@if [ "$(strip $(CORNERS))" != "$(LOCKED_CORNERS)" ] || [ "$(strip $(MC))" != "$(LOCKED_MC)" ]; then \
 	  echo "== signoff sim at corners '$(strip $(CORNERS))' with $(MC) samples: this part is no sign-off"; \
-	  signoff sim $(CONFIG) $(BENCHES) --out build/signoff/puf.extra \
-	    --corner "$$(echo $(CORNERS) | tr ' ' ',')" --samples $(MC) || exit 1; \
+	  for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --out build/signoff/puf.extra.$$bench \
+	      --corner "$$(echo $(CORNERS) | tr ' ' ',')" --samples $(MC) || exit 1; \
+	  done; \
 	fi
 
 pending:

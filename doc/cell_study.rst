@@ -467,7 +467,7 @@ Below about 0.45 V the kit's noise lies under the shot noise of the cell's curre
      - 7.70
      - 1
 
-At ff and -40 C these currents are mostly junction leakage, for which the kit's model gives no noise. The raise adds 55 % at tt and 42 % at ff to the variance at the probe, which would widen the curves by a fifth to a quarter. The study and its tables use the kit's noise as it stands. Which density the fingerprint bench takes below 0.45 V is an open item, written in the reason of the pending row ``puf:spec:hd_intra``.
+At ff and -40 C these currents are mostly junction leakage, for which the kit's model gives no noise. The raise adds 55 % at tt and 42 % at ff to the variance at the probe, which would widen the curves by a fifth to a quarter. The study and its tables use the kit's noise as it stands. The fingerprint bench takes the same tables. Whether they are raised below 0.45 V is an open item, written in the reason of the pending row ``kutsel:study:fingerprint``.
 
 Running the study
 -----------------

@@ -33,7 +33,7 @@ Findings of the design review
      - The storage nets are named ``q_R_C`` and ``qb_R_C`` and labelled on metal in the top cells of ``puf8x8`` and ``puf``.
        The pullup_widened entry lands only after ``signoff sim`` on a patched copy shows the sources attached.
      - ``signoff sim`` of the fingerprint bench on the patched copy, and the fault entry itself.
-     - Part built. The array ``puf8x8`` labels every ``q_R_C`` and ``qb_R_C`` on its met1 pad in the top cell, and ``tests/test_arrays.py`` holds that each label is there once and that no subcell carries a label. The fingerprint bench and the pullup_widened fault are not built yet.
+     - Exists. The array ``puf8x8`` labels every ``q_R_C`` and ``qb_R_C`` on its met1 pad in the top cell, and ``tests/test_arrays.py`` holds that each label is there once and that no subcell carries a label. The fingerprint bench fails a run when a storage net of its list reaches no device of the netlist it is given. ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 2`` on a copy with ``tests/faults/pullup_widened.patch`` applied ran with every node resolved, hw_pct 77.3 and 80.5 % and hd_intra_pct up to 1.6 %, so the sources reach the faulted nets. ``signoff run`` catches the fault through the hw row.
    * - 3
      - One power-up of two schematic 8x8 arrays took 70 CPU-s to 7 us, and the real window is at least 11 us.
        The planned 180 power-ups came to 315 CPU-min, which is 158 min on 2 cores.
@@ -42,7 +42,7 @@ Findings of the design review
        One power-up of two extracted chips is timed first against a budget of 40 s, and the budget table totals about 150 CPU-min.
        A 4 us tau was not taken because it leaves only 25 % margin to the 2 us floor at the fast crossing.
      - A timed ``signoff sim`` of one power-up, recorded in the fingerprint issue, and the duration of CI.
-     - Not built yet (fingerprint bench). The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches.
+     - Exists, over budget. One sample of two extracted chips with dummy rings and two power-ups takes 205 to 240 CPU-s at ss (see the fingerprint report, Cost). The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches, but its 432 transistors are still evaluated at every time point.
    * - 4
      - A 6T cell that is an exact mirror image about a line shorts Q to QB where the cross-coupling wire meets the centre line.
        Breaking the mirror with one crossover on li1 and the other on met1 gives every cell the same bias.
@@ -96,7 +96,7 @@ Findings of the design review
      - CI is budgeted for 2 cores, with about 100 CPU-min for signoff and at most 33 s for a fingerprint sample.
        The sample meets it through the NT chosen at the fastest corner and a second ``tran`` in place of ``reset``.
      - The timed sample of the fingerprint bench, and the duration of CI on a clean clone.
-     - Not built yet (fingerprint bench). The cell study gives 0.21 CPU-s for one power-up of one cell at ff with NT = 4 ns.
+     - Not met. A fingerprint sample takes about six times the 33 s budget (see the fingerprint report, Cost), so CI on 2 cores takes longer than 60 minutes. The figures go to the next design review.
    * - 11
      - The fingerprint timing was taken on a faster ramp and a smaller netlist than CI runs.
        Behind the ramp gate VDDA passes 1.0 V about 14 us after PWR_EN, and the dummy ring, periphery and gate were left out.
@@ -104,7 +104,7 @@ Findings of the design review
      - The real bench is timed at the slowest corner when first built and again when it holds ``puf``.
        Over 33 s goes to the next review, with a VDDA source that replays the extracted ramp as the fallback.
      - The two timed samples, in the fingerprint and top macro issues.
-     - Not built yet (fingerprint bench and top macro ``puf``).
+     - Timed for the bench on ``puf8x8`` with a source ramp, over budget (see the fingerprint report, Cost). Not built yet for the top macro ``puf``.
    * - 12
      - A hand check of the noise table at full supply alone cannot see an error in the entries near 0.45 V, which are about 1e5 times smaller.
        A 1 Gohm hold resistor adds 66 % at 0.4 V and nothing visible at 1.8 V.
@@ -125,8 +125,8 @@ Findings of the design review
      - medium
      - Every deck outside signoff sets ``.option seed``, and later power-ups are a second ``tran``.
        A test compares one device current in the first and the last power-up.
-     - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, and the same test in ``make fingerprint`` when it is built.
-     - Exists for the cell study. Not built yet for ``make fingerprint``.
+     - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, the PU1 current check of the fingerprint bench with ``test_seeded_runs_repeat_and_keep_their_mismatch`` in ``tests/test_fingerprint_bench.py``, and the same test in ``make fingerprint`` when it is built.
+     - Exists for the cell study and the fingerprint bench. Not built yet for ``make fingerprint``.
 
 Cases found by reading the plan
 -------------------------------
@@ -164,8 +164,8 @@ Cases found by reading the plan
      - Noise model of the fingerprint bench
      - During the ramp, scale each source with the density that ``.noise`` gives at the present VDDA.
        Check that the rms noise of a floating node stays at or below sqrt(kT/C).
-     - Exists for the cell study. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). The fingerprint bench is not built yet.
-     - ``puf:spec:hd_intra``
+     - Exists for the cell study and the fingerprint bench. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). Whether the tables are raised to 2 q (I_PD + I_PU) below 0.45 V is not decided yet.
+     - ``kutsel:study:fingerprint``
    * - 4
      - When PWR_EN rises, the gate falls from VDD to its plateau near 1.25 V, and VDDA follows it through the gate-to-VDDA capacitor (about 5 pF against well under 1 pF of array rail).
        VDDA is pulled about 0.5 V below ground and forward-biases the array n-wells just before the cells decide, which the 10 to 90 % ramp row does not see.

@@ -10,6 +10,9 @@ from kutsel import grids, prims
 from kutsel.circuit import Circuit, Instance
 from kutsel.cells import puf6t
 
+# The bit map is kept with the fingerprint code, which the benches import without laygo2.
+from kutsel.fingerprint import bit_index, storage_nets  # noqa: E402, F401
+
 MAX_SIZE = 16
 
 # edge strip on each side, nm; the VDDA strap lies outside the VSS strap
@@ -39,15 +42,6 @@ def check_size(rows, cols):
             raise ArrayError(f"--{name} must be a whole number from 1 to {MAX_SIZE}, not {value!r}")
         if not 1 <= value <= MAX_SIZE:
             raise ArrayError(f"--{name} must be from 1 to {MAX_SIZE}, not {value}")
-
-
-def bit_index(row, col, cols):
-    """The fingerprint bit of the cell at row, col."""
-    return row * cols + col
-
-
-def storage_nets(row, col):
-    return f"q_{row}_{col}", f"qb_{row}_{col}"
 
 
 @dataclass(frozen=True)

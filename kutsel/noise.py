@@ -10,6 +10,11 @@ ELECTRON = 1.602176634e-19
 COLUMNS = ("vdda_v", "trip_v", "density_a2_hz", "flicker_corner_hz")
 KINDS = ("trrandom", "trnoise")
 
+# supply ramp of a power-up: linear from 0 V, 10 to 90 % in 10 us
+RAMP = 12.5e-6
+# noise time step NT, chosen at ff and -40 C by the cell study
+STEP = 4e-9
+
 
 class TableError(ValueError):
     pass

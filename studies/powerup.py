@@ -14,15 +14,13 @@ from kutsel.cells import puf6t  # noqa: E402
 EXTRACTED = ROOT / "build" / "extracted" / "puf6t.spice"
 TABLES = ROOT / "studies" / "noise"
 STUDY_CELL = "puf6t_offset"
-# supply ramp: linear from 0 V, 10 to 90 % in 10 us
-RAMP = 12.5e-6
+RAMP = noise.RAMP
 # a power-up ends once VDDA passes this
 END_VDDA = 1.0
 NOISE_FROM_VDDA = 0.0
 # a resolved cell has its nodes this share of VDDA apart
 RESOLVED = 0.8
-# noise time step NT, chosen at ff and -40 C by the cell study
-STEP = 4e-9
+STEP = noise.STEP
 PAIRS = {"pmos": "PU1", "nmos": "PD1"}
 
 OUTCOME = re.compile(r"^outcome (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)

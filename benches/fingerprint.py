@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Fingerprint bench of two extracted puf8x8 chips."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kutsel import fingerprint, noise, spice  # noqa: E402
+
+CELL = "puf8x8"
+ROWS = COLS = 8
+CHIPS = ("a", "b")
+POWER_UPS = 2
+# the ramp and the noise step of the cell study
+RAMP = noise.RAMP
+STEP = noise.STEP
+# every cell of two extracted arrays has decided by VDDA = 0.7 V (Power-up and noise model)
+END_VDDA = 1.0
+KIND = "trrandom"
+EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
+TABLES = ROOT / "studies" / "noise"
+# The PU1 current is read before the noise gate opens at half a step, so that
+# it depends on the mismatch draw alone.
+CURRENT_AT = STEP / 4
+FIGURES = ("hw_pct", "hd_inter_pct", "hd_intra_pct")
+# KLU takes about 28 % less CPU than the default solver on this deck, but it
+# rounds each tran differently. The PU1 current read above lies far below
+# abstol and moved by up to 8e-4 of its value between power-ups at tt, while
+# another mismatch draw moved it by a factor of about 2 in the first samples.
+OPTIONS = "klu"
+CURRENT_AGREE = 1e-2
+# the deck prints its figures with six significant digits
+AGREE = 1e-3
+
+
+USAGE = """Power up two extracted puf8x8 chips, A and B, twice and print hw_pct, hd_inter_pct and hd_intra_pct.
+
+Under signoff this is a bench command and reads the corner, header and
+netlist from SIGNOFF_*. Outside signoff give a corner and a run folder:
+
+    python3 benches/fingerprint.py --corner tt --seed 3 --mismatch -o build/fingerprint/tt_3
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def ports():
+    """The port list of a chip: wordlines and bitlines at 0 V, then VDDA and ground."""
+    held = ["0"] * (ROWS + 2 * COLS)
+    return " ".join(held + ["vdda", "0"])
+
+
+def storage(chip):
+    """Hierarchical storage nets of one chip in bit order, Q then QB."""
+    cells = sorted(((row, col) for row in range(ROWS) for col in range(COLS)),
+                   key=lambda cell: fingerprint.bit_index(*cell, COLS))
+    q = [f"x{chip}.{fingerprint.storage_nets(row, col)[0]}" for row, col in cells]
+    qb = [f"x{chip}.{fingerprint.storage_nets(row, col)[1]}" for row, col in cells]
+    return q, qb
+
+
+def pull_up(netlist):
+    """Name the PU1 device of cell 0,0 of chip A, and check that every storage net is in the netlist.
+
+    PU1 is the PMOS from VDDA to q_0_0 gated by qb_0_0. A storage net that the
+    netlist lacks would leave its noise source on a new floating node.
+    """
+    q, qb = fingerprint.storage_nets(0, 0)
+    inside = False
+    found = []
+    nets = set()
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == CELL
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside and fields[0][0] in "Xx" and len(fields) >= 6:
+            drain, gate, source, body, model = fields[1:6]
+            nets.update((drain, gate, source, body))
+            if "pfet" in model and gate == qb and {drain, source} == {q, "VDDA"}:
+                found.append((fields[0].lower(), model.lower()))
+    missing = [net for row in range(ROWS) for col in range(COLS) for net in fingerprint.storage_nets(row, col)
+               if net not in nets]
+    if missing:
+        raise BenchError(f"{netlist}: {len(missing)} storage nets reach no device, the first {missing[0]}")
+    if len(found) != 1:
+        raise BenchError(f"{netlist}: {len(found)} devices match PU1 of cell 0,0, where one is needed")
+    name, model = found[0]
+    return f"@m.xa.{name}.m{model}[id]"
+
+
+def stop_time(vdd):
+    """The time at which the linear ramp passes END_VDDA."""
+    if not END_VDDA < vdd:
+        raise BenchError(f"VDD {vdd:g} V does not pass {END_VDDA:g} V")
+    return RAMP * END_VDDA / vdd
+
+
+def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, options=OPTIONS):
+    """Write the deck. `includes` are lines that bring in the models and the cell."""
+    if power_ups < 2:
+        raise BenchError(f"{power_ups} power-ups; the figures need at least two")
+    stop = stop_time(vdd)
+    nodes = {chip: storage(chip) for chip in CHIPS}
+    lines = [title, *includes]
+    if options:
+        lines.append(f".option {options}")
+    lines.append("* two chips; wordlines and bitlines at 0 V")
+    lines += [f"X{chip} {ports()} {CELL}" for chip in CHIPS]
+    lines.append(f"Vdda vdda 0 pwl(0 0 {RAMP:g} {vdd:g})")
+    every = [node for chip in CHIPS for pair in nodes[chip] for node in pair]
+    lines += noise.source_lines(every, "vdda", table, STEP, kind, 0.0)
+    bits = ROWS * COLS
+    lines += [".control", "save v(vdda) " + " ".join(f"v({node})" for node in every) + f" {current}"]
+    for index in range(1, power_ups + 1):
+        state = f"powerup_{index}.txt"
+        lines += [
+            f"* power-up {index}",
+            f"tran {STEP:g} {stop:.6e}",
+            f"set p{index} = $curplot",
+            "let last = length(time) - 1",
+            f"meas tran current_{index} find {current} at={CURRENT_AT:g}",
+            "let fvdda = v(vdda)[last]",
+            f"echo vdda $&fvdda > {state}",
+        ]
+        for chip in CHIPS:
+            for side, names in zip(("q", "qb"), nodes[chip]):
+                vector = f"{side}{chip}"
+                lines.append(f"let {vector} = vector({bits})")
+                lines += [f"let {vector}[{bit}] = v({name})[last]" for bit, name in enumerate(names)]
+                lines.append(f"echo {chip} {side} $&{vector} >> {state}")
+            lines += [
+                f"let d{chip} = q{chip} - qb{chip}",
+                f"let b{chip} = d{chip} gt 0",
+                f"let o{chip} = abs(d{chip}) lt {fingerprint.UNRESOLVED:g} * fvdda",
+            ]
+        lines.append("let open = " + " + ".join(f"mean(o{chip}) * {bits}" for chip in CHIPS))
+        lines.append(f"echo unresolved_{index} = $&open")
+    first = [f"{{$p1}}.b{chip}" for chip in CHIPS]
+    lines += [
+        "* figures from the final node voltages",
+        "let hw = 100 * (" + " + ".join(f"mean({vector})" for vector in first) + f") / {len(CHIPS)}",
+        f"let inter = 100 * mean({first[0]} ne {first[1]})",
+    ]
+    pairs = [f"mean({{$p1}}.b{chip} ne {{$p{index}}}.b{chip})" for chip in CHIPS
+             for index in range(2, power_ups + 1)]
+    lines.append("let intra = 100 * (" + " + ".join(pairs) + f") / {len(pairs)}")
+    lines += [
+        "echo deck_hw_pct = $&hw",
+        "echo deck_hd_inter_pct = $&inter",
+        "echo deck_hd_intra_pct = $&intra",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def table_for(corner, process=None, temp=None, vdd=None):
+    """Read the corner's noise table and refuse one made for other conditions."""
+    path = TABLES / f"{corner}.tsv"
+    table = noise.read_table(path)
+    for name, given, held in (("process", process, table.process), ("temperature", temp, table.temp),
+                              ("supply", vdd, table.vdd)):
+        if given is not None and str(given) != str(held) and not _same_number(given, held):
+            raise BenchError(f"{path} is made for {name} {held}, and this run is at {given}")
+    return table
+
+
+def _same_number(first, second):
+    try:
+        return abs(float(first) - float(second)) < 1e-9
+    except ValueError:
+        return False
+
+
+def evaluate(log, folder, power_ups=POWER_UPS):
+    """Read the deck's figures and recompute them from the exported states; return the figures."""
+    found = spice.figures(log)
+    for index in range(1, power_ups + 1):
+        open_cells = found.get(f"unresolved_{index}")
+        if open_cells is None or len(open_cells) != 1:
+            raise BenchError(f"the log gives no single unresolved_{index}")
+        if open_cells[0] != 0:
+            raise BenchError(f"power-up {index} left {open_cells[0]:g} storage node pairs unresolved")
+    second, by_chip = fingerprint.recompute(folder, CHIPS, ROWS * COLS, power_ups)
+    figures = {}
+    for name in FIGURES:
+        values = found.get(f"deck_{name}")
+        if values is None or len(values) != 1:
+            raise BenchError(f"the log gives no single deck_{name}")
+        if abs(values[0] - second[name]) > AGREE:
+            raise BenchError(f"{name}: the deck gives {values[0]:g} and the exported states {second[name]:g}")
+        figures[name] = values[0]
+    currents = [found.get(f"current_{index}") for index in range(1, power_ups + 1)]
+    if any(value is None or len(value) != 1 for value in currents):
+        raise BenchError("the log lacks a PU1 current of a power-up")
+    first = currents[0][0]
+    for index, value in enumerate(currents[1:], start=2):
+        if not abs(value[0] - first) <= CURRENT_AGREE * abs(first):
+            raise BenchError(f"the PU1 current of cell 0,0 of chip A is {first:g} A in power-up 1 and {value[0]:g} A "
+                             f"in power-up {index}; the mismatch draw was not kept")
+    for index, value in enumerate(currents, start=1):
+        figures[f"pu1_current_a_{index}"] = value[0]
+    return figures, by_chip
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=USAGE, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", help="run outside signoff at this corner of the specification")
+    parser.add_argument("--seed", type=int, default=1, help="mismatch and noise seed outside signoff")
+    parser.add_argument("--mismatch", action="store_true", help="draw mismatch outside signoff")
+    parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted puf8x8 outside signoff")
+    parser.add_argument("--power-ups", type=int, default=POWER_UPS)
+    parser.add_argument("--kind", choices=noise.KINDS, default=KIND, help="noise source")
+    parser.add_argument("-o", "--output", help="run folder outside signoff")
+    args = parser.parse_args(argv)
+
+    try:
+        if os.environ.get("SIGNOFF_DIR") and args.corner is None:
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            corner = os.environ["SIGNOFF_CORNER"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            table = table_for(corner, os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP"), vdd)
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
+            seed = os.environ.get("SIGNOFF_SEED") or "none"
+        else:
+            if args.corner is None or args.output is None:
+                parser.error("outside signoff give --corner and -o")
+            known = spice.corners()
+            if args.corner not in known:
+                parser.error(f"unknown corner {args.corner!r}; known: {', '.join(known)}")
+            info = known[args.corner]
+            folder = Path(args.output)
+            vdd = info.vdd
+            table = table_for(args.corner, info.process, info.temp, vdd)
+            netlist = args.netlist
+            if not Path(netlist).is_file():
+                raise BenchError(f"{netlist} is missing; run make extracted")
+            includes = spice.header("", info, [netlist], mismatch=args.mismatch, seed=args.seed)[1:]
+            corner = args.corner
+            seed = args.seed
+        title = f"fingerprint: two puf8x8 chips, {args.power_ups} power-ups, {corner}, seed {seed}, {args.kind}"
+        text = deck(title, includes, vdd, table, pull_up(netlist), args.power_ups, args.kind)
+        usage = {}
+        log = spice.run(text, folder, usage=usage)
+        figures, _ = evaluate(log, folder, args.power_ups)
+        figures["ngspice_cpu_s"] = usage["cpu_s"]
+    except (BenchError, spice.SpiceError, fingerprint.FingerprintError, noise.TableError, KeyError,
+            ValueError) as error:
+        print(f"fingerprint: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,242 @@
+"""Fingerprint bench: its deck, its evaluation and the check of exported states."""
+
+import importlib.util
+import shutil
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "fingerprint" / "tt_sample_1"
+EXTRACTED = ROOT / "build" / "extracted" / "puf8x8.spice"
+
+
+def load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+bench = load("fingerprint_bench", ROOT / "benches" / "fingerprint.py")
+states = load("fingerprint_states", ROOT / "checks" / "fingerprint_states.py")
+
+from kutsel import noise  # noqa: E402
+
+
+# the deck
+
+
+def tt_deck(**changes):
+    table = noise.read_table(ROOT / "studies" / "noise" / "tt.tsv")
+    arguments = dict(title="t", includes=[], vdd=1.8, table=table, current="@m.xa.x1.mp[id]")
+    arguments.update(changes)
+    return bench.deck(**arguments)
+
+
+def test_deck_holds_two_chips_with_a_source_on_every_storage_node():
+    text = tt_deck()
+    assert text.count("trrandom(2 4e-09 0 1 0)") == 256
+    for chip in "ab":
+        for name in ("q_0_0", "qb_0_0", "q_7_7", "qb_7_7", "q_3_5"):
+            assert f" 0 x{chip}.{name} I = " in text
+        assert f"X{chip} " + " ".join(["0"] * 24) + " vdda 0 puf8x8" in text
+    assert text.count("\ntran 4e-09 6.944444e-06\n") == 2
+    assert ".option klu" in text
+
+
+def test_deck_refuses_one_power_up():
+    with pytest.raises(bench.BenchError, match="at least two"):
+        tt_deck(power_ups=1)
+
+
+@pytest.mark.parametrize("vdd", [1.0, 0.9])
+def test_supply_that_never_passes_the_end(vdd):
+    with pytest.raises(bench.BenchError, match="does not pass"):
+        bench.stop_time(vdd)
+
+
+def test_stop_time_at_each_corner():
+    assert bench.stop_time(1.8) == pytest.approx(12.5e-6 / 1.8)
+    assert bench.stop_time(1.62) == pytest.approx(12.5e-6 / 1.62)
+
+
+def test_table_of_another_temperature_is_refused():
+    assert bench.table_for("ss", "ss", "125", 1.62).corner == "ss"
+    with pytest.raises(bench.BenchError, match="temperature"):
+        bench.table_for("ss", "ss", "-40", 1.62)
+    with pytest.raises(bench.BenchError, match="process"):
+        bench.table_for("tt", "ff", "27", 1.8)
+
+
+def test_table_of_an_unknown_corner_fails():
+    with pytest.raises(noise.TableError):
+        bench.table_for("nokit")
+
+
+# the PU1 device in the extracted netlist
+
+
+def extracted():
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extracted"
+    return EXTRACTED
+
+
+def test_pull_up_found_in_the_extracted_array():
+    name = bench.pull_up(extracted())
+    assert name.startswith("@m.xa.x") and name.endswith(".msky130_fd_pr__pfet_01v8[id]")
+
+
+def array_netlist(path, pull_ups=1, drop=None):
+    """Write a netlist with every storage pair on a device, and PU1 of cell 0,0 given `pull_ups` times."""
+    lines = [".subckt puf8x8 VDDA VSS"]
+    for row in range(8):
+        for col in range(8):
+            if (row, col) != drop:
+                lines.append(f"XD{row}{col} q_{row}_{col} qb_{row}_{col} VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15")
+    lines += ["X5 q_0_0 qb_0_0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"] * pull_ups
+    path.write_text("\n".join(lines + [".ends"]) + "\n")
+    return path
+
+
+def test_pull_up_of_a_made_netlist(tmp_path):
+    assert bench.pull_up(array_netlist(tmp_path / "n.spice")) == "@m.xa.x5.msky130_fd_pr__pfet_01v8[id]"
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_pull_up_missing_or_twice_fails(tmp_path, count):
+    with pytest.raises(bench.BenchError, match=f"{count} devices"):
+        bench.pull_up(array_netlist(tmp_path / "n.spice", pull_ups=count))
+
+
+@pytest.mark.parametrize("cell", [(7, 7), (3, 5)])
+def test_storage_net_missing_fails(tmp_path, cell):
+    with pytest.raises(bench.BenchError, match="2 storage nets reach no device"):
+        bench.pull_up(array_netlist(tmp_path / "n.spice", drop=cell))
+
+
+# evaluation of one run
+
+
+def case_run(tmp_path, **lines):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    figures = {"current_1": "6.229715e-15", "current_2": "6.234451e-15", "unresolved_1": "0",
+               "unresolved_2": "0", "deck_hw_pct": "53.125", "deck_hd_inter_pct": "43.75",
+               "deck_hd_intra_pct": "0.78125"}
+    figures.update(lines)
+    log = "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
+    return folder, log
+
+
+def test_evaluate_the_recorded_sample(tmp_path):
+    folder, log = case_run(tmp_path)
+    figures, bits = bench.evaluate(log, folder)
+    assert figures["hw_pct"] == 53.125 and figures["hd_intra_pct"] == 0.78125
+    assert len(bits["a"]) == 2 and len(bits["a"][0]) == 64
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("deck_hw_pct", "53.90625", "hw_pct: the deck gives"),
+    ("deck_hw_pct", "52.34375", "hw_pct: the deck gives"),
+    ("deck_hd_intra_pct", "0", "hd_intra_pct: the deck gives"),
+    ("deck_hd_inter_pct", None, "no single deck_hd_inter_pct"),
+    ("unresolved_2", "1", "left 1 storage node"),
+    ("unresolved_1", None, "no single unresolved_1"),
+    ("current_2", "6.30e-15", "mismatch draw was not kept"),
+    ("current_2", "6.16e-15", "mismatch draw was not kept"),
+    ("current_1", None, "lacks a PU1 current"),
+])
+def test_evaluate_fails(tmp_path, name, value, message):
+    folder, log = case_run(tmp_path, **{name: value})
+    with pytest.raises(bench.BenchError, match=message):
+        bench.evaluate(log, folder)
+
+
+def test_current_just_inside_the_agreement_passes(tmp_path):
+    folder, log = case_run(tmp_path, current_2=f"{6.229715e-15 * (1 + 0.99 * bench.CURRENT_AGREE):.7e}")
+    bench.evaluate(log, folder)
+
+
+# the second method: figures recomputed from the exported states
+
+
+def test_recorded_sample_agrees(capsys):
+    assert states.main([str(CASE)]) == 0
+    assert "1 of 1 runs agree" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("value", ["53.90625", "52.34375"])
+def test_printed_figure_one_bit_off_fails(tmp_path, value):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    log = folder / "command.log"
+    log.write_text(log.read_text().replace("hw_pct = 53.125", f"hw_pct = {value}"))
+    assert states.main([str(folder)]) == 1
+
+
+@pytest.mark.parametrize("damage", ["garble", "drop_state", "drop_log", "drop_figure"])
+def test_damaged_run_fails(tmp_path, damage):
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    if damage == "garble":
+        path = folder / "powerup_2.txt"
+        path.write_text(path.read_text().replace("vdda 1", "vdda 1 1", 1))
+    elif damage == "drop_state":
+        (folder / "powerup_2.txt").unlink()
+    elif damage == "drop_log":
+        (folder / "command.log").unlink()
+    else:
+        log = folder / "command.log"
+        log.write_text(log.read_text().replace("hd_inter_pct = 43.75\n", ""))
+    assert states.main([str(folder)]) == 1
+
+
+def test_folder_of_runs_with_one_bad_fails(tmp_path):
+    for name in ("tt_sample_1", "tt_sample_2"):
+        shutil.copytree(CASE, tmp_path / name)
+    assert states.main([str(tmp_path)]) == 0
+    (tmp_path / "tt_sample_2" / "powerup_1.txt").write_text("vdda 1\n")
+    assert states.main([str(tmp_path)]) == 1
+
+
+def test_folder_without_runs_fails(tmp_path):
+    assert states.main([str(tmp_path)]) == 1
+
+
+# whole runs in ngspice
+
+
+def run_bench(folder, seed):
+    code = bench.main(["--corner", "tt", "--seed", str(seed), "--mismatch", "-o", str(folder)])
+    return code, folder
+
+
+def test_seeded_runs_repeat_and_keep_their_mismatch(tmp_path, capsys):
+    extracted()
+    # two runs of one seed and one of another, side by side, one thread each
+    jobs = [(tmp_path / "once", 3), (tmp_path / "again", 3), (tmp_path / "other", 4)]
+    print("running the fingerprint bench three times at tt, about 4 minutes")
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        results = list(pool.map(lambda job: run_bench(*job), jobs))
+    assert [code for code, _ in results] == [0, 0, 0]
+    printed = capsys.readouterr().out
+    print(printed)
+
+    once, again, other = (folder for _, folder in results)
+    for index in (1, 2):
+        name = f"powerup_{index}.txt"
+        assert (once / name).read_text() == (again / name).read_text(), f"{name} differs between equal seeds"
+
+    # the PU1 current repeats within a run and moves with the seed
+    def currents(folder):
+        log = (folder / "run.log").read_text()
+        return [float(line.split("=")[1]) for line in log.splitlines() if line.startswith("current_")]
+
+    first, other_currents = currents(once), currents(other)
+    print(f"PU1 current of cell 0,0, seed 3: {first}; seed 4: {other_currents}")
+    assert len(first) == 2 and abs(first[1] - first[0]) <= bench.CURRENT_AGREE * abs(first[0])
+    assert abs(other_currents[0] - first[0]) > bench.CURRENT_AGREE * abs(first[0])

@@ -1,6 +1,6 @@
 # kutsel
 
-kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t` and the array `puf8x8` are built so far.
+kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8` and the fingerprint bench are built so far.
 
 ## Getting started
 
@@ -115,9 +115,21 @@ The 8x8 array is 27.7 um by 39.8 um (1102.5 um2, from `signoff run signoff/puf.t
 | second read margin method | `benches/snm_square.py` | the largest square found directly from the two exported curves, run after every read margin run |
 | symmetry | `checks/symmetry.py` | extracted C(Q) against C(QB) and C(BL) against C(BLB), failing above 1 % |
 | array symmetry | `checks/symmetry.py --rows 8 --cols 8` | extracted C(q_r_c) against C(qb_r_c) in every cell of `puf8x8`, failing above 1 %, and each C(q_r_c) against the mean of all cells, failing above 2 % of the mean |
+| fingerprint | `benches/fingerprint.py` | `hw_pct`, `hd_inter_pct` and `hd_intra_pct` of two extracted `puf8x8` chips, each powered up twice |
+| second fingerprint method | `checks/fingerprint_states.py` | the same three figures recomputed in Python from the exported power-up states of every fingerprint run, which must equal what the bench printed |
 | noise table | `checks/noise_table.py` | the tt noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at 0.45 V, failing outside 0.8 to 1.6 times either |
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
+
+The fingerprint bench is a bench command, because it takes the noise table of the corner being run. It writes its own deck into the run folder with the header and the extracted netlist that signoff gives it. Chips A and B are two instances of the extracted `puf8x8` on one VDDA source, which ramps linearly from 0 V to the corner's supply in 12.5 us (10 to 90 % in 10 us). Every device of the netlist draws its own mismatch, so the two chips differ. The wordlines and bitlines are held at 0 V, and every `q_r_c` and `qb_r_c` carries the scaled `trrandom` source of the cell study with NT = 4 ns from 0 V. Each power-up is a `tran` from rest that ends once VDDA passes 1.0 V, and the second `tran` keeps the mismatch draw and gives fresh noise. A bit is 1 when Q ends above QB.
+
+The deck computes the figures from the final node voltages in ngspice and also writes each power-up state to `powerup_1.txt` and `powerup_2.txt` in the run folder. The bench recomputes the figures from those files in Python and fails when the two differ, when a cell's nodes end within 20 % of VDDA of each other, or when the PU1 current of cell 0,0 of chip A at 1 ns differs by more than 1 % between the power-ups, which would mean a new mismatch draw. You can run it outside signoff at a corner of the specification:
+
+```
+python3 benches/fingerprint.py --corner tt --seed 3 --mismatch -o build/fingerprint/tt_3
+```
+
+The figures at each corner, the cost of a sample and the fault that the bench must catch are in `doc/fingerprint.rst`.
 
 `make signoff CORNERS="tt ss ff" MC=40` runs `signoff run signoff/puf.toml`. With other corners or sample counts it also runs the benches through `signoff sim` at those corners and counts and says that this part is no sign-off.
 
