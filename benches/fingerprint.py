@@ -13,8 +13,8 @@ from kutsel import fingerprint, noise, spice  # noqa: E402
 
 CELL = "puf8x8"
 ROWS = COLS = 8
-CHIPS = ("a", "b")
-POWER_UPS = 2
+CHIPS = fingerprint.CHIPS
+POWER_UPS = fingerprint.POWER_UPS
 # the ramp and the noise step of the cell study
 RAMP = noise.RAMP
 STEP = noise.STEP
@@ -26,15 +26,14 @@ TABLES = ROOT / "studies" / "noise"
 # The PU1 current is read before the noise gate opens at half a step, so that
 # it depends on the mismatch draw alone.
 CURRENT_AT = STEP / 4
-FIGURES = ("hw_pct", "hd_inter_pct", "hd_intra_pct")
+FIGURES = fingerprint.FIGURES
 # KLU takes about 28 % less CPU than the default solver on this deck, but it
 # rounds each tran differently. The PU1 current read above lies far below
 # abstol and moved by up to 8e-4 of its value between power-ups at tt, while
 # another mismatch draw moved it by a factor of about 2 in the first samples.
 OPTIONS = "klu"
 CURRENT_AGREE = 1e-2
-# the deck prints its figures with six significant digits
-AGREE = 1e-3
+AGREE = fingerprint.AGREE
 
 
 USAGE = """Power up two extracted puf8x8 chips, A and B, twice and print hw_pct, hd_inter_pct and hd_intra_pct.

@@ -9,13 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kutsel import fingerprint, spice  # noqa: E402
+from kutsel.fingerprint import FIGURES  # noqa: E402
 
-CHIPS = ("a", "b")
-BITS = 64
-POWER_UPS = 2
-FIGURES = ("hw_pct", "hd_inter_pct", "hd_intra_pct")
-# the bench prints what the deck computed, with six significant digits
-AGREE = 1e-3
+AGREE = fingerprint.AGREE
 
 
 class CheckError(RuntimeError):
@@ -66,7 +62,7 @@ def main(argv=None):
     for folder in folders:
         try:
             bench = printed(folder)
-            again, _ = fingerprint.recompute(folder, CHIPS, BITS, POWER_UPS)
+            again, _ = fingerprint.recompute(folder)
         except (CheckError, fingerprint.FingerprintError) as error:
             print(f"FAIL {folder.name}: {error}")
             failed += 1

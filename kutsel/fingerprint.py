@@ -15,6 +15,14 @@ from pathlib import Path
 # a storage node pair is unresolved while the nodes lie within this share of VDDA of each other
 UNRESOLVED = 0.2
 
+# what the fingerprint bench prints and exports
+FIGURES = ("hw_pct", "hd_inter_pct", "hd_intra_pct")
+CHIPS = ("a", "b")
+BITS = 64
+POWER_UPS = 2
+# the deck prints its figures with six significant digits
+AGREE = 1e-3
+
 
 class FingerprintError(ValueError):
     pass
@@ -164,7 +172,7 @@ def read_state(path, chips, bits):
             for chip in chips}
 
 
-def recompute(folder, chips, bits, power_ups):
+def recompute(folder, chips=CHIPS, bits=BITS, power_ups=POWER_UPS):
     """Return the figures and the bits of one bench run from its files powerup_1.txt, powerup_2.txt and so on."""
     states = [read_state(Path(folder) / f"powerup_{index}.txt", chips, bits) for index in range(1, power_ups + 1)]
     by_chip = {chip: [state[chip] for state in states] for chip in chips}

@@ -9,11 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kutsel import fingerprint  # noqa: E402
-
-CHIPS = ("a", "b")
-BITS = 64
-POWER_UPS = 2
-FIGURES = ("hw_pct", "hd_inter_pct", "hd_intra_pct")
+from kutsel.fingerprint import BITS, CHIPS, FIGURES, POWER_UPS  # noqa: E402
 
 
 class SpreadError(RuntimeError):
@@ -26,7 +22,7 @@ def samples(folder):
     runs = sorted(child for child in folder.glob("*") if (child / "powerup_1.txt").is_file())
     if not runs:
         raise SpreadError(f"{folder} holds no run with exported power-up states")
-    return {run.name: fingerprint.recompute(run, CHIPS, BITS, POWER_UPS) for run in runs}
+    return {run.name: fingerprint.recompute(run) for run in runs}
 
 
 def compare(first, second):
