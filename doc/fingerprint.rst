@@ -84,6 +84,33 @@ The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch ro
 
 The noise tables below 0.45 V lie under 2 q (I_PD + I_PU) at the trip point, and raising them to that floor adds 55 % at tt and 42 % at ff to the variance of V(Q) - V(QB) at the probe of the cell study (see the cell study report, Other runs). The bench takes the tables unchanged. Whether to raise them is an open item of the studies.
 
+Fault pullup_widened
+--------------------
+
+``tests/faults/pullup_widened.patch`` widens PU1, the pull-up on Q, from 0.42 um to 0.84 um in every bitcell, in the layout, the circuit and the committed views alike. PU2 and the dummy cells are unchanged. The wider diffusion runs upward under the existing gate, and the n-well is raised to enclose it, so LVS passes and the kit's KLayout deck finds nothing. Magic's own rules report diff/tap.9 (the raised well 0.235 um from the pull-down diffusion) and poly.7 at the widened device, which signoff does not run. The capacitance symmetry check and ``tests/test_puf6t.py`` see the patch as well, but the fault entry in ``signoff/puf.toml`` names the hw row, which it must fail.
+
+Its build redraws the layouts with ``make layouts``, which runs ``python -m kutsel.cli`` from the copy. The ``kutsel`` script of a copied ``.venv`` would import the sources of the tree it was installed from and build the unpatched cell.
+
+Before the entry was added, ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 2`` ran on a copy with the patch applied and rebuilt. Both samples passed with every node resolved, which needs each noise source on a storage net of the faulted layout, and gave hw_pct 77.3 and 80.5 % with hd_intra_pct up to 1.6 %.
+
+.. list-table:: The hw row under the fault, mean of 10 samples, from the fault run of ``signoff run signoff/puf.toml``
+   :header-rows: 1
+
+   * - Corner
+     - hw_pct (40 to 60)
+     - Least and greatest sample
+   * - tt
+     - 78.98
+     - 77.3 to 83.6
+   * - ss
+     - 96.17
+     - 93.8 to 98.4
+   * - ff
+     - 31.48
+     - 25.0 to 37.5
+
+The fault is caught at every corner, but at ff and -40 C it biases the cells the other way. The wider PU1 adds diffusion capacitance to Q and gate capacitance to QB as well as pull-up current, and at ff the added load seems to outweigh the current. No run separates the two effects.
+
 Second method
 -------------
 
@@ -115,4 +142,22 @@ The budget of the plan is 33 CPU-s for one sample of two chips and two power-ups
      - 240 s
      - 159 s
 
-The CPU time is ngspice's own, as the bench prints it in ``ngspice_cpu_s``. A power-up at ss takes about 7700 time points, four or five for each noise step of 4 ns, and two Newton iterations each. About 70 % of the time goes into evaluating the 1200 transistors of the two chips, of which 432 are in the dummy rings. Loading the deck takes about 5 CPU-s, and the two power-ups take about the same time each (see the table of parts below).
+The CPU time is ngspice's own, as the bench prints it in ``ngspice_cpu_s``. It grows with the number of runs that share the machine, because the runs compete for cache and memory.
+
+.. list-table:: Parts of one sample at ss (sample 1 of the ``signoff sim`` run above, its deck cut after loading, after the first power-up and whole, each run with ``/usr/bin/time`` while 11 other ngspice runs shared the 8 cores)
+   :header-rows: 1
+
+   * - Part
+     - CPU
+   * - Loading the deck, models and two netlists
+     - 4.8 s
+   * - Power-up 1, to VDDA = 1.0 V at 7.7 us
+     - 124.9 s
+   * - Power-up 2
+     - 127.3 s
+   * - Whole sample
+     - 257.0 s
+
+In a run of the tt deck (seed 3, outside signoff) with ``rusage all`` after each ``tran``, a power-up took 7705 time points, four or five for each noise step of 4 ns, with about two Newton iterations each, and 70 % of its time went into evaluating the 1200 transistors of the two chips. 432 of them are in the dummy rings, which do not switch but are still evaluated. The default solver took 156 s for that power-up and KLU 116 s.
+
+``signoff run signoff/puf.toml`` runs 30 fingerprint samples for the rows and 30 more for the pullup_widened fault. On 6 cores (2 were busy with another run) it took 34 minutes and 12170 CPU-s, of which the 60 fingerprint samples took 12075 (the sum of their ``ngspice_cpu_s``).

@@ -1,12 +1,4 @@
-"""Fingerprint figures from power-up states.
-
-A power-up state is the list of the bits of one chip after one power-up,
-bit r * cols + c for the cell at row r, column c. The figures follow the
-definitions of A Robust Authentication Methodology Using Physically
-Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B): the Hamming
-weight is the share of ones, and a distance is the share of bits in which two
-responses differ.
-"""
+"""Fingerprint figures from power-up states."""
 
 import math
 from itertools import combinations
@@ -80,7 +72,10 @@ def distance_pct(first, second):
 def figures(states):
     """Return hw_pct, hd_inter_pct and hd_intra_pct of a set of chips.
 
-    `states` maps each chip to its responses in power-up order. hw_pct is the
+    The definitions follow A Robust Authentication Methodology Using Physically
+    Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B). A response is
+    the list of a chip's bits after one power-up, bit r * cols + c for the cell
+    at row r, column c. `states` maps each chip to its responses in power-up order. hw_pct is the
     share of ones in the first power-ups, hd_inter_pct the mean distance
     between the first power-ups of every pair of chips, and hd_intra_pct the
     mean distance of each chip's later power-ups from its first.

@@ -131,6 +131,8 @@ python3 benches/fingerprint.py --corner tt --seed 3 --mismatch -o build/fingerpr
 
 The figures at each corner, the cost of a sample and the fault that the bench must catch are in `doc/fingerprint.rst`.
 
+Each `[[fault]]` of `signoff/puf.toml` is a patch under `tests/faults/` that signoff applies to a copy of the project, and the row or check that it names must fail there. `tests/faults/pullup_widened.patch` widens PU1 to 0.84 um in every cell, and the hw row must catch it. Its build runs `make layouts`, which draws with `python -m kutsel.cli` from the copy's own sources.
+
 `make signoff CORNERS="tt ss ff" MC=40` runs `signoff run signoff/puf.toml`. With other corners or sample counts it also runs the benches through `signoff sim` at those corners and counts and says that this part is no sign-off.
 
 ## Power-up noise and the cell study
