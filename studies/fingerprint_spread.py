@@ -56,10 +56,11 @@ def main(argv=None):
     except (SpreadError, fingerprint.FingerprintError) as error:
         print(f"fingerprint spread: {error}", file=sys.stderr)
         return 1
-    print("sample " + " ".join(f"{figure:>14}" for figure in FIGURES) + "   (second run less first, points)")
+    width = max(len(name) for name, _ in rows)
+    print(f"{'sample':<{width}} " + " ".join(f"{figure:>14}" for figure in FIGURES) + "   (second run less first, points)")
     for name, differences in rows:
-        print(f"{name} " + " ".join(f"{differences[figure]:+14.4f}" for figure in FIGURES))
-    print("mean   " + " ".join(f"{means[figure][1] - means[figure][0]:+14.4f}" for figure in FIGURES))
+        print(f"{name:<{width}} " + " ".join(f"{differences[figure]:+14.4f}" for figure in FIGURES))
+    print(f"{'mean':<{width}} " + " ".join(f"{means[figure][1] - means[figure][0]:+14.4f}" for figure in FIGURES))
     for index, label in enumerate(("first", "second")):
         print(f"{label} run mean: " + ", ".join(f"{figure} {means[figure][index]:.4f}" for figure in FIGURES))
     total = len(rows) * len(CHIPS) * POWER_UPS * BITS
