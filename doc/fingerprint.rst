@@ -119,7 +119,35 @@ The deck computes the three figures in ngspice from the final node voltages, and
 Repeatability and spread
 ------------------------
 
-With the seeded ``trrandom`` sources a second run of a sample repeats it bit for bit. Sample 1 at tt of ``signoff sim signoff/puf.toml fingerprint --corner tt,ss,ff --samples 2`` wrote power-up states that are byte-identical to those of sample 1 at tt of ``signoff run signoff/puf.toml``.
+With the seeded ``trrandom`` sources a second run repeats the first bit for bit. ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 10`` wrote power-up states byte-identical to those of the 10 tt samples of ``signoff run signoff/puf.toml``, and ``python3 studies/fingerprint_spread.py FIRST SECOND`` on the two sample folders shows no change in any figure and 0 of 2560 bits changed. ``test_seeded_runs_repeat_and_keep_their_mismatch`` holds the same for a run outside signoff.
+
+``trnoise`` is not seeded in ngspice 45, so it draws new noise in every run. Two runs of the tt samples with ``trnoise`` in place of ``trrandom`` (``python3 benches/fingerprint.py --kind trnoise`` as the bench command of a scratch copy of ``signoff/puf.toml``, each with ``signoff sim ... --corner tt --samples 10``) keep the mismatch draws of the samples and give the spread from noise alone.
+
+.. list-table:: Spread between two tt runs of 10 samples with ``trnoise``, from ``studies/fingerprint_spread.py``
+   :header-rows: 1
+
+   * - Figure
+     - First run, mean
+     - Second run, mean
+     - Change of the mean
+     - Largest change of one sample
+   * - hw_pct
+     - 51.25
+     - 51.17
+     - -0.08
+     - 1.56
+   * - hd_inter_pct
+     - 51.56
+     - 51.41
+     - -0.16
+     - 3.13
+   * - hd_intra_pct
+     - 1.25
+     - 1.41
+     - +0.16
+     - 2.34
+
+28 of the 2560 bits changed between the two runs. Against the ``trrandom`` run of the same samples the first ``trnoise`` run changed 30 bits and moved the mean of hd_inter by 1.25 points. Both moves are well inside the margin of at least 8.9 points that every row has.
 
 Cost
 ----
