@@ -170,7 +170,7 @@ The budget of the plan is 33 CPU-s for one sample of two chips and two power-ups
      - 240 s
      - 159 s
 
-The CPU time is ngspice's own, as the bench prints it in ``ngspice_cpu_s``. It grows with the number of runs that share the machine, because the runs compete for cache and memory.
+The CPU time is ngspice's own, as the bench prints it in ``ngspice_cpu_s`` from the resource usage of the finished process. In an earlier ``signoff run`` of sample 1 at tt, whose deck also printed ``rusage trantime`` after each power-up, ngspice gave 91.7 and 102.2 s for its two transient analyses, 193.9 s against 194.3 s of ``ngspice_cpu_s``. The time grows with the number of runs that share the machine, because the runs compete for cache and memory.
 
 .. list-table:: Parts of one sample at ss (sample 1 of the ``signoff sim`` run above, its deck cut after loading, after the first power-up and whole, each run with ``/usr/bin/time`` while 11 other ngspice runs shared the 8 cores)
    :header-rows: 1
