@@ -80,14 +80,14 @@ Results
      - 51.09 (43.8 to 57.8)
      - 1.64 (0 to 2.3)
 
-The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch row hd_intra_corners gives 2.27 % at ss and 1.64 % at ff. The sample standard deviation of one sample's hw is 3.5 to 4.9 points and of its hd_inter 5.4 to 7.2 points, so the mean of 10 samples has a standard error of about 1.1 to 2.3 points. The margin of every mean to its limits is at least 8.9 points.
+The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch row hd_intra_corners gives 2.27 % at ss and 1.64 % at ff. The sample standard deviation of one sample's hw is 3.5 to 4.9 points and of its hd_inter 5.4 to 7.2 points, so the mean of 10 samples has a standard error of about 1.1 to 2.3 points. The margin of every mean to its nearest limit is at least 8.7 points (hw and hd_intra at tt).
 
 The noise tables below 0.45 V lie under 2 q (I_PD + I_PU) at the trip point, and raising them to that floor adds 55 % at tt and 42 % at ff to the variance of V(Q) - V(QB) at the probe of the cell study (see the cell study report, Other runs). The bench takes the tables unchanged. Whether to raise them is an open item of the studies.
 
 Fault pullup_widened
 --------------------
 
-``tests/faults/pullup_widened.patch`` widens PU1, the pull-up on Q, from 0.42 um to 0.84 um in every bitcell, in the layout, the circuit and the committed views alike. PU2 and the dummy cells are unchanged. The wider diffusion runs upward under the existing gate, and the n-well is raised to enclose it, so LVS passes and the kit's KLayout deck finds nothing. Magic's own rules report diff/tap.9 (the raised well 0.235 um from the pull-down diffusion) and poly.7 at the widened device, which signoff does not run. The capacitance symmetry check and ``tests/test_puf6t.py`` see the patch as well, but the fault entry in ``signoff/puf.toml`` names the hw row, which it must fail.
+``tests/faults/pullup_widened.patch`` widens PU1, the pull-up on Q, from 0.42 um to 0.84 um in every bitcell, in the layout, the circuit and the committed views alike. PU2 and the dummy cells are unchanged. The wider diffusion runs upward under the existing gate, and the n-well is raised to enclose it, so LVS passes and the kit's KLayout deck finds nothing. Magic's own rules report diff/tap.9 (the raised well 0.235 um from the pull-down diffusion) and poly.7 at the widened device. The project's signoff configuration does not run Magic's rules. The capacitance symmetry check and ``tests/test_puf6t.py`` see the patch as well, but the fault entry in ``signoff/puf.toml`` names the hw row, which it must fail.
 
 Its build redraws the layouts with ``make layouts``, which runs ``python -m kutsel.cli`` from the copy. The ``kutsel`` script of a copied ``.venv`` would import the sources of the tree it was installed from and build the unpatched cell.
 
@@ -147,7 +147,7 @@ With the seeded ``trrandom`` sources a second run repeats the first bit for bit.
      - +0.16
      - 2.34
 
-28 of the 2560 bits changed between the two runs. Against the ``trrandom`` run of the same samples the first ``trnoise`` run changed 30 bits and moved the mean of hd_inter by 1.25 points. Both moves are well inside the margin of at least 8.9 points that every row has.
+28 of the 2560 bits changed between the two runs. Against the ``trrandom`` run of the same samples the first ``trnoise`` run changed 30 bits and moved the mean of hd_inter by 1.25 points. Both moves are well inside the margin of at least 8.7 points that every row has.
 
 Cost
 ----
@@ -165,7 +165,7 @@ The budget of the plan is 33 CPU-s for one sample of two chips and two power-ups
      - 187 to 192 s
      - 205 to 208 s
      - 167 to 173 s
-   * - ``signoff run signoff/puf.toml``, 8 runs on 8 cores, mean of 10 samples
+   * - ``signoff run signoff/puf.toml`` on 8 cores, mean of 10 samples
      - 196 s
      - 240 s
      - 159 s
