@@ -169,18 +169,12 @@ def table_for(corner, process=None, temp=None, vdd=None):
     """Read the corner's noise table and refuse one made for other conditions."""
     path = TABLES / f"{corner}.tsv"
     table = noise.read_table(path)
-    for name, given, held in (("process", process, table.process), ("temperature", temp, table.temp),
-                              ("supply", vdd, table.vdd)):
-        if given is not None and str(given) != str(held) and not _same_number(given, held):
-            raise BenchError(f"{path} is made for {name} {held}, and this run is at {given}")
+    if process is not None and process != table.process:
+        raise BenchError(f"{path} is made for process {table.process}, and this run is at {process}")
+    for name, given, held in (("temperature", temp, table.temp), ("supply", vdd, table.vdd)):
+        if given is not None and abs(float(given) - held) > 1e-9:
+            raise BenchError(f"{path} is made for {name} {held:g}, and this run is at {given}")
     return table
-
-
-def _same_number(first, second):
-    try:
-        return abs(float(first) - float(second)) < 1e-9
-    except ValueError:
-        return False
 
 
 def evaluate(log, folder, power_ups=POWER_UPS):

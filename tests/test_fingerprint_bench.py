@@ -70,6 +70,8 @@ def test_table_of_another_temperature_is_refused():
         bench.table_for("ss", "ss", "-40", 1.62)
     with pytest.raises(bench.BenchError, match="process"):
         bench.table_for("tt", "ff", "27", 1.8)
+    with pytest.raises(bench.BenchError, match="supply"):
+        bench.table_for("tt", "tt", "27", 1.62)
 
 
 def test_table_of_an_unknown_corner_fails():
