@@ -9,6 +9,7 @@ BENCHES := snm fingerprint
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
 JOBS ?= $(shell nproc)
+NOISE_TABLES := studies/noise/tt.tsv studies/noise/ss.tsv studies/noise/ff.tsv
 
 # the specification's corners and largest sample count
 LOCKED_CORNERS := tt ss ff
@@ -66,7 +67,7 @@ checks: layouts extracted
 	@echo "== symmetry of the extracted array"
 	python checks/symmetry.py build/extracted/puf8x8.spice --rows 8 --cols 8
 	@echo "== noise tables against hand calculations"
-	python checks/noise_table.py studies/noise/tt.tsv
+	python checks/noise_table.py $(NOISE_TABLES)
 
 signoff: layouts
 	@echo "== signoff run $(CONFIG)"
@@ -93,11 +94,12 @@ noise-tables: layouts
 study-cell: layouts extracted
 	@echo "== noise tables, their hand check, floating nodes and the cell offset study"
 	python studies/noise_sizing.py --out build/study/noise_tables
+	@# the whole file, so the settings in the header lines are compared as well as the data
 	for corner in tt ss ff; do \
-	  cmp -s <(grep -v '^#' build/study/noise_tables/$$corner.tsv) <(grep -v '^#' studies/noise/$$corner.tsv) \
+	  cmp -s build/study/noise_tables/$$corner.tsv studies/noise/$$corner.tsv \
 	    || { echo "studies/noise/$$corner.tsv differs from a fresh run; run make noise-tables"; exit 1; }; \
 	done
-	python checks/noise_table.py studies/noise/tt.tsv
+	python checks/noise_table.py $(NOISE_TABLES)
 	python studies/floating.py
 	python studies/cell_study.py --jobs $(JOBS)
 

@@ -13,7 +13,9 @@ sys.path.insert(0, str(ROOT))
 from kutsel import noise, spice  # noqa: E402
 
 CELL = ROOT / "build" / "puf6t.spice"
-LOW_VDDA = 0.45
+# VDDA of the low check point of each corner, where the kit's own density lies above 2 q (I_PD + I_PU).
+# A raised entry there would equal the hand value by construction, so a raised entry fails.
+LOW_VDDA = {"tt": 0.45, "ss": 0.45, "ff": 0.60}
 GAMMA = 1.0
 # A band exactly a factor of 2 wide fails every table scaled by 2 or by 1/2
 # whose unscaled ratio lies inside it. It sits above 1 because the kit's
@@ -63,13 +65,20 @@ def table_corner(table):
     return spice.Corner(table.corner, table.process, table.vdd, table.temp)
 
 
+def low_vdda(table):
+    """Return the low check point of the table's corner."""
+    if table.corner not in LOW_VDDA:
+        raise CheckError(f"no low check point for corner {table.corner!r}; known: {', '.join(LOW_VDDA)}")
+    return LOW_VDDA[table.corner]
+
+
 def operating_points(table, cell, folder, supplies=None):
     """Hold Q and QB at the table's trip voltages and read both devices.
 
-    The supplies are the table's full supply and LOW_VDDA unless given.
+    The supplies are the table's full supply and its corner's low check point unless given.
     """
     corner = table_corner(table)
-    wanted = [table.at(vdda) for vdda in (supplies if supplies is not None else (table.vdd, LOW_VDDA))]
+    wanted = [table.at(vdda) for vdda in (supplies if supplies is not None else (table.vdd, low_vdda(table)))]
     lines = spice.header(f"puf6t operating points for the noise check, {table.corner}", corner, [cell])
     lines += ["Xdut 0 0 0 vdda 0 q qb puf6t", "Vdd vdda 0 0", "Vm m 0 0", "Vq m q 0", "Vqb m qb 0", ".control"]
     for point in wanted:
@@ -103,8 +112,11 @@ def operating_points(table, cell, folder, supplies=None):
 
 
 def judge(table, full, low):
-    """Compare the table with 4 k T gamma (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at LOW_VDDA."""
+    """Compare the table with 4 k T gamma (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at the low point."""
     for point in (full, low):
+        if table.at(point.vdda).raised:
+            raise CheckError(f"VDDA {point.vdda:g} V: the {table.corner} entry is raised to the shot-noise floor, "
+                             "which equals the hand value by construction, so this point checks nothing")
         if abs(point.net) > TRIP_TOLERANCE * abs(point.id_n):
             raise CheckError(f"VDDA {point.vdda:g} V: {point.net:.3g} A flows into Q at the table's trip voltage "
                              f"{point.trip:g} V, over {TRIP_TOLERANCE:.0%} of the pull-down current {point.id_n:.3g} A")
@@ -116,31 +128,37 @@ def judge(table, full, low):
     ]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check a noise table against hand calculations.")
-    parser.add_argument("table", help="table written by studies/noise_sizing.py")
-    parser.add_argument("--cell", default=str(CELL), help="netlist of puf6t")
-    options = parser.parse_args(argv)
-
+def check(path, cell):
+    """Check one table and print its verdicts; return whether it passed."""
     try:
-        table = noise.read_table(options.table)
-        if not Path(options.cell).is_file():
-            raise CheckError(f"{options.cell} is missing; run make first")
+        table = noise.read_table(path)
+        if not Path(cell).is_file():
+            raise CheckError(f"{cell} is missing; run make first")
         with tempfile.TemporaryDirectory(prefix="noise_check_") as folder:
-            full, low = operating_points(table, options.cell, folder)
+            full, low = operating_points(table, cell, folder)
         verdicts = judge(table, full, low)
     except (noise.TableError, spice.SpiceError, CheckError, ValueError) as error:
         print(f"noise_table: FAIL: {error}", file=sys.stderr)
-        return 1
+        return False
 
-    print(f"noise_table: {options.table}, corner {table.corner}, band {BAND[0]:g} to {BAND[1]:g} times the hand value")
+    print(f"noise_table: {path}, corner {table.corner}, band {BAND[0]:g} to {BAND[1]:g} times the hand value")
     for verdict in verdicts:
         print(f"  {verdict.name:8s} VDDA {verdict.vdda:5.3f} V  table {verdict.table:.4e}  hand {verdict.hand:.4e} "
               f"A2/Hz  ratio {verdict.ratio:.3f}  {'pass' if verdict.passed else 'FAIL'}  ({verdict.formula})")
-    if not all(verdict.passed for verdict in verdicts):
-        print("noise_table: FAIL", file=sys.stderr)
+    return all(verdict.passed for verdict in verdicts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check noise tables against hand calculations.")
+    parser.add_argument("tables", nargs="+", help="tables written by studies/noise_sizing.py")
+    parser.add_argument("--cell", default=str(CELL), help="netlist of puf6t")
+    options = parser.parse_args(argv)
+
+    failed = [path for path in options.tables if not check(path, options.cell)]
+    if failed:
+        print(f"noise_table: FAIL: {', '.join(failed)}", file=sys.stderr)
         return 1
-    print("noise_table: pass")
+    print(f"noise_table: pass, {len(options.tables)} of {len(options.tables)} tables")
     return 0
 
 

@@ -1,19 +1,20 @@
 """Power-up noise sources and their density tables."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
 
-COLUMNS = ("vdda_v", "trip_v", "density_a2_hz", "flicker_corner_hz")
+COLUMNS = ("vdda_v", "trip_v", "kit_a2_hz", "shot_a2_hz", "density_a2_hz", "raised", "flicker_corner_hz")
 KINDS = ("trrandom", "trnoise")
+CONDITIONS = ("corner", "process", "vdd", "temp")
+# settings of a power-up that each table carries: name, unit, whether "auto" is allowed
+SETTINGS = (("noise_step_s", "s", False), ("tmax_s", "s", True), ("end_vdda_v", "V", False))
 
 # supply ramp of a power-up: linear from 0 V, 10 to 90 % in 10 us
 RAMP = 12.5e-6
-# noise time step NT, chosen at ff and -40 C by the cell study
-STEP = 4e-9
 
 
 class TableError(ValueError):
@@ -26,6 +27,9 @@ class Point:
     trip: float
     density: float
     flicker_corner: float
+    kit: float = None
+    shot: float = None
+    raised: bool = False
 
 
 @dataclass
@@ -36,6 +40,10 @@ class Table:
     temp: float
     points: list
     notes: list = field(default_factory=list)
+    # noise step NT, largest solver step (None where ngspice chooses) and end of a power-up
+    step: float = None
+    tmax: float = None
+    end_vdda: float = None
 
     def at(self, vdda):
         """Return the point at exactly this supply."""
@@ -53,6 +61,44 @@ def _number(text, where):
     if not math.isfinite(value):
         raise TableError(f"{where}: {text!r} is not finite")
     return value
+
+
+def _setting(path, name, unit, auto, text):
+    """Read one power-up setting of a table header."""
+    if text is None:
+        raise TableError(f"{path}: no {name} in the header lines")
+    if auto and text == "auto":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        allowed = f"a positive number of {'seconds' if unit == 's' else 'volts'}" + (" or auto" if auto else "")
+        raise TableError(f"{path}: {name} is {text!r}, where {allowed} is needed")
+    return value
+
+
+def _row(fields, where):
+    """Read one data line of a table."""
+    if len(fields) != len(COLUMNS):
+        raise TableError(f"{where}: {len(fields)} fields where {len(COLUMNS)} are needed: {' '.join(fields)!r}")
+    if fields[5] not in ("0", "1"):
+        raise TableError(f"{where}: raised is {fields[5]!r}, not 0 or 1")
+    vdda, trip, kit, shot, density, corner = (_number(value, where) for value in fields[:5] + fields[6:])
+    raised = fields[5] == "1"
+    if density <= 0 or kit <= 0:
+        raise TableError(f"{where}: the density must be positive, not {min(density, kit):g}")
+    if shot < 0:
+        raise TableError(f"{where}: the shot-noise floor must not be negative, not {shot:g}")
+    if abs(density - (shot if raised else kit)) > 1e-5 * density:
+        raise TableError(f"{where}: the density {density:g} is not the {'floor' if raised else 'kit'}'s value "
+                         f"{shot if raised else kit:g}")
+    if corner < 0:
+        raise TableError(f"{where}: the flicker corner must not be negative, not {corner:g}")
+    if not 0 <= trip <= vdda + 1e-9:
+        raise TableError(f"{where}: the trip voltage {trip:g} V lies outside 0 to {vdda:g} V")
+    return Point(vdda, trip, density, corner, kit, shot, raised)
 
 
 def read_table(path):
@@ -73,7 +119,8 @@ def read_table(path):
             continue
         if text.startswith("#"):
             body = text[1:].strip()
-            if "=" in body and body.split("=", 1)[0].strip() in ("corner", "process", "vdd", "temp"):
+            known = CONDITIONS + tuple(name for name, _, _ in SETTINGS)
+            if "=" in body and body.split("=", 1)[0].strip() in known:
                 key, value = (part.strip() for part in body.split("=", 1))
                 if key in keys:
                     raise TableError(f"{where}: {key} is given twice")
@@ -87,25 +134,25 @@ def read_table(path):
                 raise TableError(f"{where}: the header must be {' '.join(COLUMNS)}, not {text!r}")
             header = fields
             continue
-        if len(fields) != len(COLUMNS):
-            raise TableError(f"{where}: {len(fields)} fields where {len(COLUMNS)} are needed: {text!r}")
-        vdda, trip, density, corner = (_number(value, where) for value in fields)
-        if density <= 0:
-            raise TableError(f"{where}: the density must be positive, not {density:g}")
-        if corner < 0:
-            raise TableError(f"{where}: the flicker corner must not be negative, not {corner:g}")
-        if not 0 <= trip <= vdda + 1e-9:
-            raise TableError(f"{where}: the trip voltage {trip:g} V lies outside 0 to {vdda:g} V")
-        if points and vdda <= points[-1].vdda:
-            raise TableError(f"{where}: VDDA {vdda:g} V does not rise")
-        points.append(Point(vdda, trip, density, corner))
-    missing = [key for key in ("corner", "process", "vdd", "temp") if key not in keys]
+        point = _row(fields, where)
+        if points and point.vdda <= points[-1].vdda:
+            raise TableError(f"{where}: VDDA {point.vdda:g} V does not rise")
+        points.append(point)
+    missing = [key for key in CONDITIONS if key not in keys]
     if missing:
         raise TableError(f"{path}: no {', '.join(missing)} in the header lines")
+    settings = [_setting(path, name, unit, auto, keys.get(name)) for name, unit, auto in SETTINGS]
     if header is None or len(points) < 2:
         raise TableError(f"{path}: a table needs its column line and at least two points")
+    end_vdda = settings[2]
+    for point in points:
+        wanted = point.shot > point.kit and point.vdda <= end_vdda + 1e-9
+        if point.raised != wanted:
+            raise TableError(f"{path}: the entry at VDDA = {point.vdda:g} V is {'' if point.raised else 'not '}raised, "
+                             f"with the kit's {point.kit:g} and the floor {point.shot:g} A2/Hz and the end at "
+                             f"{end_vdda:g} V")
     return Table(keys["corner"], keys["process"], _number(keys["vdd"], f"{path}: vdd"),
-                 _number(keys["temp"], f"{path}: temp"), points, notes)
+                 _number(keys["temp"], f"{path}: temp"), points, notes, *settings)
 
 
 def write_table(table, path, generator):
@@ -116,12 +163,26 @@ def write_table(table, path, generator):
         f"# process = {table.process}",
         f"# vdd = {table.vdd:g}",
         f"# temp = {table.temp:g}",
+        f"# noise_step_s = {table.step:g}",
+        f"# tmax_s = {'auto' if table.tmax is None else f'{table.tmax:g}'}",
+        f"# end_vdda_v = {table.end_vdda:g}",
     ]
     lines += [f"# {note}" for note in table.notes]
     lines.append(" ".join(COLUMNS))
     for point in table.points:
-        lines.append(f"{point.vdda:.4f} {point.trip:.6f} {point.density:.6e} {point.flicker_corner:.4e}")
+        lines.append(f"{point.vdda:.4f} {point.trip:.6f} {point.kit:.6e} {point.shot:.6e} {point.density:.6e} "
+                     f"{int(point.raised)} {point.flicker_corner:.4e}")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def raise_to_floor(point, shot, end_vdda):
+    """Return a point whose density is the greater of the kit's and the shot-noise floor up to the end voltage.
+
+    Above the end of a power-up the devices conduct beyond weak inversion,
+    where 2 q I no longer bounds the channel noise, and the kit's value stays.
+    """
+    raised = shot > point.density and point.vdda <= end_vdda + 1e-9
+    return replace(point, kit=point.density, shot=shot, density=shot if raised else point.density, raised=raised)
 
 
 def flat_table(density, name="flat", temp=27.0):

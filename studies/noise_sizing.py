@@ -5,6 +5,7 @@ import argparse
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -27,6 +28,12 @@ POINTS_PER_DECADE = 10
 DECIDES = {"tt": 0.60, "ss": 0.35, "ff": 0.80}
 # band in which flicker is weighed against the white floor
 BAND_HZ = (1e5, 1e8)
+# NT, the solver's largest step (None for ngspice's own) and the end of a power-up at each corner
+SETTINGS = {
+    "tt": (4e-9, None, 0.85),
+    "ss": (4e-9, None, 0.6),
+    "ff": (4e-9, None, 1.0),
+}
 
 
 def supplies(vdd):
@@ -170,20 +177,26 @@ def size_corner(corner, folder, cell=CELL):
               f"from the fit, {second if second is None else f'{second:.4g}'} Hz where S(f) = 2 S", flush=True)
     fitted = [slope for slope, point in zip(slopes, points) if point.flicker_corner > 0]
     notes = [
-        f"S is the white floor W of a fit W + K/f^a + H f^2 to .noise from {F_START:g} Hz to {F_STOP:g} Hz,",
+        f"kit_a2_hz is the white floor W of a fit W + K/f^a + H f^2 to the kit's .noise from {F_START:g} Hz to "
+        f"{F_STOP:g} Hz,",
         "with Q and QB held at the trip voltage by 0 V sources. The flicker corner is where K/f^a = W.",
         f"The flicker slope a ranged from {min(fitted):.2f} to {max(fitted):.2f} where flicker was found.",
+        "shot_a2_hz is 2 q (I_PD + I_PU), the shot noise of the drain currents of PD1 and PU1 that the kit's",
+        "BSIM4 model gives at an operating point with Q and QB at the same trip voltage.",
+        "density_a2_hz, which the noise sources take, is the greater of the two up to end_vdda_v, and raised is 1",
+        "where that is the floor. Above end_vdda_v it is the kit's value, because there the devices conduct beyond",
+        "weak inversion, where 2 q I does not bound the channel noise, and no power-up reaches those supplies.",
     ]
-    return noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points, notes)
+    kit = noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points, notes, *SETTINGS[corner.name])
+    return shot_floor(kit, folder / "floor", cell)
 
 
 def shot_floor(table, folder, cell=CELL):
-    """Raise every density of a table to at least 2 q (I_PD + I_PU) at its trip point."""
+    """Raise the densities of a table to at least 2 q (I_PD + I_PU) at its trip point, up to its end voltage."""
     found = noise_table.operating_points(table, cell, folder, [point.vdda for point in table.points])
-    points = [noise.Point(point.vdda, point.trip, max(point.density, 2 * noise.ELECTRON * (abs(op.id_n) + abs(op.id_p))),
-                          point.flicker_corner) for point, op in zip(table.points, found)]
-    return noise.Table(table.corner, table.process, table.vdd, table.temp, points,
-                       ["every density raised to at least 2 q (I_PD + I_PU) at the trip point"])
+    points = [noise.raise_to_floor(point, 2 * noise.ELECTRON * (abs(op.id_n) + abs(op.id_p)), table.end_vdda)
+              for point, op in zip(table.points, found)]
+    return replace(table, points=points)
 
 
 def main(argv=None):
@@ -222,8 +235,14 @@ def main(argv=None):
         tables = list(pool.map(one, names))
     for table in tables:
         top = table.points[-1]
+        raised = [point.vdda for point in table.points if point.raised]
+        span = f"raised from {raised[0]:g} to {raised[-1]:g} V" if raised else "raised nowhere"
+        above = [point.vdda for point in table.points if point.shot > point.kit and not point.raised]
+        if above:
+            most = max(point.shot / point.kit for point in table.points if not point.raised)
+            span += f", floor over the kit's value from {above[0]:g} V, by up to {most:.3g} times, not applied"
         print(f"{table.corner}: S = {top.density:.3e} A2/Hz at {top.vdda:g} V, "
-              f"flicker corner {top.flicker_corner:.3g} Hz")
+              f"flicker corner {top.flicker_corner:.3g} Hz, {span}")
     return 0
 
 

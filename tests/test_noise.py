@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -33,22 +34,51 @@ noise_table = load_check()
 
 
 def scaled(table, vdda, factor):
-    """Copy a table with the density at one supply scaled."""
-    points = [replace(point, density=point.density * factor) if abs(point.vdda - vdda) < 1e-9 else point
-              for point in table.points]
+    """Copy a table with the entry at one supply scaled, the kit's value, the floor and the density alike."""
+    points = [replace(point, density=point.density * factor, kit=point.kit * factor, shot=point.shot * factor)
+              if abs(point.vdda - vdda) < 1e-9 else point for point in table.points]
     return replace(table, points=points)
+
+
+def raised_at(table, vdda):
+    """Copy a table with the kit's value at one supply cut below the floor, so that the entry is raised."""
+    points = [replace(point, kit=point.shot / 4, density=point.shot, raised=True)
+              if abs(point.vdda - vdda) < 1e-9 else point for point in table.points]
+    return replace(table, points=points)
+
+
+def corner_table(corner):
+    return noise.read_table(ROOT / "studies" / "noise" / f"{corner}.tsv")
 
 
 # table form
 
 def test_committed_tables_read():
     for corner in ("tt", "ss", "ff"):
-        table = noise.read_table(ROOT / "studies" / "noise" / f"{corner}.tsv")
-        print(f"{corner}: {len(table.points)} points, S = {table.points[-1].density:.3e} A2/Hz at {table.vdd:g} V")
+        table = corner_table(corner)
+        raised = [point.vdda for point in table.points if point.raised]
+        print(f"{corner}: {len(table.points)} points, S = {table.points[-1].density:.3e} A2/Hz at {table.vdd:g} V, "
+              f"raised at {len(raised)} supplies, NT {table.step:g} s, tmax {table.tmax}, end {table.end_vdda:g} V")
         assert table.corner == corner
         assert table.points[0].vdda == 0 and table.points[-1].vdda == pytest.approx(table.vdd)
         first = (ROOT / "studies" / "noise" / f"{corner}.tsv").read_text().splitlines()[0]
         assert "studies/noise_sizing.py" in first
+        # the kit's value stays at 0 V, where 4 k T g_ds is the larger
+        assert not table.points[0].raised and table.points[0].density == table.points[0].kit
+        assert all(point.density >= point.kit for point in table.points)
+
+
+def test_committed_tables_carry_the_settings_of_the_generator():
+    import noise_sizing
+
+    for corner, (step, tmax, end) in noise_sizing.SETTINGS.items():
+        table = corner_table(corner)
+        assert (table.step, table.tmax, table.end_vdda) == (step, tmax, end)
+
+
+def test_auto_and_a_number_are_read_as_tmax():
+    assert noise.read_table(TABLE).tmax is None
+    assert noise.read_table(CASES / "noise_table_tmax_number.tsv").tmax == pytest.approx(8e-9)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -56,19 +86,50 @@ def test_committed_tables_read():
     ("noise_table_no_header.tsv", "header must be"),
     ("noise_table_falling.tsv", "does not rise"),
     ("noise_table_negative.tsv", "must be positive"),
-    ("noise_table_short_line.tsv", "fields where 4 are needed"),
+    ("noise_table_short_line.tsv", "6 fields where 7 are needed"),
     ("noise_table_no_corner.tsv", "no corner"),
     ("noise_table_twice.tsv", "given twice"),
+    ("noise_table_no_step.tsv", "noise_table_no_step.tsv: no noise_step_s"),
+    ("noise_table_no_tmax.tsv", "noise_table_no_tmax.tsv: no tmax_s"),
+    ("noise_table_no_end.tsv", "noise_table_no_end.tsv: no end_vdda_v"),
+    ("noise_table_step_zero.tsv", "noise_table_step_zero.tsv: noise_step_s is '0', where a positive number of seconds"),
+    ("noise_table_step_auto.tsv", "noise_step_s is 'auto', where a positive number of seconds is needed"),
+    ("noise_table_tmax_negative.tsv", "tmax_s is '-8e-09', where a positive number of seconds or auto"),
+    ("noise_table_tmax_word.tsv", "noise_table_tmax_word.tsv: tmax_s is 'fast'"),
+    ("noise_table_end_garbled.tsv", "end_vdda_v is '0.85V', where a positive number of volts"),
+    ("noise_table_raised_flag.tsv", "is not the kit's value"),
+    ("noise_table_density_wrong.tsv", "is not the kit's value"),
+    ("noise_table_raised_word.tsv", "raised is 'yes'"),
+    ("noise_table_raised_above_end.tsv", "VDDA = 0.075 V is raised"),
 ])
 def test_bad_tables_refused(case, message):
     print(f"reading {case}, expecting {message!r}")
-    with pytest.raises(noise.TableError, match=message):
+    with pytest.raises(noise.TableError, match=re.escape(message)):
         noise.read_table(CASES / case)
 
 
 def test_missing_table_refused(tmp_path):
     with pytest.raises(noise.TableError, match="cannot read"):
         noise.read_table(tmp_path / "none.tsv")
+
+
+def test_written_table_reads_back(tmp_path):
+    table = corner_table("ff")
+    noise.write_table(replace(table, tmax=8e-9), tmp_path / "ff.tsv", "tests/test_noise.py")
+    again = noise.read_table(tmp_path / "ff.tsv")
+    assert again.points == table.points and again.tmax == pytest.approx(8e-9)
+    assert (again.step, again.end_vdda) == (table.step, table.end_vdda)
+
+
+def test_floor_applies_only_up_to_the_end_voltage():
+    point = noise.Point(0.5, 0.3, 1e-30, 0.0)
+    below = noise.raise_to_floor(point, 3e-30, end_vdda=0.6)
+    above = noise.raise_to_floor(point, 3e-30, end_vdda=0.4)
+    kept = noise.raise_to_floor(point, 0.5e-30, end_vdda=0.6)
+    print(below, above, kept, sep="\n")
+    assert below.raised and below.density == 3e-30 and below.kit == 1e-30
+    assert not above.raised and above.density == 1e-30 and above.shot == 3e-30
+    assert not kept.raised and kept.density == 1e-30
 
 
 # source arithmetic
@@ -109,26 +170,44 @@ def test_source_lines_refuse_bad_calls():
 @pytest.fixture(scope="module")
 def operating(tmp_path_factory):
     assert CELL.is_file(), f"{CELL} is missing; run make first"
-    table = noise.read_table(TABLE)
-    return table, noise_table.operating_points(table, CELL, tmp_path_factory.mktemp("noise_op"))
+    found = {}
+    for corner in ("tt", "ss", "ff"):
+        table = corner_table(corner)
+        found[corner] = table, noise_table.operating_points(table, CELL, tmp_path_factory.mktemp(f"noise_op_{corner}"))
+    return found
 
 
-def test_committed_table_within_band(operating):
-    table, (full, low) = operating
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_table_within_band(operating, corner):
+    table, (full, low) = operating[corner]
+    assert low.vdda == noise_table.LOW_VDDA[corner]
     for verdict in noise_table.judge(table, full, low):
-        print(f"{verdict.name}: table {verdict.table:.4e}, hand {verdict.hand:.4e}, ratio {verdict.ratio:.3f}")
+        print(f"{corner} {verdict.name}: table {verdict.table:.4e}, hand {verdict.hand:.4e}, ratio {verdict.ratio:.3f}")
         assert verdict.passed
 
 
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 @pytest.mark.parametrize("where", ["full", "low"])
 @pytest.mark.parametrize("factor", [2.0, 0.5])
-def test_scaled_table_fails(operating, where, factor):
-    table, (full, low) = operating
-    vdda = table.vdd if where == "full" else noise_table.LOW_VDDA
+def test_scaled_table_fails(operating, corner, where, factor):
+    table, (full, low) = operating[corner]
+    vdda = table.vdd if where == "full" else noise_table.LOW_VDDA[corner]
     verdicts = noise_table.judge(scaled(table, vdda, factor), full, low)
     failed = [verdict.name for verdict in verdicts if not verdict.passed]
-    print(f"scaled by {factor:g} at {vdda:g} V: failed {failed}")
+    print(f"{corner} scaled by {factor:g} at {vdda:g} V: failed {failed}")
     assert failed == ["thermal" if where == "full" else "shot"]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_raised_entry_at_the_low_point_fails(operating, corner):
+    table, (full, low) = operating[corner]
+    with pytest.raises(noise_table.CheckError, match="raised to the shot-noise floor"):
+        noise_table.judge(raised_at(table, low.vdda), full, low)
+
+
+def test_unknown_corner_has_no_low_point():
+    with pytest.raises(noise_table.CheckError, match="no low check point for corner 'nokit'"):
+        noise_table.low_vdda(replace(noise.read_table(TABLE), corner="nokit"))
 
 
 @pytest.mark.parametrize("factor, passed", [(0.799, False), (0.801, True), (1.599, True), (1.601, False)])
@@ -139,31 +218,39 @@ def test_band_edges(factor, passed):
 
 
 def test_wrong_trip_voltage_fails(operating):
-    table, (full, low) = operating
+    table, (full, low) = operating["tt"]
     moved = replace(low, net=0.05 * low.id_n)
     with pytest.raises(noise_table.CheckError, match="flows into Q"):
         noise_table.judge(table, full, moved)
 
 
-def run_check(path):
-    command = [sys.executable, str(CHECK), str(path)]
+def run_check(*paths):
+    command = [sys.executable, str(CHECK), *(str(path) for path in paths)]
     print("running", " ".join(command))
     result = subprocess.run(command, capture_output=True, text=True, timeout=300)
     print(result.stdout + result.stderr)
     return result
 
 
-def test_check_passes_committed_table():
-    result = run_check(TABLE)
-    assert result.returncode == 0 and "noise_table: pass" in result.stdout
+def test_check_passes_committed_tables():
+    result = run_check(*(ROOT / "studies" / "noise" / f"{corner}.tsv" for corner in ("tt", "ss", "ff")))
+    assert result.returncode == 0 and "noise_table: pass, 3 of 3 tables" in result.stdout
 
 
 def test_check_fails_doubled_table(tmp_path):
     table = noise.read_table(TABLE)
-    doubled = replace(table, points=[replace(point, density=2 * point.density) for point in table.points])
+    doubled = replace(table, points=[replace(point, density=2 * point.density, kit=2 * point.kit, shot=2 * point.shot)
+                                     for point in table.points])
     noise.write_table(doubled, tmp_path / "tt.tsv", "tests/test_noise.py")
     result = run_check(tmp_path / "tt.tsv")
-    assert result.returncode == 1 and "FAIL" in result.stdout + result.stderr
+    assert result.returncode == 1 and "ratio" in result.stdout and "FAIL" in result.stdout + result.stderr
+
+
+def test_check_fails_one_bad_table_of_several(tmp_path):
+    table = corner_table("ff")
+    noise.write_table(raised_at(table, noise_table.LOW_VDDA["ff"]), tmp_path / "ff.tsv", "tests/test_noise.py")
+    result = run_check(TABLE, tmp_path / "ff.tsv")
+    assert result.returncode == 1 and "raised to the shot-noise floor" in result.stderr
 
 
 def test_check_fails_garbled_table():
