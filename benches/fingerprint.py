@@ -15,20 +15,13 @@ CELL = "puf8x8"
 ROWS = COLS = 8
 CHIPS = fingerprint.CHIPS
 POWER_UPS = fingerprint.POWER_UPS
-# the ramp and the noise step of the cell study
 RAMP = noise.RAMP
-STEP = noise.STEP
-# every cell of two extracted arrays has decided by VDDA = 0.7 V (Power-up and noise model)
-END_VDDA = 1.0
 KIND = "trrandom"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 TABLES = ROOT / "studies" / "noise"
-# The PU1 current is read before the noise gate opens at half a step, so that
-# it depends on the mismatch draw alone.
-CURRENT_AT = STEP / 4
 FIGURES = fingerprint.FIGURES
 # KLU takes about 28 % less CPU than the default solver on this deck, but it
-# rounds each tran differently. The PU1 current read above lies far below
+# rounds each tran differently. The PU1 current that the deck reads lies far below
 # abstol and moved by up to 8e-4 of its value between power-ups at tt, while
 # another mismatch draw moved it by a factor of about 2 in the first samples.
 OPTIONS = "klu"
@@ -99,18 +92,24 @@ def pull_up(netlist):
     return f"@m.xa.{name}.m{model}[id]"
 
 
-def stop_time(vdd):
-    """The time at which the linear ramp passes END_VDDA."""
-    if not END_VDDA < vdd:
-        raise BenchError(f"VDD {vdd:g} V does not pass {END_VDDA:g} V")
-    return RAMP * END_VDDA / vdd
+def stop_time(vdd, end_vdda):
+    """The time at which the linear ramp passes the end voltage."""
+    if not end_vdda < vdd:
+        raise BenchError(f"VDD {vdd:g} V does not pass the end voltage {end_vdda:g} V")
+    return RAMP * end_vdda / vdd
 
 
 def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, options=OPTIONS):
-    """Write the deck. `includes` are lines that bring in the models and the cell."""
+    """Write the deck with the noise step, solver step and end voltage of the table.
+
+    `includes` are lines that bring in the models and the cell.
+    """
     if power_ups < 2:
         raise BenchError(f"{power_ups} power-ups; the figures need at least two")
-    stop = stop_time(vdd)
+    if table.step is None or table.end_vdda is None:
+        raise BenchError(f"the {table.corner} table gives no noise step or end voltage")
+    stop = stop_time(vdd, table.end_vdda)
+    limit = "" if table.tmax is None else f" 0 {table.tmax:g}"
     nodes = {chip: storage(chip) for chip in CHIPS}
     lines = [title, *includes]
     if options:
@@ -119,17 +118,20 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
     lines += [f"X{chip} {ports()} {CELL}" for chip in CHIPS]
     lines.append(f"Vdda vdda 0 pwl(0 0 {RAMP:g} {vdd:g})")
     every = [node for chip in CHIPS for pair in nodes[chip] for node in pair]
-    lines += noise.source_lines(every, "vdda", table, STEP, kind, 0.0)
+    lines += noise.source_lines(every, "vdda", table, table.step, kind, 0.0)
     bits = ROWS * COLS
     lines += [".control", "save v(vdda) " + " ".join(f"v({node})" for node in every) + f" {current}"]
     for index in range(1, power_ups + 1):
         state = f"powerup_{index}.txt"
         lines += [
             f"* power-up {index}",
-            f"tran {STEP:g} {stop:.6e}",
+            f"tran {table.step:g} {stop:.6e}{limit}",
             f"set p{index} = $curplot",
             "let last = length(time) - 1",
-            f"meas tran current_{index} find {current} at={CURRENT_AT:g}",
+            f"let points_{index} = length(time)",
+            f"echo time_points_{index} = $&points_{index}",
+            # read PU1 before the noise gate opens at half a step, so that it follows the mismatch draw alone
+            f"meas tran current_{index} find {current} at={table.step / 4:g}",
             "let fvdda = v(vdda)[last]",
             f"echo vdda $&fvdda > {state}",
         ]
@@ -205,6 +207,11 @@ def evaluate(log, folder, power_ups=POWER_UPS):
                              f"in power-up {index}; the mismatch draw was not kept")
     for index, value in enumerate(currents, start=1):
         figures[f"pu1_current_a_{index}"] = value[0]
+    for index in range(1, power_ups + 1):
+        points = found.get(f"time_points_{index}")
+        if points is None or len(points) != 1 or points[0] < 2:
+            raise BenchError(f"the log gives no single time_points_{index}")
+        figures[f"time_points_{index}"] = points[0]
     return figures, by_chip
 
 

@@ -4,6 +4,7 @@ import importlib.util
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -44,8 +45,29 @@ def test_deck_holds_two_chips_with_a_source_on_every_storage_node():
         for name in ("q_0_0", "qb_0_0", "q_7_7", "qb_7_7", "q_3_5"):
             assert f" 0 x{chip}.{name} I = " in text
         assert f"X{chip} " + " ".join(["0"] * 24) + " vdda 0 puf8x8" in text
-    assert text.count("\ntran 4e-09 6.944444e-06\n") == 2
+    # the tt table ends at 0.85 V: 12.5 us * 0.85 / 1.8 = 5.902778 us, with ngspice's own step
+    assert text.count("\ntran 4e-09 5.902778e-06\n") == 2
+    assert text.count("echo time_points_") == 2
     assert ".option klu" in text
+
+
+def test_deck_takes_its_settings_from_the_table():
+    table = noise.read_table(ROOT / "studies" / "noise" / "tt.tsv")
+    text = tt_deck(table=replace(table, step=16e-9, tmax=8e-9, end_vdda=0.7))
+    print([line for line in text.splitlines() if line.startswith("tran")])
+    # 12.5 us * 0.7 / 1.8 = 4.861111 us, and tmax after a start time of 0
+    assert text.count("\ntran 1.6e-08 4.861111e-06 0 8e-09\n") == 2
+    assert text.count("trrandom(2 1.6e-08 0 1 0)") == 256
+    assert "sqrt" not in text and f"{noise.amplitude(table.points[-1].density, 16e-9):.6e}" in text
+    # PU1 is read at a quarter of the step, before the noise gate opens
+    assert text.count("meas tran current_1 find @m.xa.x1.mp[id] at=4e-09") == 1
+
+
+def test_deck_without_settings_is_refused():
+    table = noise.read_table(ROOT / "studies" / "noise" / "tt.tsv")
+    for changes in ({"step": None}, {"end_vdda": None}):
+        with pytest.raises(bench.BenchError, match="no noise step or end voltage"):
+            tt_deck(table=replace(table, **changes))
 
 
 def test_deck_refuses_one_power_up():
@@ -53,15 +75,16 @@ def test_deck_refuses_one_power_up():
         tt_deck(power_ups=1)
 
 
-@pytest.mark.parametrize("vdd", [1.0, 0.9])
+@pytest.mark.parametrize("vdd", [0.85, 0.8])
 def test_supply_that_never_passes_the_end(vdd):
     with pytest.raises(bench.BenchError, match="does not pass"):
-        bench.stop_time(vdd)
+        bench.stop_time(vdd, 0.85)
 
 
 def test_stop_time_at_each_corner():
-    assert bench.stop_time(1.8) == pytest.approx(12.5e-6 / 1.8)
-    assert bench.stop_time(1.62) == pytest.approx(12.5e-6 / 1.62)
+    assert bench.stop_time(1.8, 0.85) == pytest.approx(12.5e-6 * 0.85 / 1.8)
+    assert bench.stop_time(1.62, 0.6) == pytest.approx(12.5e-6 * 0.6 / 1.62)
+    assert bench.stop_time(1.98, 1.0) == pytest.approx(12.5e-6 / 1.98)
 
 
 def test_table_of_another_temperature_is_refused():
@@ -126,9 +149,9 @@ def test_storage_net_missing_fails(tmp_path, cell):
 def case_run(tmp_path, **lines):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
-    figures = {"current_1": "6.229715e-15", "current_2": "6.234451e-15", "unresolved_1": "0",
-               "unresolved_2": "0", "deck_hw_pct": "53.125", "deck_hd_inter_pct": "43.75",
-               "deck_hd_intra_pct": "0.78125"}
+    figures = {"current_1": "6.229715e-15", "current_2": "6.229733e-15", "unresolved_1": "0",
+               "unresolved_2": "0", "deck_hw_pct": "53.9062", "deck_hd_inter_pct": "42.1875",
+               "deck_hd_intra_pct": "0.78125", "time_points_1": "1394", "time_points_2": "1401"}
     figures.update(lines)
     log = "".join(f"{name} = {value}\n" for name, value in figures.items() if value is not None)
     return folder, log
@@ -137,13 +160,24 @@ def case_run(tmp_path, **lines):
 def test_evaluate_the_recorded_sample(tmp_path):
     folder, log = case_run(tmp_path)
     figures, bits = bench.evaluate(log, folder)
-    assert figures["hw_pct"] == 53.125 and figures["hd_intra_pct"] == 0.78125
+    assert figures["hw_pct"] == 53.9062 and figures["hd_intra_pct"] == 0.78125
+    assert figures["time_points_1"] == 1394 and figures["time_points_2"] == 1401
     assert len(bits["a"]) == 2 and len(bits["a"][0]) == 64
 
 
+def test_evaluate_the_recorded_log(tmp_path):
+    # the ngspice log of the recorded sample, with its time points after each power-up
+    folder = tmp_path / "run"
+    shutil.copytree(CASE, folder)
+    figures, _ = bench.evaluate((CASE / "run.log").read_text(), folder)
+    print({name: value for name, value in figures.items()})
+    assert figures["time_points_1"] == 6558 and figures["time_points_2"] == 6558
+    assert figures["hd_inter_pct"] == 42.1875
+
+
 @pytest.mark.parametrize("name, value, message", [
-    ("deck_hw_pct", "53.90625", "hw_pct: the deck gives"),
-    ("deck_hw_pct", "52.34375", "hw_pct: the deck gives"),
+    ("deck_hw_pct", "54.6875", "hw_pct: the deck gives"),
+    ("deck_hw_pct", "53.125", "hw_pct: the deck gives"),
     ("deck_hd_intra_pct", "0", "hd_intra_pct: the deck gives"),
     ("deck_hd_inter_pct", None, "no single deck_hd_inter_pct"),
     ("unresolved_2", "1", "left 1 storage node"),
@@ -151,6 +185,8 @@ def test_evaluate_the_recorded_sample(tmp_path):
     ("current_2", "6.30e-15", "mismatch draw was not kept"),
     ("current_2", "6.16e-15", "mismatch draw was not kept"),
     ("current_1", None, "lacks a PU1 current"),
+    ("time_points_2", None, "no single time_points_2"),
+    ("time_points_1", "1", "no single time_points_1"),
 ])
 def test_evaluate_fails(tmp_path, name, value, message):
     folder, log = case_run(tmp_path, **{name: value})
@@ -171,12 +207,12 @@ def test_recorded_sample_agrees(capsys):
     assert "1 of 1 runs agree" in capsys.readouterr().out
 
 
-@pytest.mark.parametrize("value", ["53.90625", "52.34375"])
+@pytest.mark.parametrize("value", ["54.6875", "53.125"])
 def test_printed_figure_one_bit_off_fails(tmp_path, value):
     folder = tmp_path / "run"
     shutil.copytree(CASE, folder)
     log = folder / "command.log"
-    log.write_text(log.read_text().replace("hw_pct = 53.125", f"hw_pct = {value}"))
+    log.write_text(log.read_text().replace("hw_pct = 53.9062", f"hw_pct = {value}"))
     assert states.main([str(folder)]) == 1
 
 
@@ -186,14 +222,14 @@ def test_damaged_run_fails(tmp_path, damage):
     shutil.copytree(CASE, folder)
     if damage == "garble":
         path = folder / "powerup_2.txt"
-        path.write_text(path.read_text().replace("vdda 1", "vdda 1 1", 1))
+        path.write_text(path.read_text().replace("vdda 0.85", "vdda 0.85 1", 1))
     elif damage == "drop_state":
         (folder / "powerup_2.txt").unlink()
     elif damage == "drop_log":
         (folder / "command.log").unlink()
     else:
         log = folder / "command.log"
-        log.write_text(log.read_text().replace("hd_inter_pct = 43.75\n", ""))
+        log.write_text(log.read_text().replace("hd_inter_pct = 42.1875\n", ""))
     assert states.main([str(folder)]) == 1
 
 
