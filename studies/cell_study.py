@@ -2,7 +2,6 @@
 """Cell offset study."""
 
 import argparse
-import functools
 import hashlib
 import json
 import math
@@ -26,22 +25,31 @@ from kutsel import noise, spice  # noqa: E402
 WORK = ROOT / "build" / "study" / "cell"
 PLOT = ROOT / "doc" / "cell_study_offset.png"
 
-# VDDA of the variance probe, just before the cell resolves, and of the end of a power-up
-PROBE = {"tt": 0.50, "ss": 0.25, "ff": 0.70}
-END = {"tt": 0.80, "ss": 0.60, "ff": 1.00}
+# VDDA just before the cell resolves, where the split still grows linearly with offset and noise; the offset
+# grid is placed from the spread there
+GRID_PROBE = {"tt": 0.50, "ss": 0.25, "ff": 0.70}
 # Noise runs from 0 V, because at ss the cell has gain by 0.1 V and a later start loses most of the spread.
 NOISE_FROM = 0.0
-# the later start of the NT comparison, whose findings the runs from 0 V at ff and tt confirm
+# a start at 0.1 V, for the comparison with noise from 0 V
 LATE_START = 0.10
-NT_CANDIDATES = (4e-9, 2e-9, 1e-9, 0.5e-9, 0.25e-9)
+# the reference step against the finest, with the probe where the cells decide
+NT_CANDIDATES = (powerup.STEP, 0.25e-9)
 NT_TOLERANCE = 0.10
-NT_POWER_UPS = {"ff": 4800, "tt": 800}
+NT_POWER_UPS = 3200
+NTSS_CANDIDATES = (4e-9, 2e-9, 1e-9)
 CHUNK = 50
+# power-ups at zero offset that find where the cells decide, run to full supply
+WINDOW_POWER_UPS = 200
+# every power-up must have resolved this far below the end voltage
+END_MARGIN = 0.10
 STEP_POWER_UPS = 200
 LEVEL = 0.9
 # grid of the offset sweep: multiples of the noise-equivalent offset, then fixed points out to 100 mV
 INNER = (0.5, 1.0, 1.5, 2.0, 3.0)
 OUTER = (0.002, 0.003, 0.005, 0.007, 0.010, 0.015, 0.020, 0.030, 0.050, 0.100)
+# Offsets out to which the sweep runs. In the first run every step past these gave one value in all or
+# nearly all of its 200 power-ups at every corner, so they fix no crossing.
+REACH = {"pmos": 0.010, "nmos": 0.030}
 PAPER_OFFSETS = (0.0, 0.001, 0.002, 0.003, 0.005, 0.010, 0.020, 0.050, 0.100)
 # the kit's densities raised by these factors, to find the noise that the paper's curve implies
 PAPER_FACTORS = (100, 1000, 4000)
@@ -53,7 +61,7 @@ TIGHT = "abstol=1e-15 reltol=1e-4 chgtol=1e-18"
 RAISE_AT = (0.2, 0.3, 0.45, 0.6, 0.7, 0.8, 1.0)
 
 
-# Settings that leave the seed as the name alone. The NT comparison, run first, starts its noise at LATE_START.
+# Settings that leave the seed as the name alone. The first NT comparison started its noise at LATE_START.
 SEED_DEFAULTS = {"noise_from": LATE_START, "ramp": powerup.RAMP, "stop": None, "options": ""}
 
 
@@ -72,6 +80,8 @@ class Task:
     ramp: float = powerup.RAMP
     stop: float = None
     options: str = ""
+    # VDDA of the probe, GRID_PROBE where None; it reads the runs and leaves the seed alone
+    probe: float = None
 
     def name(self):
         return (f"{self.group}_{self.corner}_{self.pair}_{self.offset * 1e3:+.3f}mV_{self.step * 1e12:.0f}ps_"
@@ -79,9 +89,10 @@ class Task:
 
     def key(self):
         fields = asdict(self)
-        # leave solver options out of the name while they are unset, so earlier results keep their keys
-        if not fields["options"]:
-            del fields["options"]
+        # leave unset fields out, so earlier results keep their keys
+        for name in ("options", "probe"):
+            if not fields[name]:
+                del fields[name]
         digest = hashlib.sha1(json.dumps(fields, sort_keys=True).encode()).hexdigest()[:10]
         return f"{self.name()}_{digest}"
 
@@ -95,23 +106,29 @@ class Task:
         return 1 + zlib.crc32(text.encode()) % 2_000_000_000
 
 
-def power_ups(task, corners, tables, floors=None):
+def kit_table(table):
+    """Return a table with the kit's own densities, without the shot-noise floor."""
+    return replace(table, points=[replace(point, density=point.kit, raised=False) for point in table.points])
+
+
+def power_ups(task, corners, tables):
     corner = corners[task.corner]
+    table = tables[task.corner]
     runs = powerup.PowerUps(
         corner, pair=task.pair, offset=task.offset, count=task.count, step=task.step, kind=task.kind,
-        seed=task.seed(), noise_from=task.noise_from, end_vdda=END[task.corner], ramp=task.ramp,
-        probe_vdda=PROBE[task.corner], stop=task.stop, options=task.options,
+        seed=task.seed(), noise_from=task.noise_from, end_vdda=table.end_vdda, ramp=task.ramp,
+        probe_vdda=task.probe if task.probe is not None else GRID_PROBE[task.corner], stop=task.stop,
+        options=task.options,
     )
     if task.variant == "scaled":
-        runs.table = tables[task.corner]
-    elif task.variant == "floor":
-        runs.table = floors[task.corner]
+        runs.table = table
+    elif task.variant == "kit":
+        runs.table = kit_table(table)
     elif task.variant.startswith("times"):
         factor = float(task.variant[len("times"):])
-        table = tables[task.corner]
         runs.table = replace(table, points=[replace(point, density=point.density * factor) for point in table.points])
     elif task.variant == "constant":
-        runs.constant = tables[task.corner].points[-1].density
+        runs.constant = table.points[-1].density
     elif task.variant != "none":
         raise ValueError(f"unknown variant {task.variant!r}")
     return runs
@@ -122,8 +139,7 @@ def setup_digest():
     extracted = powerup.read_extracted()
     text = "".join(powerup.study_cell(pair, extracted) for pair in sorted(powerup.PAIRS))
     for name in sorted(spice.corners()):
-        lines = (powerup.TABLES / f"{name}.tsv").read_text().splitlines()
-        text += "\n".join(line for line in lines if not line.startswith("#"))
+        text += (powerup.TABLES / f"{name}.tsv").read_text()
     text += repr((powerup.RESOLVED, powerup.CURRENT_VDDA))
     return hashlib.sha1(text.encode()).hexdigest()[:16]
 
@@ -140,25 +156,17 @@ def task_setup(common, task, runs, work):
     return hashlib.sha1(text.encode()).hexdigest()[:16]
 
 
-@functools.cache
-def floor_table(name, work):
-    """Raise a corner's table to the shot noise of the cell's currents, once a run of the study."""
-    return noise_sizing.shot_floor(powerup.table(name), Path(work) / "floor" / name)
-
-
 def run_tasks(tasks, jobs, work=WORK, label=""):
     """Run every task whose result is missing or was made from another netlist, and return all results."""
     corners = spice.corners()
     tables = {name: powerup.table(name) for name in corners}
     common = setup_digest()
 
-    floors = {name: floor_table(name, work) for name in sorted({task.corner for task in tasks if task.variant == "floor"})}
-
     results = {}
     todo = []
     setups = {}
     for task in tasks:
-        setups[task] = task_setup(common, task, power_ups(task, corners, tables, floors), work)
+        setups[task] = task_setup(common, task, power_ups(task, corners, tables), work)
         path = work / "results" / f"{task.key()}.json"
         found = json.loads(path.read_text()) if path.is_file() else None
         if found is not None and found.get("setup") == setups[task]:
@@ -171,12 +179,13 @@ def run_tasks(tasks, jobs, work=WORK, label=""):
     def one(task):
         usage = {}
         folder = work / "runs" / task.key()
-        found = powerup.power_up(power_ups(task, corners, tables, floors), folder, usage=usage)
+        found = powerup.power_up(power_ups(task, corners, tables), folder, usage=usage)
         result = {
             "task": asdict(task),
             "setup": setups[task],
             "bits": [item.bit for item in found],
             "probes": [item.probe for item in found],
+            "decided": [item.decided for item in found],
             "points": [item.points for item in found],
             "cpu_s": usage["cpu_s"],
         }
@@ -203,17 +212,18 @@ def run_tasks(tasks, jobs, work=WORK, label=""):
 
 def merged(results, **match):
     """Pool the chunks of one setting."""
-    bits, probes, points, cpu, count = [], [], [], 0.0, 0
+    bits, probes, decided, points, cpu, count = [], [], [], [], 0.0, 0
     for task, result in results.items():
         if all(getattr(task, key) == value for key, value in match.items()):
             bits += result["bits"]
             probes += result["probes"]
+            decided += result["decided"]
             points += result["points"]
             cpu += result["cpu_s"]
             count += 1
     if not bits:
         raise KeyError(f"no results for {match}")
-    return {"bits": bits, "probes": probes, "points": points, "cpu_s": cpu, "runs": count}
+    return {"bits": bits, "probes": probes, "decided": decided, "points": points, "cpu_s": cpu, "runs": count}
 
 
 def variance(values):
@@ -339,9 +349,33 @@ def favoured_values(pair):
 
 # groups of runs
 
-def nt_tasks(corner):
-    return [Task("nt", corner, step=step, noise_from=LATE_START, chunk=chunk) for step in NT_CANDIDATES
-            for chunk in range(NT_POWER_UPS[corner] // CHUNK)]
+def window_tasks(corner):
+    """Power-ups of the nominal cell at zero offset, run to full supply, that find where it decides."""
+    return [Task("window", corner, step=powerup.STEP, stop=powerup.RAMP, chunk=chunk)
+            for chunk in range(WINDOW_POWER_UPS // CHUNK)]
+
+
+def window(decided, end_vdda, margin=END_MARGIN):
+    """Return the least and greatest decision VDDA, the end voltage's margin above the greatest, and whether it holds.
+
+    A decision VDDA of 1e3 or more marks a power-up that never resolved.
+    """
+    if not decided:
+        raise CurveError("no decision voltages")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in decided):
+        raise CurveError(f"a decision voltage is not a positive finite number: {decided!r}")
+    low, high = min(decided), max(decided)
+    return low, high, end_vdda - high, end_vdda - high >= margin - 1e-9
+
+
+def probe_vdda(low, high):
+    """Place the probe in the middle of the decision window, on a 10 mV grid."""
+    return round((low + high) / 2, 2)
+
+
+def nt_tasks(corner, probe):
+    return [Task("nt", corner, step=step, probe=probe, chunk=chunk) for step in NT_CANDIDATES
+            for chunk in range(NT_POWER_UPS // CHUNK)]
 
 
 def choose_nt(results, corner, candidates=NT_CANDIDATES):
@@ -377,42 +411,67 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the cell offset study of puf6t.")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--work", default=str(WORK))
-    parser.add_argument("--only", default="ntss,sources,delay,tolerance,floor,offset,paper",
-                        help="comma-separated parts to run after the NT comparison, which always runs")
+    parser.add_argument("--only", default="nt,ntss,sources,delay,tolerance,floor,offset,paper",
+                        help="comma-separated parts to run after the decision window, which always runs")
     options = parser.parse_args(argv)
     work = Path(options.work)
     parts = set(options.only.split(","))
     summary = {}
+    step = powerup.STEP
+    tables = {name: powerup.table(name) for name in spice.corners()}
 
-    # NT at ff, then the same comparison at tt
-    results = run_tasks(nt_tasks("ff") + nt_tasks("tt"), options.jobs, work, "NT")
-    for corner in ("ff", "tt"):
-        chosen, rows, lines = choose_nt(results, corner)
-        summary[f"nt_{corner}"] = {
-            "chosen_s": chosen,
-            "variance": [(step, var, count) for step, var, count, _ in rows],
-            "halving": lines,
-            "cpu_per_power_up_s": [(step, pooled["cpu_s"] / count) for step, _, count, pooled in rows],
-            "points_per_power_up": [(step, sum(pooled["points"]) / count) for step, _, count, pooled in rows],
-        }
-        for step, half, ratio, error, held, finest in lines:
-            print(f"cell_study: NT at {corner}: var({half * 1e9:g} ns) / var({step * 1e9:g} ns) = {ratio:.3f} +- "
-                  f"{error:.3f}, var({step * 1e9:g} ns) / var(finest) = {finest:.3f}, "
-                  f"{'held' if held else 'not held'}")
-    step = summary["nt_ff"]["chosen_s"]
-    if step is None:
-        print("cell_study: no NT candidate held within tolerance at ff", file=sys.stderr)
+    # where the nominal cell decides at each corner, against the end voltage of its table
+    results = run_tasks([task for corner in ("tt", "ss", "ff") for task in window_tasks(corner)], options.jobs, work,
+                        "window")
+    probes = {}
+    short = []
+    for corner in ("tt", "ss", "ff"):
+        pooled = merged(results, group="window", corner=corner)
+        low, high, margin, held = window(pooled["decided"], tables[corner].end_vdda)
+        probes[corner] = probe_vdda(low, high)
+        summary[f"window_{corner}"] = {"count": len(pooled["decided"]), "low": low, "high": high,
+                                       "end": tables[corner].end_vdda, "margin": margin, "held": held,
+                                       "probe": probes[corner], "p1": sum(pooled["bits"]) / len(pooled["bits"])}
+        print(f"cell_study: {corner}: {len(pooled['decided'])} power-ups decided from {low:.3f} to {high:.3f} V, "
+              f"end {tables[corner].end_vdda:g} V with {margin:.3f} V above the last, "
+              f"{'held' if held else 'NOT HELD'}; probe at {probes[corner]:g} V", flush=True)
+        if not held:
+            short.append(corner)
+    if short:
+        print(f"cell_study: the end voltage of {', '.join(short)} lies less than {END_MARGIN:g} V above a decision; "
+              "raise it in studies/noise_sizing.py", file=sys.stderr)
         (work / "summary.json").write_text(json.dumps(summary, indent=1))
         return 1
-    print(f"cell_study: NT = {step * 1e9:g} ns", flush=True)
+
+    # the reference step against the finest, with the probe where the cells decide
+    if "nt" in parts:
+        results = run_tasks([task for corner in ("ff", "tt", "ss") for task in nt_tasks(corner, probes[corner])],
+                            options.jobs, work, "NT")
+        for corner in ("tt", "ss", "ff"):
+            chosen, rows, lines = choose_nt(results, corner)
+            summary[f"nt_{corner}"] = {
+                "probe": probes[corner],
+                "chosen_s": chosen,
+                "variance": [(candidate, var, count) for candidate, var, count, _ in rows],
+                "halving": lines,
+                "cpu_per_power_up_s": [(candidate, pooled["cpu_s"] / count) for candidate, _, count, pooled in rows],
+                "points_per_power_up": [(candidate, sum(pooled["points"]) / count)
+                                        for candidate, _, count, pooled in rows],
+                "resolved_at_probe": [(candidate, sum(1 for value in pooled["decided"] if value <= probes[corner])
+                                       / count) for candidate, _, count, pooled in rows],
+            }
+            for large, small, ratio, error, held, _ in lines:
+                print(f"cell_study: NT at {corner}, probe {probes[corner]:g} V: var({small * 1e9:g} ns) / "
+                      f"var({large * 1e9:g} ns) = {ratio:.3f} +- {error:.3f}, {'held' if held else 'NOT HELD'}",
+                      flush=True)
 
     # NT at ss with noise from 0 V, where the spread builds before the cell decides
     if "ntss" in parts:
-        tasks = [Task("ntss", "ss", step=candidate, chunk=chunk) for candidate in NT_CANDIDATES[:3]
+        tasks = [Task("ntss", "ss", step=candidate, chunk=chunk) for candidate in NTSS_CANDIDATES
                  for chunk in range(800 // CHUNK)]
         results = run_tasks(tasks, options.jobs, work, "NT at ss")
         rows = [(candidate, variance(merged(results, group="ntss", step=candidate)["probes"]))
-                for candidate in NT_CANDIDATES[:3]]
+                for candidate in NTSS_CANDIDATES]
         summary["ntss"] = rows
         for (large, large_variance), (small, small_variance) in zip(rows, rows[1:]):
             print(f"cell_study: NT at ss from 0 V: var({small * 1e9:g} ns) / var({large * 1e9:g} ns) = "
@@ -441,18 +500,15 @@ def main(argv=None):
             summary[f"delay_{start:g}"] = {"probe_variance": variance(pooled["probes"]), "count": len(pooled["probes"]),
                                            "p1": sum(pooled["bits"]) / len(pooled["bits"])}
 
-    # noise from 0 V with the kit's table, and with the table raised to shot noise
+    # noise from 0 V with the kit's densities, and with the table raised to shot noise
     if "floor" in parts:
         tasks = [Task("floor", corner, step=step, variant=variant, noise_from=0.0, chunk=chunk)
-                 for corner in ("ff", "tt") for variant in ("scaled", "floor") for chunk in range(800 // CHUNK)]
+                 for corner in ("ff", "tt") for variant in ("kit", "scaled") for chunk in range(800 // CHUNK)]
         results = run_tasks(tasks, options.jobs, work, "floor")
         for corner in ("ff", "tt"):
-            kit = powerup.table(corner)
-            raised = floor_table(corner, work)
-            summary[f"raise_{corner}"] = [(point.vdda, high.density / point.density)
-                                          for point, high in zip(kit.points, raised.points)
+            summary[f"raise_{corner}"] = [(point.vdda, point.density / point.kit) for point in tables[corner].points
                                           if any(abs(point.vdda - vdda) < 1e-6 for vdda in RAISE_AT)]
-            for variant in ("scaled", "floor"):
+            for variant in ("kit", "scaled"):
                 pooled = merged(results, group="floor", corner=corner, variant=variant)
                 summary[f"floor_{corner}_{variant}"] = {
                     "probe_variance": variance(pooled["probes"]), "count": len(pooled["probes"]),
@@ -481,7 +537,8 @@ def main(argv=None):
             for pair in powerup.PAIRS:
                 spread = math.sqrt(variance(merged(results, group="offset", corner=corner, pair=pair)["probes"]))
                 gain = abs(merged(results, group="pilot", corner=corner, pair=pair)["probes"][0]) / 1e-3
-                grids[(corner, pair)] = offset_grid(spread / gain)
+                grids[(corner, pair)] = [offset for offset in offset_grid(spread / gain)
+                                         if abs(offset) <= REACH[pair] + 1e-12]
                 summary[f"noise_offset_{corner}_{pair}"] = spread / gain
                 sweep += [Task("offset", corner, pair, offset, step=step, chunk=chunk)
                           for offset in grids[(corner, pair)] for chunk in range(STEP_POWER_UPS // CHUNK)]
@@ -555,24 +612,38 @@ def rst_table(header, rows):
 def report(summary):
     """Write the study's tables in reStructuredText."""
     parts = []
-    for corner in ("ff", "tt"):
+    rows = []
+    for corner in ("tt", "ss", "ff"):
+        found = summary.get(f"window_{corner}")
+        if found:
+            rows.append([corner, found["count"], f"{found['p1']:.3f}", f"{found['low']:.3f}", f"{found['high']:.3f}",
+                         f"{found['end']:g}", f"{found['margin']:.3f}", "held" if found["held"] else "not held",
+                         f"{found['probe']:g}"])
+    if rows:
+        parts.append("Where the nominal cell decides, zero offset, VDDA at which Q and QB first lie 80 % of VDDA "
+                     "apart\n\n" + rst_table(
+                         ["corner", "power-ups", "P(1)", "least (V)", "greatest (V)", "end voltage (V)",
+                          "margin (V)", f"margin at least {END_MARGIN:g} V", "probe (V)"], rows))
+    rows = []
+    for corner in ("tt", "ss", "ff"):
         found = summary.get(f"nt_{corner}")
         if not found:
             continue
-        halving = {step: (ratio, error, finest) for step, _, ratio, error, _, finest in found["halving"]}
+        halving = {step: (ratio, error) for step, _, ratio, error, _, _ in found["halving"]}
         cpu = dict(found["cpu_per_power_up_s"])
         points = dict(found["points_per_power_up"])
-        rows = []
+        resolved = dict(found["resolved_at_probe"])
         for step, var, count in found["variance"]:
             error = var * math.sqrt(2 / (count - 1))
             ratio = halving.get(step)
-            rows.append([f"{step * 1e9:g}", count, f"{var * 1e6:.2f} +- {error * 1e6:.2f}",
-                         f"{ratio[0]:.3f} +- {ratio[1]:.3f}" if ratio else "",
-                         f"{ratio[2]:.3f}" if ratio else "1", f"{points[step]:.0f}",
+            rows.append([corner, f"{found['probe']:g}", f"{step * 1e9:g}", count,
+                         f"{var * 1e6:.2f} +- {error * 1e6:.2f}", f"{resolved[step]:.3f}",
+                         f"{ratio[0]:.3f} +- {ratio[1]:.3f}" if ratio else "", f"{points[step]:.0f}",
                          f"{cpu[step]:.2f}"])
-        parts.append(f"NT at {corner}, variance of V(Q) - V(QB) at VDDA = {PROBE[corner]:g} V\n\n" + rst_table(
-            ["NT (ns)", "power-ups", "variance (mV2)", "var(NT/2) / var(NT)", "var(NT) / var(finest)",
-             "time points", "CPU-s"], rows))
+    if rows:
+        parts.append("Reference step against the finest, variance of V(Q) - V(QB) at the probe, noise from 0 V\n\n"
+                     + rst_table(["corner", "probe (V)", "NT (ns)", "power-ups", "variance (mV2)",
+                                  "resolved by the probe", "var(finest) / var(NT)", "time points", "CPU-s"], rows))
     if "ntss" in summary:
         rows = [[f"{step * 1e9:g}", f"{spread * 1e6:.2f}"] for step, spread in summary["ntss"]]
         parts.append("NT at ss with noise from 0 V, variance at VDDA = 0.25 V\n\n" + rst_table(
@@ -591,7 +662,7 @@ def report(summary):
     for key, found in summary.items():
         if key.startswith("floor_"):
             _, corner, variant = key.split("_")
-            label = "kit's table" if variant == "scaled" else "raised to 2 q (I_PD + I_PU)"
+            label = "kit's densities" if variant == "kit" else "table raised to 2 q (I_PD + I_PU)"
             rows.append([f"0 V at {corner}, {label}", found["count"], f"{found['p1']:.3f}",
                          f"{found['probe_variance'] * 1e6:.2f}"])
     raises = [(key.split("_")[1], found) for key, found in summary.items() if key.startswith("raise_")]

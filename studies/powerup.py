@@ -15,15 +15,17 @@ EXTRACTED = ROOT / "build" / "extracted" / "puf6t.spice"
 TABLES = ROOT / "studies" / "noise"
 STUDY_CELL = "puf6t_offset"
 RAMP = noise.RAMP
-# a power-up ends once VDDA passes this
-END_VDDA = 1.0
 NOISE_FROM_VDDA = 0.0
 # a resolved cell has its nodes this share of VDDA apart
 RESOLVED = 0.8
-STEP = noise.STEP
+# Below this VDDA the nodes float within sqrt(kT/C) of each other, which can
+# exceed 80 % of VDDA, so the decision is looked for only above it.
+DECIDE_FROM_VDDA = 0.05
+# the noise step of the cell study, the reference that coarser steps are judged against
+STEP = 4e-9
 PAIRS = {"pmos": "PU1", "nmos": "PD1"}
 
-OUTCOME = re.compile(r"^outcome (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+OUTCOME = re.compile(r"^outcome (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 CURRENT = "@m.xdut.xpu1.msky130_fd_pr__pfet_01v8[id]"
 # read the PU1 current here, before the noise of a normal run starts
 CURRENT_VDDA = 0.05
@@ -142,7 +144,7 @@ class PowerUps:
     kind: str = "trrandom"
     seed: int = 1
     noise_from: float = NOISE_FROM_VDDA
-    end_vdda: float = END_VDDA
+    end_vdda: float = None
     ramp: float = RAMP
     probe_vdda: float = None
     table: noise.Table = None
@@ -157,7 +159,10 @@ class PowerUps:
     def deck(self, cell_path):
         """Write a deck of `count` power-ups, each a further tran."""
         corner = self.corner
-        stop = self.stop if self.stop is not None else self.time_at(self.end_vdda)
+        end_vdda = self.end_vdda if self.end_vdda is not None else self.table.end_vdda if self.table else None
+        if self.stop is None and end_vdda is None:
+            raise StudyError("a power-up needs an end voltage, from its table or given")
+        stop = self.stop if self.stop is not None else self.time_at(end_vdda)
         start = self.time_at(self.noise_from)
         lines = spice.header(f"puf6t power-ups, {corner.name}, {self.pair} offset {self.offset * 1e3:g} mV",
                              corner, [cell_path], mismatch=self.mismatch, seed=self.seed)
@@ -190,7 +195,10 @@ class PowerUps:
             "let fvdda = v(vdda)[last]",
             "let points = length(time)",
             f"meas tran current find {CURRENT} at={self.time_at(CURRENT_VDDA):.6e}",
-            "echo outcome $&fq $&fqb $&fvdda $&dprobe $&points $&current",
+            "* VDDA where the nodes first lie the resolved share of VDDA apart, 1e3 where they never do",
+            f"let apart = (abs(split) ge {RESOLVED:g} * v(vdda)) and (v(vdda) gt {DECIDE_FROM_VDDA:g})",
+            "let decided = vecmin(v(vdda) + 1e3 * (1 - apart))",
+            "echo outcome $&fq $&fqb $&fvdda $&dprobe $&points $&current $&decided",
             "destroy all",
             "end",
             ".endc",
@@ -207,6 +215,7 @@ class Outcome:
     probe: float
     points: float
     current: float
+    decided: float
 
     @property
     def resolved(self):

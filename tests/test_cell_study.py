@@ -161,7 +161,7 @@ def nt_results(variances):
         task = cell_study.Task("nt", "ff", step=step, count=4)
         spread = (var * 3 / 4) ** 0.5
         results[task] = {"bits": [0, 1, 0, 1], "probes": [spread, -spread, spread, -spread],
-                         "points": [1, 1, 1, 1], "cpu_s": 1.0}
+                         "decided": [0.8, 0.8, 0.8, 0.8], "points": [1, 1, 1, 1], "cpu_s": 1.0}
     return results
 
 
@@ -194,16 +194,86 @@ def test_choose_nt_edges(variances, chosen):
     assert found == chosen
 
 
+@pytest.mark.parametrize("variances, chosen", [
+    # the reference against the finest step, just inside and just past 10 % in both senses; each ratio and its
+    # inverse must lie within 10 % of 1, so a finer variance at 0.909 of the reference still holds
+    ({4e-9: 1.0, 0.25e-9: 1.099}, 4e-9),
+    ({4e-9: 1.0, 0.25e-9: 0.91}, 4e-9),
+    ({4e-9: 1.0, 0.25e-9: 1.101}, None),
+    ({4e-9: 1.0, 0.25e-9: 0.905}, None),
+])
+def test_reference_against_the_finest_step(variances, chosen):
+    found, _, lines = cell_study.choose_nt(nt_results(variances), "ff")
+    print(f"variances {variances}: ratio {lines[0][2]:.4f}, chose {found}")
+    assert cell_study.NT_CANDIDATES == (4e-9, 0.25e-9)
+    assert found == chosen
+
+
+# decision window
+
+@pytest.mark.parametrize("decided, held", [
+    ([0.62, 0.699, 0.65], True),
+    ([0.62, 0.701, 0.65], False),
+    ([0.701, 0.62, 0.65], False),
+    ([0.65, 0.62, 0.699], True),
+])
+def test_window_margin_just_either_side(decided, held):
+    low, high, margin, found = cell_study.window(decided, 0.8)
+    print(f"decided {decided}: window {low:g} to {high:g} V, margin {margin:.3f} V, held {found}")
+    assert (low, high) == (0.62, max(decided))
+    assert margin == pytest.approx(0.8 - max(decided))
+    assert found is held
+
+
+def test_window_of_a_power_up_that_never_resolved_fails_the_end():
+    # the deck gives 1e3 and more where the nodes never lie 80 % apart
+    low, high, margin, held = cell_study.window([0.6, 1000.6], 0.8)
+    assert high == 1000.6 and not held
+
+
+@pytest.mark.parametrize("decided", [[], [0.6, float("nan")], [0.6, "0.7"], [0.6, 0.0], [0.6, -0.1]])
+def test_window_refuses_bad_input(decided):
+    with pytest.raises(cell_study.CurveError):
+        cell_study.window(decided, 0.8)
+
+
+def test_probe_in_the_middle_of_the_window():
+    assert cell_study.probe_vdda(0.629, 0.711) == pytest.approx(0.67)
+    assert cell_study.probe_vdda(0.822, 0.891) == pytest.approx(0.86)
+
+
+def test_power_up_ends_at_the_table_end_voltage(tmp_path):
+    table = powerup.table("tt")
+    runs = powerup.PowerUps(TT, count=1, step=powerup.STEP, table=table, probe_vdda=0.5)
+    deck = runs.deck(tmp_path / "cell.spice")
+    stop = powerup.RAMP * table.end_vdda / TT.vdd
+    print(f"end {table.end_vdda:g} V, stop {stop:.6e} s")
+    assert f"tran 4e-09 {stop:g}" in deck
+    with pytest.raises(powerup.StudyError, match="needs an end voltage"):
+        powerup.PowerUps(TT, count=1, step=powerup.STEP, probe_vdda=0.5).deck(tmp_path / "cell.spice")
+
+
 # power-ups in ngspice
 
 @pytest.mark.parametrize("pair, favoured", [("pmos", 0), ("nmos", 1)])
 def test_noiseless_offsets_land_on_opposite_values(tmp_path, pair, favoured):
     bits = {}
     for offset in (0.1, -0.1):
-        runs = powerup.PowerUps(TT, pair=pair, offset=offset, count=1, step=powerup.STEP, probe_vdda=0.5)
+        runs = powerup.PowerUps(TT, pair=pair, offset=offset, count=1, step=powerup.STEP, probe_vdda=0.5, end_vdda=0.8)
         bits[offset] = powerup.power_up(runs, tmp_path / f"{offset:+g}")[0].bit
     print(f"{pair}: +100 mV gives {bits[0.1]}, -100 mV gives {bits[-0.1]}")
     assert bits[0.1] == favoured and bits[-0.1] == 1 - favoured
+
+
+def test_decision_voltage_against_the_end_state(tmp_path):
+    # a cell with a 100 mV offset decides early, and a cell with none decides later
+    found = {}
+    for offset in (0.1, 0.0):
+        runs = powerup.PowerUps(TT, offset=offset, count=1, step=powerup.STEP, probe_vdda=0.5, end_vdda=1.2)
+        found[offset] = powerup.power_up(runs, tmp_path / f"{offset:+g}")[0]
+        print(f"offset {offset * 1e3:g} mV: decided at {found[offset].decided:.3f} V, ended at "
+              f"Q = {found[offset].q:.3f} V and QB = {found[offset].qb:.3f} V")
+    assert powerup.DECIDE_FROM_VDDA < found[0.1].decided < found[0.0].decided < 1.2
 
 
 def test_mismatch_repeats_across_power_ups(tmp_path):
