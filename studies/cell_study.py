@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies"))
 
-import noise_sizing  # noqa: E402
 import powerup  # noqa: E402
 from kutsel import noise, spice  # noqa: E402
 
@@ -224,6 +223,14 @@ def merged(results, **match):
     if not bits:
         raise KeyError(f"no results for {match}")
     return {"bits": bits, "probes": probes, "decided": decided, "points": points, "cpu_s": cpu, "runs": count}
+
+
+def mean_error(values):
+    """Return the mean and its standard error."""
+    if len(values) < 2:
+        raise CurveError(f"a standard error needs at least two values, not {len(values)}")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(variance(values) / len(values))
 
 
 def variance(values):
@@ -459,6 +466,7 @@ def main(argv=None):
                                         for candidate, _, count, pooled in rows],
                 "resolved_at_probe": [(candidate, sum(1 for value in pooled["decided"] if value <= probes[corner])
                                        / count) for candidate, _, count, pooled in rows],
+                "decided": [(candidate, *mean_error(pooled["decided"])) for candidate, _, _, pooled in rows],
             }
             for large, small, ratio, error, held, _ in lines:
                 print(f"cell_study: NT at {corner}, probe {probes[corner]:g} V: var({small * 1e9:g} ns) / "
@@ -633,17 +641,20 @@ def report(summary):
         cpu = dict(found["cpu_per_power_up_s"])
         points = dict(found["points_per_power_up"])
         resolved = dict(found["resolved_at_probe"])
+        decided = {step: (mean, error) for step, mean, error in found["decided"]}
         for step, var, count in found["variance"]:
             error = var * math.sqrt(2 / (count - 1))
             ratio = halving.get(step)
             rows.append([corner, f"{found['probe']:g}", f"{step * 1e9:g}", count,
-                         f"{var * 1e6:.2f} +- {error * 1e6:.2f}", f"{resolved[step]:.3f}",
-                         f"{ratio[0]:.3f} +- {ratio[1]:.3f}" if ratio else "", f"{points[step]:.0f}",
+                         f"{var:.4f} +- {error:.4f}", f"{resolved[step]:.3f}",
+                         f"{ratio[0]:.3f} +- {ratio[1]:.3f}" if ratio else "",
+                         f"{decided[step][0]:.4f} +- {decided[step][1]:.4f}", f"{points[step]:.0f}",
                          f"{cpu[step]:.2f}"])
     if rows:
         parts.append("Reference step against the finest, variance of V(Q) - V(QB) at the probe, noise from 0 V\n\n"
-                     + rst_table(["corner", "probe (V)", "NT (ns)", "power-ups", "variance (mV2)",
-                                  "resolved by the probe", "var(finest) / var(NT)", "time points", "CPU-s"], rows))
+                     + rst_table(["corner", "probe (V)", "NT (ns)", "power-ups", "variance (V2)",
+                                  "resolved by the probe", "var(finest) / var(NT)", "mean decision VDDA (V)",
+                                  "time points", "CPU-s"], rows))
     if "ntss" in summary:
         rows = [[f"{step * 1e9:g}", f"{spread * 1e6:.2f}"] for step, spread in summary["ntss"]]
         parts.append("NT at ss with noise from 0 V, variance at VDDA = 0.25 V\n\n" + rst_table(

@@ -237,6 +237,14 @@ def test_window_refuses_bad_input(decided):
         cell_study.window(decided, 0.8)
 
 
+def test_mean_decision_voltage_and_its_error():
+    # variance of 0.60, 0.62, 0.64 is 4e-4, over three values 1.333e-4, whose root is 0.011547
+    mean, error = cell_study.mean_error([0.64, 0.60, 0.62])
+    assert mean == pytest.approx(0.62) and error == pytest.approx(0.011547, rel=1e-4)
+    with pytest.raises(cell_study.CurveError):
+        cell_study.mean_error([0.6])
+
+
 def test_probe_in_the_middle_of_the_window():
     assert cell_study.probe_vdda(0.629, 0.711) == pytest.approx(0.67)
     assert cell_study.probe_vdda(0.822, 0.891) == pytest.approx(0.86)
