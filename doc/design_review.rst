@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the ``puf`` macro was changed for every fault found in it, and this document records each fault with its fix and the test or run that covers it.
-The first table holds the findings of *Design review of the plan*, from its first review and from its review of the noise model and budget change, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
+The first table holds the findings of *Design review of the plan*, from its first review, its review of the noise model and budget change, its review of the ramp gate change, its review of the noise step, end voltage and noise floor change and its review of the bench-level noise step test, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
 
 Findings of the design review
 -----------------------------
@@ -42,7 +42,7 @@ Findings of the design review
        One power-up of two extracted chips is timed first against a budget of 40 s, and the budget table totals about 150 CPU-min.
        A 4 us tau was not taken because it leaves only 25 % margin to the 2 us floor at the fast crossing.
      - A timed ``signoff sim`` of one power-up, recorded in the fingerprint issue, and the duration of CI.
-     - Exists, over budget. One sample of two extracted chips with dummy rings and two power-ups takes 205 to 240 CPU-s at ss (see the fingerprint report, Cost). The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches, but its 432 transistors are still evaluated at every time point.
+     - Exists, over budget. With NT = 4 ns at every corner one sample of two extracted chips with dummy rings and two power-ups takes several times the budget, also with the end voltages of the tables (see the fingerprint report, Cost). The bench cost issue chooses NT and the solver step. The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches, but its 432 transistors are still evaluated at every time point.
    * - 4
      - A 6T cell that is an exact mirror image about a line shorts Q to QB where the cross-coupling wire meets the centre line.
        Breaking the mirror with one crossover on li1 and the other on met1 gives every cell the same bias.
@@ -112,13 +112,13 @@ Findings of the design review
      - The table is checked at full supply against 4 k T gamma (gm_n + gm_p), with gamma stated, and at 0.45 V against 2 q (I_PD + I_PU).
        The check must fail a table scaled by 2 or by 1/2 at either point.
      - ``checks/noise_table.py``, run by ``make checks``, and its tests in ``tests/test_noise.py`` with the table scaled by 2 and by 1/2 at each point.
-     - Exists. CI runs both.
+     - Exists. ``make checks`` runs the check on the tt, ss and ff tables, and ``test_scaled_table_fails`` in ``tests/test_noise.py`` scales each of the three tables by 2 and by 1/2 at full supply and at its low check point, twelve cases that must each fail.
    * - 13
      - A rule for NT based on a flip probability near 0.7 cannot see half the noise power in 200 power-ups, and NT chosen at tt ignores ff at -40 C, where the cell regenerates about three times faster.
      - medium
      - NT is chosen at ff and -40 C as the largest step whose variance of V(Q) - V(QB) at a fixed VDDA just before the cell resolves holds within 10 % when NT is halved, from at least 200 power-ups.
      - The NT comparison of ``studies/cell_study.py``, reported in the cell study.
-     - Exists. It chose NT = 4 ns from 4800 power-ups a step at ff, and runs outside CI with ``make study-cell``. ``tests/test_cell_study.py`` holds its choice on made-up variances.
+     - Exists as the reference for the bench tests. The first run chose NT = 4 ns from 4800 power-ups a step at ff. The study now holds that reference against 0.25 ns with 3200 power-ups each at every corner, with the probe where each corner's cells decide (finding 21). ``tests/test_cell_study.py`` holds the comparison on made-up variances. The choice of NT and tmax for the bench goes to the bench cost issue.
    * - 14
      - ``reset`` keeps the mismatch draw only when the deck sets ``.option seed``.
        Without it one drain current went from 76 to 664 nA after ``reset``.
@@ -127,6 +127,94 @@ Findings of the design review
        A test compares one device current in the first and the last power-up.
      - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, the PU1 current check of the fingerprint bench with ``test_seeded_runs_repeat_and_keep_their_mismatch`` in ``tests/test_fingerprint_bench.py``, and the same test in ``make fingerprint`` when it is built.
      - Exists for the cell study and the fingerprint bench. Not built yet for ``make fingerprint``.
+   * - 15
+     - A low pulse of 80 ns on PWR_EN re-powers the array with hold and kick bypassed, because the replica keeps the latch set while the gate is still near 0.9 V, and READY returns over the old contents.
+     - medium
+     - The latch clears directly on PWR_EN low, and an internal enable starts a power-up only after a timer has held it low for the minimum off time and the gate is back near VDD.
+     - Crossings cases with 70 ns and half-minimum-off-time pulses at tt, ss and ff, and a ramp bench case.
+     - Not built yet (ramp gate ``rampgate``).
+   * - 16
+     - Least-area sizing of the ramp gate lands near C = 2 pF, where the release step at ff and -40 C is 0.31 V, a point that was not simulated.
+     - low
+     - C stays at 5 pF for the macro and R is sized from tau, another C only with the kick scaled, and the release step is held at or below 0.30 V by an own check at every corner and crossing.
+     - The own check in the ramp gate issue, run at ff -40 C and ff 125 C 1.62 V.
+     - Not built yet (ramp gate ``rampgate``).
+   * - 17
+     - The ff sample misses 33 s, and sampling noise decides whether it does.
+       At 800 power-ups the ratio of two variances has a sigma of 7.1 %, so a truly flat step fails one of its two tests about 27 % of the time.
+     - high
+     - NT is decided from at least 3200 power-ups at the candidate, its half and the finest step, all with noise from 0 V.
+       Every corner is timed, and the timed run prints its time points per power-up.
+     - The probe of the reference in ``studies/cell_study.py`` (3200 power-ups at 4 ns and at 0.25 ns at each corner) and the bench's ``time_points_1`` and ``time_points_2``; the NT table and the samples timed under ``taskset -c 0,1`` in the bench cost issue.
+     - Part built. The probe and the time points exist (see the cell study report, Noise step of the reference, and the fingerprint report, Cost). The choice of NT and its timing wait for the bench cost issue.
+   * - 18
+     - The CI table does not close on 2 cores.
+       Its lines add to 100.2 CPU-min, 60.1 minutes on 2 cores before the ramp gate's own checks.
+     - medium
+     - The table is rebuilt from measured lines, with each check's CPU, a line for the own checks and unit tests, and the margin stated.
+     - The duration of CI on a clean clone under ``taskset -c 0,1``, with the CPU of each line printed.
+     - Not built yet (bench cost issue).
+   * - 19
+     - At ff the low hand check would compare the floor with itself.
+       At 0.45 V the ff table is raised by 7.7, so its entry equals 2 q (I_PD + I_PU) and the ratio is 1.000 whatever the operating point gets wrong.
+     - low
+     - The low check point is a fixed VDDA of each corner at which the kit's own entry lies above the floor (0.45 V at tt and ss, 0.6 V at ff).
+       The check fails when the entry there is raised, and the table marks raised entries.
+     - ``checks/noise_table.py`` on the three tables, ``test_scaled_table_fails`` at each corner's low point and ``test_raised_entry_at_the_low_point_fails`` in ``tests/test_noise.py``.
+     - Exists. Each table has a ``raised`` column, and the check fails a raised entry at either check point. ``test_raised_entry_at_the_low_point_fails`` raises the entry at the low point of each of the three tables, and each must fail.
+   * - 20
+     - The cost estimate for ``puf`` was taken from the plain ramp gate.
+       With the detector VDDA reaches the end voltage at 6.0, 4.9 and 6.25 us, a ratio of 0.99 to 1.09 to the linear ramp, and what makes ``puf`` dearer is the periphery and gate.
+     - low
+     - The ``puf`` bench is budgeted from its device count, and one ``puf`` power-up at ff is timed when the top macro starts.
+     - A timed ``signoff sim`` at ff of the fingerprint bench holding ``puf``.
+     - Not built yet (top macro ``puf``).
+   * - 21
+     - The single-cell probe passes a step that biases the ff bits.
+       At ff the flips between two power-ups grew from 1 and 1 at 4 ns to 21 and 16 at 64 ns, while the probe variance at 0.70 V stayed flat, because the ff cells decide between 0.7 and 1.0 V.
+     - high
+     - NT and tmax are chosen per corner by tests of the bench itself against the 4 ns reference.
+       The probe moves to where each corner's cells decide and holds the reference's 4 ns against 0.25 ns with 3200 power-ups, and both values are stored with the table.
+     - The probe at each corner in ``studies/cell_study.py``, with its probe VDDA taken from the decision window; the step and flip tests in the bench cost issue.
+     - Part built. The probe sits in the middle of the window in which each corner's cells decided (0.67 V at tt, 0.42 V at ss, 0.86 V at ff), and there the variance at 0.25 ns lies within 1.014, 0.999 and 1.003 times the one at 4 ns, each +- 0.036, from 3200 power-ups a step (see the cell study report, Noise step of the reference). The tables carry NT and tmax. The bench tests wait for the bench cost issue.
+   * - 22
+     - The 33 s a sample is a machine figure, and ff cannot reach it by the step alone.
+     - medium
+     - The budget is the mean of the three corners' samples, one corner may stand above it, and each cost is also given as its ratio to the 4 ns reference of the same seeds.
+     - The timed samples per corner with their reference ratios, and CI's duration under ``taskset -c 0,1``.
+     - Not built yet (bench cost issue).
+   * - 23
+     - The flip comparison judges the solver step, and neither the chosen ff pair nor the reference is shown to be converged.
+       At ff, NT 32 ns, tmax 16 ns against 8 ns changed 2, 3 and 2 of 128 bits in the first power-up.
+     - high
+     - A step test fixes tmax at each corner's NT, and the reference is held to the same test against tmax 2 ns at ff.
+     - The step test at tt, ss and ff and for the reference at ff, and a unit test of the bit comparison with one bit changed.
+     - Part built. The tables carry tmax (``auto`` until it is chosen), and the bench puts it on its ``tran`` line. The step test waits for the bench cost issue.
+   * - 24
+     - A comparison of 20 seeds and two power-ups passes a doubling or a halving of the flips too often.
+     - medium
+     - An equivalence test over six power-ups on 20 seeds: the 95 % interval of the flip ratio from a paired bootstrap lies within 0.67 to 1.5, and mean hw and hd_inter within one point.
+     - Unit tests at both edges of the band with the ratio above and below 1, and the flip test's table at each corner.
+     - Not built yet (bench cost issue).
+   * - 25
+     - The chosen pair is re-timed but not re-compared when the bench changes, and a crossing has no table of its own.
+     - medium
+     - The table records the netlist and supply source its pair was chosen on, and a bench run on another form is reported and fails the own checks.
+       A crossing that runs noise gets its own table, end voltage and both tests, and stays pending until then.
+     - A test that a table chosen for another form is reported, the ff tests on ``puf`` in the top macro issue, and the crossings study.
+     - Not built yet (bench cost issue, top macro ``puf`` and crossings study). The bench refuses a table made for another process, temperature or supply.
+   * - 26
+     - CI on 2 cores misses 60 minutes on a slower machine, and serial stages were counted as if spread.
+     - medium
+     - CI's 60 minutes on 2 cores is measured on the machine at hand, the unit tests run with pytest-xdist on both cores and the own checks under ``make -j2``, and candidates are ranked by time points.
+     - CI under ``taskset -c 0,1`` on a clean clone with each stage's wall time printed.
+     - Not built yet (bench cost issue). The bench prints its time points per power-up.
+   * - 27
+     - Edge cases of the flip comparison are undefined: both totals zero, all ties, a difference of exactly one point, and a run that fails on an unresolved cell.
+     - low
+     - Inclusive limits, and a failed run on either side fails the comparison.
+     - Unit cases for both totals zero, all ties, exact equality at each limit and one failed run on either side.
+     - Not built yet (bench cost issue).
 
 Cases found by reading the plan
 -------------------------------
@@ -164,8 +252,8 @@ Cases found by reading the plan
      - Noise model of the fingerprint bench
      - During the ramp, scale each source with the density that ``.noise`` gives at the present VDDA.
        Check that the rms noise of a floating node stays at or below sqrt(kT/C).
-     - Exists for the cell study and the fingerprint bench. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). Whether the tables are raised to 2 q (I_PD + I_PU) below 0.45 V is not decided yet.
-     - ``kutsel:study:fingerprint``
+     - Exists for the cell study and the fingerprint bench. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). The tables are raised to 2 q (I_PD + I_PU) where the kit's value lies below it, from near 0 V up to each corner's end voltage, and the study and the bench take the raised tables.
+     - None
    * - 4
      - When PWR_EN rises, the gate falls from VDD to its plateau near 1.25 V, and VDDA follows it through the gate-to-VDDA capacitor (about 5 pF against well under 1 pF of array rail).
        VDDA is pulled about 0.5 V below ground and forward-biases the array n-wells just before the cells decide, which the 10 to 90 % ramp row does not see.

@@ -117,11 +117,11 @@ The 8x8 array is 27.7 um by 39.8 um (1102.5 um2, from `signoff run signoff/puf.t
 | array symmetry | `checks/symmetry.py --rows 8 --cols 8` | extracted C(q_r_c) against C(qb_r_c) in every cell of `puf8x8`, failing above 1 %, and each C(q_r_c) against the mean of all cells, failing above 2 % of the mean |
 | fingerprint | `benches/fingerprint.py` | `hw_pct`, `hd_inter_pct` and `hd_intra_pct` of two extracted `puf8x8` chips, each powered up twice |
 | second fingerprint method | `checks/fingerprint_states.py` | the same three figures recomputed in Python from the exported power-up states of every fingerprint run, which must equal what the bench printed |
-| noise table | `checks/noise_table.py` | the tt noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at 0.45 V, failing outside 0.8 to 1.6 times either |
+| noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
 
-The fingerprint bench is a bench command, because it takes the noise table of the corner being run. It writes its own deck into the run folder with the header and the extracted netlist that signoff gives it. Chips A and B are two instances of the extracted `puf8x8` on one VDDA source, which ramps linearly from 0 V to the corner's supply in 12.5 us (10 to 90 % in 10 us). Every device of the netlist draws its own mismatch, so the two chips differ. The wordlines and bitlines are held at 0 V, and every `q_r_c` and `qb_r_c` carries the scaled `trrandom` source of the cell study with NT = 4 ns from 0 V. Each power-up is a `tran` from rest that ends once VDDA passes 1.0 V, and the second `tran` keeps the mismatch draw and gives fresh noise. A bit is 1 when Q ends above QB.
+The fingerprint bench is a bench command, because it takes the noise table of the corner being run. It writes its own deck into the run folder with the header and the extracted netlist that signoff gives it. Chips A and B are two instances of the extracted `puf8x8` on one VDDA source, which ramps linearly from 0 V to the corner's supply in 12.5 us (10 to 90 % in 10 us). Every device of the netlist draws its own mismatch, so the two chips differ. The wordlines and bitlines are held at 0 V, and every `q_r_c` and `qb_r_c` carries the scaled `trrandom` source of the cell study from 0 V. The noise step NT, the solver's largest step and the end voltage are read from the corner's noise table, and the bench keeps no value of its own. Each power-up is a `tran` from rest that ends once VDDA passes the end voltage, and the second `tran` keeps the mismatch draw and gives fresh noise. A bit is 1 when Q ends above QB. The bench prints `time_points_1` and `time_points_2`, the time points of each power-up, beside the figures and `ngspice_cpu_s`.
 
 The deck computes the figures from the final node voltages in ngspice and also writes each power-up state to `powerup_1.txt` and `powerup_2.txt` in the run folder. The bench recomputes the figures from those files in Python and fails when the two differ, when a cell's nodes end within 20 % of VDDA of each other, or when the PU1 current of cell 0,0 of chip A at 1 ns differs by more than 1 % between the power-ups, which would mean a new mismatch draw. You can run it outside signoff at a corner of the specification:
 
@@ -137,12 +137,22 @@ Each `[[fault]]` of `signoff/puf.toml` is a patch under `tests/faults/` that sig
 
 ## Power-up noise and the cell study
 
-The fingerprint depends on the noise that decides a cell at power-up, so each storage node gets a noise current sized from the kit's own device noise. `studies/noise_sizing.py` holds Q and QB at the cell's trip voltage for VDDA from 0 V to full supply and reads the white floor of the current noise into Q from `.noise`. It writes one table for each corner to `studies/noise/`. `kutsel.noise.source_lines` turns a table into a Gaussian `trrandom` source on each node whose amplitude follows the present VDDA, so a node that floats before the cell has gain stays within sqrt(kT/C).
+The fingerprint depends on the noise that decides a cell at power-up, so each storage node gets a noise current sized from the kit's own device noise. `studies/noise_sizing.py` holds Q and QB at the cell's trip voltage for VDDA from 0 V to full supply and reads the white floor of the current noise into Q from `.noise`. Below about 0.45 V at tt and 0.6 V at ff the kit's value lies under the shot noise 2 q (I_PD + I_PU) of the cell's own currents, which is a floor for devices in weak inversion, so the table raises each entry up to the corner's end voltage to the greater of the two. It keeps both values and marks the raised entries. It writes one table for each corner to `studies/noise/`. `kutsel.noise.source_lines` turns a table into a Gaussian `trrandom` source on each node whose amplitude follows the present VDDA, so a node that floats before the cell has gain stays within sqrt(kT/C).
+
+Each table also carries the settings of a power-up at its corner, and every deck that powers up the array takes them from there. `kutsel.noise.read_table` refuses a table that lacks any of them or gives a value out of form.
+
+| Header line | Meaning | tt | ss | ff |
+|---|---|---|---|---|
+| `noise_step_s` | noise step NT | 4 ns | 4 ns | 4 ns |
+| `tmax_s` | largest step of `tran`, or `auto` for ngspice's own | auto | auto | auto |
+| `end_vdda_v` | VDDA at which a power-up ends | 0.85 V | 0.6 V | 1.0 V |
+
+The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps are judged against, and takes only the end voltage from the table.
 
 ```
-make noise-tables    # rewrite studies/noise/*.tsv
+make noise-tables    # rewrite studies/noise/*.tsv with their settings
 make study-cell      # tables against a fresh run, hand check, floating nodes, offset study
 ```
 
-`make study-cell` runs outside CI and takes about 10 CPU-hours, 1.3 hours on 8 cores. It shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
+`make study-cell` runs outside CI and takes about 17 CPU-hours, over 2 hours on 8 cores, most of it in the 0.25 ns runs that check the 4 ns reference. It shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
 
