@@ -274,7 +274,7 @@ At tt the first end voltage, 0.8 V, lay only 0.089 V above the latest decision, 
 Noise step of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps of the bench are judged against. The probe checks that reference against the finest step, 0.25 ns, at every corner. It reads V(Q) - V(QB) at the middle of the decision window above, where the corner's cells decide, with the raised tables and the noise on from 0 V as in the bench, and compares the variances of 3200 power-ups at each step. The two must agree within 10 %, each ratio and its inverse, and the error given is one standard deviation of the ratio of two sample variances. The window's decisions bunch towards its early end, so at its middle two thirds to three quarters of the power-ups have already resolved, and the variance there is mostly set by the share of cells already apart. The study therefore also gives the mean VDDA at which the power-ups decided, with its standard error, as a second reading of the same runs. Less noise delays every decision. Half the noise power starts the growing split at 1/sqrt(2) of its size and so delays each decision by ln(2)/2 = 0.35 of the cell's growth time, about 37 mV of VDDA at ff with a growth time of about 0.67 us and a ramp of 0.158 V/us, far more than the error of the mean.
+The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps of the bench are judged against. The probe checks that reference against the finest step, 0.25 ns, at every corner. It reads V(Q) - V(QB) at the middle of the decision window above, where the corner's cells decide, with the raised tables and the noise on from 0 V as in the bench, and compares the variances of 3200 power-ups at each step. The two must agree within 10 %, each ratio and its inverse, and the error given is one standard deviation of the ratio of two sample variances. The window's decisions bunch towards its early end, so at its middle 69 % (ff) to 90 % (ss) of the power-ups have already resolved, and the variance there is mostly set by the share of cells already apart. The study therefore also gives the mean VDDA at which the power-ups decided, with its standard error, as a second reading of the same runs. Less noise delays every decision. Half the noise power starts the growing split at 1/sqrt(2) of its size and so delays each decision by ln(2)/2 = 0.35 of the cell's growth time, about 37 mV of VDDA at ff with a growth time of about 0.67 us and a ramp of 0.158 V/us, far more than the error of the mean.
 
 .. list-table:: Noise step of the reference, second run, 3200 power-ups a step, noise from 0 V
    :header-rows: 1
