@@ -269,7 +269,7 @@ Where the cells decide
 
 At tt the first end voltage, 0.8 V, lay only 0.089 V above the latest decision, so the tt end voltage was raised to 0.85 V in ``studies/noise_sizing.py``, which writes it into the table. The ss and ff end voltages hold. The window by this measure lies later than the one the plan gives (0.35 to 0.57 V at tt), because a cell counts here only once its nodes are 80 % of VDDA apart, which is the test the bench applies at its end.
 
-200 power-ups do not reach far into the late tail. The 3200 power-ups of each step of the noise step probe below, which run to the end voltage, decided as late as 0.740 V at 4 ns and 0.756 V at 0.25 ns at tt, 0.470 and 0.473 V at ss, and 0.921 and 0.936 V at ff, which leaves 0.094 V at tt, 0.127 V at ss and 0.064 V at ff. At tt and ff that is less than 0.1 V below the end voltage. Every one of them resolved before the end, and a bench run whose end comes too early fails on its unresolved cell and gives no wrong bit, but the 0.1 V margin holds only on the 200 power-ups that the rule names. This stands as an open item in ``signoff/pending`` (``kutsel:study:end_margin``).
+200 power-ups do not reach far into the late tail. The 3200 power-ups of each step of the noise step probe below, which run to the end voltage, decided as late as 0.740 V at 4 ns and 0.756 V at 0.25 ns at tt, 0.470 and 0.473 V at ss, and 0.921 and 0.936 V at ff, which leaves 0.094 V at tt, 0.127 V at ss and 0.064 V at ff. At tt and ff that is less than 0.1 V below the end voltage. Every one of them resolved before the end, and a bench run whose end comes too early fails on its unresolved cell and gives no wrong bit, but the 0.1 V margin holds only on the 200 power-ups that the rule names. Whether the rule should be held on more power-ups, or the tt and ff end voltages raised, is left open for the next design review, and no run here has changed them.
 
 Noise step of the reference
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
