@@ -146,8 +146,7 @@ def read_table(path):
         raise TableError(f"{path}: a table needs its column line and at least two points")
     end_vdda = settings[2]
     for point in points:
-        wanted = point.shot > point.kit and point.vdda <= end_vdda + 1e-9
-        if point.raised != wanted:
+        if point.raised != floor_applies(point.vdda, point.kit, point.shot, end_vdda):
             raise TableError(f"{path}: the entry at VDDA = {point.vdda:g} V is {'' if point.raised else 'not '}raised, "
                              f"with the kit's {point.kit:g} and the floor {point.shot:g} A2/Hz and the end at "
                              f"{end_vdda:g} V")
@@ -175,13 +174,18 @@ def write_table(table, path, generator):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def raise_to_floor(point, shot, end_vdda):
-    """Return a point whose density is the greater of the kit's and the shot-noise floor up to the end voltage.
+def floor_applies(vdda, kit, shot, end_vdda):
+    """Say whether the shot-noise floor replaces the kit's density at this supply.
 
     Above the end of a power-up the devices conduct beyond weak inversion,
     where 2 q I no longer bounds the channel noise, and the kit's value stays.
     """
-    raised = shot > point.density and point.vdda <= end_vdda + 1e-9
+    return shot > kit and vdda <= end_vdda + 1e-9
+
+
+def raise_to_floor(point, shot, end_vdda):
+    """Return a point whose density is the greater of the kit's and the shot-noise floor up to the end voltage."""
+    raised = floor_applies(point.vdda, point.density, shot, end_vdda)
     return replace(point, kit=point.density, shot=shot, density=shot if raised else point.density, raised=raised)
 
 
