@@ -176,7 +176,7 @@ Findings of the design review
      - NT and tmax are chosen per corner by tests of the bench itself against the 4 ns reference.
        The probe moves to where each corner's cells decide and holds the reference's 4 ns against 0.25 ns with 3200 power-ups, and both values are stored with the table.
      - The probe at each corner in ``studies/cell_study.py``, with its probe VDDA taken from the decision window; the step and flip tests in the bench cost issue.
-     - Part built. The probe sits in the middle of the window in which each corner's cells decided (0.67 V at tt, 0.42 V at ss, 0.86 V at ff), and there the variance at 0.25 ns lies within 1.014, 0.999 and 1.003 times the one at 4 ns, each +- 0.036, from 3200 power-ups a step (see the cell study report, Noise step of the reference). The tables carry NT and tmax. The bench tests wait for the bench cost issue.
+     - Part built. The probe sits in the middle of the window in which each corner's cells decided (0.67 V at tt, 0.42 V at ss, 0.86 V at ff), and there the variance at 0.25 ns is 1.014, 0.999 and 1.003 times the one at 4 ns, each +- 0.035 to 0.036, from 3200 power-ups a step (see the cell study report, Noise step of the reference). The tables carry NT and tmax. The bench tests wait for the bench cost issue.
    * - 22
      - The 33 s a sample is a machine figure, and ff cannot reach it by the step alone.
      - medium

@@ -75,7 +75,7 @@ The bench takes its settings from the header of the corner's noise table, where 
      - 1.0 V
      - 6.31 us
 
-The end voltages are those by which every power-up of the nominal cell at zero offset in the cell study had resolved with at least 0.1 V to spare (see the cell study report, Where the cells decide). At tt the first end voltage, 0.8 V, left only 0.089 V, so it was raised to 0.85 V. A bench whose end comes too early still fails its run on an unresolved cell and never gives a wrong bit. The bench also prints ``time_points_1`` and ``time_points_2``, the length of ``time`` after each power-up.
+The end voltages are those by which every one of 200 power-ups of the nominal cell at zero offset in the cell study had resolved with at least 0.1 V to spare. The longer runs of the cell study's noise step probe decided closer to the end at tt and ff (see the cell study report, Where the cells decide). At tt the first end voltage, 0.8 V, left only 0.089 V, so it was raised to 0.85 V. A bench whose end comes too early still fails its run on an unresolved cell and never gives a wrong bit. The bench also prints ``time_points_1`` and ``time_points_2``, the length of ``time`` after each power-up.
 
 The last case shows that the second ``tran`` keeps the mismatch draw. KLU rounds each ``tran`` a little differently, and that current lies far below abstol, so the two power-ups gave currents up to 8e-4 apart at tt. Another draw moves it by a factor of about 2 (2.8e-15 A against 6.2e-15 A in the first two tt samples). ``test_seeded_runs_repeat_and_keep_their_mismatch`` in ``tests/test_fingerprint_bench.py`` runs the bench with mismatch at tt with seeds 3, 3 and 4. It holds that the two runs of seed 3 write byte-identical power-up states, that the PU1 current agrees within 1 % between the power-ups, and that seed 4 gives another current.
 
@@ -130,7 +130,7 @@ The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch ro
      - 51.09
      - 1.64
 
-The first power-up of each chip at ss is the same in both runs, because the ss table is the kit's at every supply and the seeds are the same, so hw and hd_inter at ss repeat. Its second power-up differs, because ``trrandom`` carries its sequence from one ``tran`` to the next and the shorter first power-up leaves it at another place. The raise at tt lies below 0.375 V, before the tt cells decide (0.63 to 0.71 V in the cell study), and hd_intra at tt moved from 1.25 to 1.02 %. That is 0.3 bits a chip, within the spread of 10 samples (a standard error of 0.23 points), so these samples cannot show which way the raise moves hd_intra at tt.
+hw and hd_inter at ss repeat exactly, which is what an unchanged first power-up gives, since the ss table is the kit's at every supply and the seeds are the same. The states of the earlier run were not kept, so the bits were not compared. hd_intra at ss changed, most likely because the second power-up now draws its noise after a shorter first one, which was not checked on its own. The raise at tt lies below 0.375 V, before the tt cells decide (0.63 to 0.71 V in the cell study), and hd_intra at tt moved from 1.25 to 1.02 %. That is about 0.15 bits a chip, within the spread of 10 samples (a standard error of 0.23 points), so these samples cannot show which way the raise moves hd_intra at tt.
 
 Fault pullup_widened
 --------------------
@@ -236,7 +236,7 @@ The number of time points follows NT and the end voltage, and unlike the CPU tim
      - 0.62
      - 0.98
 
-The six bench runs of seed 11 ran side by side on 6 cores, which they shared with six runs of the cell study, so their CPU times are high and only their ratios carry over. They show what the end voltages save. ss ends at 0.6 V in place of 1.0 V and costs 0.62 of what it did, tt ends at 0.85 V and costs 0.86, and ff keeps 1.0 V and costs the same. The two ff runs gave the same bits, so the raise at ff, which lies below 0.575 V, changed none of the 128 cells of that sample, which decide later. This machine is slower than the one that made the figures below, so the CPU time of a sample cannot be compared across the two tables.
+The six bench runs of seed 11 ran side by side on 6 cores, which they shared with six runs of the cell study, so their CPU times are high and only their ratios carry over. They show what the end voltages save. ss ends at 0.6 V in place of 1.0 V and costs 0.62 of what it did, tt ends at 0.85 V and costs 0.86, and ff keeps 1.0 V and costs the same. The two ff runs printed the same three figures, so the raise at ff, which lies below 0.575 V, left that sample's bits unchanged as far as the figures show. The ff cells decide later. This machine is slower than the one that made the figures below, so the CPU time of a sample cannot be compared across the two tables.
 
 .. list-table:: One sample before this change, every power-up ended at VDDA = 1.0 V, on another machine
    :header-rows: 1
