@@ -80,7 +80,7 @@ Flicker noise is left out of the sources, because within the decision window it 
 Shot-noise floor
 ~~~~~~~~~~~~~~~~
 
-Below about 0.4 V at tt and 0.6 V at ff the kit's density lies under the shot noise of the cell's own currents, 2 q (I_PD + I_PU) at the trip point. In weak inversion the channel noise of a device in saturation is the shot noise of its diffusion current, 2 q (I_f + I_r), which is never less than 2 q |I|, so the kit's value there lies below a physical floor. The currents are the drain currents ``[id]`` of PD1 and PU1 that the kit's BSIM4 model gives at an operating point with Q and QB at the trip voltage, which ngspice reports as the channel current alone. The generator therefore writes three columns: ``kit_a2_hz``, the kit's density W, ``shot_a2_hz``, the floor 2 q (I_PD + I_PU), and ``density_a2_hz``, the greater of the two, which the noise sources take. ``raised`` is 1 where the floor is the greater. Near VDDA = 0 the devices sit at zero drain voltage, their noise is 4 k T g_ds and the kit's value is the larger, so it stays.
+Below about 0.4 V at tt and 0.6 V at ff the kit's density lies under the shot noise of the cell's own currents, 2 q (I_PD + I_PU) at the trip point. In weak inversion the channel noise of a device in saturation is the shot noise of its diffusion current, 2 q (I_f + I_r), which is never less than 2 q |I|, so the kit's value there lies below a physical floor. The currents are the drain currents ``[id]`` of PD1 and PU1 that the kit's BSIM4 model gives at an operating point with Q and QB at the trip voltage. By *Design review of the plan* (review of the noise step, end voltage and noise floor change), ngspice's BSIM4 ``[id]`` is the channel current alone, so the floor is the channel's own shot noise and not junction leakage, as the first version of this report said. The generator therefore writes three columns: ``kit_a2_hz``, the kit's density W, ``shot_a2_hz``, the floor 2 q (I_PD + I_PU), and ``density_a2_hz``, the greater of the two, which the noise sources take. ``raised`` is 1 where the floor is the greater. Near VDDA = 0 the devices sit at zero drain voltage, their noise is 4 k T g_ds and the kit's value is the larger, so it stays.
 
 The floor is applied only up to the corner's end voltage. At higher supplies the devices conduct beyond weak inversion, where the shot noise of the channel is suppressed and 2 q I no longer bounds it, and there 2 q (I_PD + I_PU) exceeds the kit's thermal value again: from 1.2 V at tt (1.78 times at 1.8 V), from 1.475 V at ss (1.16 times at 1.62 V) and from 1.05 V at ff (3.01 times at 1.98 V). No power-up reaches those supplies, and taking the floor there would put 2 q I in place of 4 k T gamma gm at the full-supply hand check. Those entries keep the kit's value, with both values in the table.
 
