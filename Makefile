@@ -19,7 +19,8 @@ MC ?= $(LOCKED_MC)
 
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all install layouts extracted test unit checks signoff pending study-cell noise-tables clean
+.PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
+	signoff pending study-cell study-steps noise-tables clean
 
 all: layouts
 
@@ -48,7 +49,16 @@ build/puf8x8.gds: $(LIBRARY) | install
 	@echo "== kutsel array puf6t --rows 8 --cols 8"
 	$(KUTSEL) array puf6t --rows 8 --cols 8 -o $@
 
-test: layouts unit checks signoff pending
+# one stage of make test, with its wall time
+stage = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
+	echo "== stage $(strip $(1)) took $$(( $$(date +%s) - start )) s"
+
+# the stages one after another; the unit tests use two workers, and the own checks run two at a time
+test: layouts
+	@$(call stage,unit)
+	@$(call stage,-j2 checks)
+	@$(call stage,signoff)
+	@$(call stage,pending)
 
 # the netlists that signoff simulates, which the studies, checks and tests read
 extracted: $(CELLS:%=build/extracted/%.spice) $(ARRAYS:%=build/extracted/%.spice)
@@ -59,13 +69,19 @@ build/extracted/%.spice: build/%.gds
 
 unit: install extracted
 	@echo "== unit tests"
-	pytest -q -p no:cacheprovider tests
+	pytest -q -p no:cacheprovider -n 2 tests
 
-checks: layouts extracted
+checks: check-symmetry-cell check-symmetry-array check-noise-tables
+
+check-symmetry-cell: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
 	python checks/symmetry.py build/extracted/puf6t.spice
+
+check-symmetry-array: layouts extracted
 	@echo "== symmetry of the extracted array"
 	python checks/symmetry.py build/extracted/puf8x8.spice --rows 8 --cols 8
+
+check-noise-tables: layouts
 	@echo "== noise tables against hand calculations"
 	python checks/noise_table.py $(NOISE_TABLES)
 
@@ -102,6 +118,11 @@ study-cell: layouts extracted
 	python checks/noise_table.py $(NOISE_TABLES)
 	python studies/floating.py
 	python studies/cell_study.py --jobs $(JOBS)
+
+# the step and flip tests that chose NT and tmax of each corner's table
+study-steps: layouts extracted
+	@echo "== step and flip tests of the fingerprint bench"
+	python studies/bench_steps.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Fingerprint bench of two extracted puf8x8 chips."""
 
 import argparse
+import hashlib
 import os
 import sys
 from pathlib import Path
@@ -116,7 +117,7 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
         lines.append(f".option {options}")
     lines.append("* two chips; wordlines and bitlines at 0 V")
     lines += [f"X{chip} {ports()} {CELL}" for chip in CHIPS]
-    lines.append(f"Vdda vdda 0 pwl(0 0 {RAMP:g} {vdd:g})")
+    lines.append(f"Vdda vdda 0 {noise.ramp_source(vdd)}")
     every = [node for chip in CHIPS for pair in nodes[chip] for node in pair]
     lines += noise.source_lines(every, "vdda", table, table.step, kind, 0.0)
     bits = ROWS * COLS
@@ -167,10 +168,56 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
     return "\n".join(lines) + "\n"
 
 
-def table_for(corner, process=None, temp=None, vdd=None):
-    """Read the corner's noise table and refuse one made for other conditions."""
-    path = TABLES / f"{corner}.tsv"
+def supply_of(text):
+    """The value of the supply source in a deck."""
+    found = [line.split(None, 3)[3] for line in text.splitlines() if line.lower().startswith("vdda vdda 0 ")]
+    if len(found) != 1:
+        raise BenchError(f"the deck holds {len(found)} supply sources Vdda, where one is needed")
+    return found[0].strip()
+
+
+def netlist_digest(netlist, cell=CELL):
+    """SHA-256 of the lines of the cell's subcircuit, from .subckt to .ends, each ended by a newline.
+
+    signoff gives the bench the extracted netlist inside a file of its own, so
+    only the subcircuit itself identifies the netlist.
+    """
+    lines = Path(netlist).read_text().splitlines()
+    start = [index for index, line in enumerate(lines)
+             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1] == cell]
+    if len(start) != 1:
+        raise BenchError(f"{netlist} holds {len(start)} subcircuits {cell}, where one is needed")
+    end = next((index for index in range(start[0], len(lines)) if lines[index].strip().lower().startswith(".ends")),
+               None)
+    if end is None:
+        raise BenchError(f"{netlist}: the subcircuit {cell} has no .ends")
+    block = "".join(line + "\n" for line in lines[start[0]:end + 1])
+    return hashlib.sha256(block.encode()).hexdigest()
+
+
+def form(table, netlist, text):
+    """Compare the bench form of this run, its netlist and supply source, with the one the table's steps were chosen on.
+
+    The netlist is named by the digest of its puf8x8 subcircuit.
+
+    Returns the lines of form.txt and whether the form is the table's. A run
+    on another form still gives its figures, and the own check of the
+    exported states fails it, so that the steps are chosen again for that form.
+    """
+    digest = netlist_digest(netlist)
+    supply = supply_of(text)
+    held = digest == table.form_netlist and supply == table.form_supply
+    lines = [f"netlist_sha256 = {digest}", f"table_netlist_sha256 = {table.form_netlist}",
+             f"supply = {supply}", f"table_supply = {table.form_supply}", f"form = {'held' if held else 'other'}"]
+    return "\n".join(lines) + "\n", held
+
+
+def table_for(corner, process=None, temp=None, vdd=None, path=None):
+    """Read the corner's noise table, or the table at `path`, and refuse one made for other conditions."""
+    path = TABLES / f"{corner}.tsv" if path is None else Path(path)
     table = noise.read_table(path)
+    if table.corner != corner:
+        raise BenchError(f"{path} is the table of corner {table.corner}, and this run is at {corner}")
     if process is not None and process != table.process:
         raise BenchError(f"{path} is made for process {table.process}, and this run is at {process}")
     for name, given, held in (("temperature", temp, table.temp), ("supply", vdd, table.vdd)):
@@ -223,11 +270,14 @@ def main(argv=None):
     parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted puf8x8 outside signoff")
     parser.add_argument("--power-ups", type=int, default=POWER_UPS)
     parser.add_argument("--kind", choices=noise.KINDS, default=KIND, help="noise source")
+    parser.add_argument("--table", help="noise table outside signoff, in place of the corner's table under studies/noise")
     parser.add_argument("-o", "--output", help="run folder outside signoff")
     args = parser.parse_args(argv)
 
     try:
         if os.environ.get("SIGNOFF_DIR") and args.corner is None:
+            if args.table is not None:
+                parser.error("under signoff the bench takes the corner's own table; --table is for runs outside it")
             folder = Path(os.environ["SIGNOFF_DIR"])
             corner = os.environ["SIGNOFF_CORNER"]
             vdd = float(os.environ["SIGNOFF_VDD"])
@@ -244,7 +294,7 @@ def main(argv=None):
             info = known[args.corner]
             folder = Path(args.output)
             vdd = info.vdd
-            table = table_for(args.corner, info.process, info.temp, vdd)
+            table = table_for(args.corner, info.process, info.temp, vdd, args.table)
             netlist = args.netlist
             if not Path(netlist).is_file():
                 raise BenchError(f"{netlist} is missing; run make extracted")
@@ -257,6 +307,9 @@ def main(argv=None):
         log = spice.run(text, folder, usage=usage)
         figures, _ = evaluate(log, folder, args.power_ups)
         figures["ngspice_cpu_s"] = usage["cpu_s"]
+        lines, held = form(table, netlist, text)
+        (folder / "form.txt").write_text(lines)
+        figures["form_held"] = int(held)
     except (BenchError, spice.SpiceError, fingerprint.FingerprintError, noise.TableError, KeyError,
             ValueError) as error:
         print(f"fingerprint: {error}", file=sys.stderr)

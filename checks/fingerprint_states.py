@@ -33,6 +33,38 @@ def printed(folder):
     return values
 
 
+def form(folder):
+    """Say whether a run was made on the bench form that its table's steps were chosen on.
+
+    The bench writes form.txt with its netlist digest and supply source and
+    the table's; a missing or garbled file, or another form, raises.
+    """
+    path = folder / "form.txt"
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise CheckError(f"cannot read {path}: {error}") from error
+    fields = {}
+    for line in lines:
+        if not line.strip():
+            continue
+        if " = " not in line:
+            raise CheckError(f"{path}: unexpected line {line!r}")
+        key, value = line.split(" = ", 1)
+        fields[key.strip()] = value.strip()
+    names = ("netlist_sha256", "table_netlist_sha256", "supply", "table_supply", "form")
+    missing = [name for name in names if name not in fields]
+    if missing:
+        raise CheckError(f"{path}: no {', '.join(missing)}")
+    same = fields["netlist_sha256"] == fields["table_netlist_sha256"] and fields["supply"] == fields["table_supply"]
+    if fields["form"] not in ("held", "other") or (fields["form"] == "held") != same:
+        raise CheckError(f"{path}: form {fields['form']!r} does not follow from the lines above it")
+    if not same:
+        apart = [name for name in ("netlist_sha256", "supply") if fields[name] != fields[f"table_{name}"]]
+        raise CheckError(f"the run's {' and '.join(apart)} differ from those the table's NT and tmax were chosen on "
+                         "(studies/bench_steps.py reruns the step and flip tests on the new form)")
+
+
 def runs(paths):
     """Expand each path into run folders: a folder with power-up states, or one whose subfolders hold them."""
     found = []
@@ -63,6 +95,7 @@ def main(argv=None):
         try:
             bench = printed(folder)
             again, _ = fingerprint.recompute(folder)
+            form(folder)
         except (CheckError, fingerprint.FingerprintError) as error:
             print(f"FAIL {folder.name}: {error}")
             failed += 1

@@ -13,8 +13,16 @@ CONDITIONS = ("corner", "process", "vdd", "temp")
 # settings of a power-up that each table carries: name, unit, whether "auto" is allowed
 SETTINGS = (("noise_step_s", "s", False), ("tmax_s", "s", True), ("end_vdda_v", "V", False))
 
+# bench form on which a table's NT and tmax were chosen: the digest of the netlist and the supply source
+FORM = ("form_netlist_sha256", "form_supply")
+
 # supply ramp of a power-up: linear from 0 V, 10 to 90 % in 10 us
 RAMP = 12.5e-6
+
+
+def ramp_source(vdd):
+    """The value of the supply source of a power-up: a linear ramp from 0 V to `vdd`."""
+    return f"pwl(0 0 {RAMP:g} {vdd:g})"
 
 
 class TableError(ValueError):
@@ -44,6 +52,9 @@ class Table:
     step: float = None
     tmax: float = None
     end_vdda: float = None
+    # the bench form that NT and tmax were chosen on: SHA-256 of the netlist's subcircuit, and the supply source
+    form_netlist: str = None
+    form_supply: str = None
 
     def at(self, vdda):
         """Return the point at exactly this supply."""
@@ -119,7 +130,7 @@ def read_table(path):
             continue
         if text.startswith("#"):
             body = text[1:].strip()
-            known = CONDITIONS + tuple(name for name, _, _ in SETTINGS)
+            known = CONDITIONS + tuple(name for name, _, _ in SETTINGS) + FORM
             if "=" in body and body.split("=", 1)[0].strip() in known:
                 key, value = (part.strip() for part in body.split("=", 1))
                 if key in keys:
@@ -150,8 +161,13 @@ def read_table(path):
             raise TableError(f"{path}: the entry at VDDA = {point.vdda:g} V is {'' if point.raised else 'not '}raised, "
                              f"with the kit's {point.kit:g} and the floor {point.shot:g} A2/Hz and the end at "
                              f"{end_vdda:g} V")
+    netlist, supply = (keys.get(name) for name in FORM)
+    if netlist is None or len(netlist) != 64 or set(netlist) - set("0123456789abcdef"):
+        raise TableError(f"{path}: form_netlist_sha256 is {netlist!r}, where the 64 hex digits of a SHA-256 are needed")
+    if not supply:
+        raise TableError(f"{path}: no form_supply in the header lines")
     return Table(keys["corner"], keys["process"], _number(keys["vdd"], f"{path}: vdd"),
-                 _number(keys["temp"], f"{path}: temp"), points, notes, *settings)
+                 _number(keys["temp"], f"{path}: temp"), points, notes, *settings, netlist, supply)
 
 
 def write_table(table, path, generator):
@@ -165,6 +181,8 @@ def write_table(table, path, generator):
         f"# noise_step_s = {table.step:g}",
         f"# tmax_s = {'auto' if table.tmax is None else f'{table.tmax:g}'}",
         f"# end_vdda_v = {table.end_vdda:g}",
+        f"# form_netlist_sha256 = {table.form_netlist}",
+        f"# form_supply = {table.form_supply}",
     ]
     lines += [f"# {note}" for note in table.notes]
     lines.append(" ".join(COLUMNS))

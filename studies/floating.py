@@ -20,6 +20,8 @@ from kutsel import noise, spice  # noqa: E402
 RESISTANCE = 100e6
 # a second point, compared with held_ratio
 SHORT_RESISTANCE = 10e6
+# the resistor and capacitor pairs stand in for a node whose samples look white: RC of at least 20 NT
+WHITE_STEPS = 20
 # parallel resistor and capacitor pairs, each with its own source
 COPIES = 8
 RC_TIME = 100e-6
@@ -58,6 +60,11 @@ def held_ratio(step, tau):
     return math.sqrt((1 - (1 - math.exp(-r)) / r) / (r / 2))
 
 
+def rc_time(resistance, capacitance):
+    """The time over which the rms is taken: RC_TIME, or 1000 RC where that is longer, so the error stays near 2 %."""
+    return max(RC_TIME, 1000 * resistance * capacitance)
+
+
 def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_name="tt", resistance=RESISTANCE):
     """Drive resistor and capacitor pairs with the scaled source of the resistor's own noise.
 
@@ -77,9 +84,10 @@ def rc_run(folder, step, kind="trrandom", capacitance=None, scale=1.0, corner_na
     lines += noise.source_lines(nodes, "ref", noise.flat_table(density, corner.name, corner.temp), step, kind, 0.0)
     # skip ten time constants, so every pair starts in equilibrium
     settle = 10 * resistance * capacitance
-    lines += [".control", f"tran {step:g} {settle + RC_TIME:g}"]
+    span = rc_time(resistance, capacitance)
+    lines += [".control", f"tran {step:g} {settle + span:g}"]
     for index in range(COPIES):
-        lines.append(f"meas tran rms{index} rms v(n{index}) from={settle:g} to={settle + RC_TIME:g}")
+        lines.append(f"meas tran rms{index} rms v(n{index}) from={settle:g} to={settle + span:g}")
     lines += [".endc", ".end"]
     log = spice.run("\n".join(lines), folder, timeout=600)
     values = spice.figures(log)
@@ -118,25 +126,37 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the floating-node checks of the noise sources.")
     parser.add_argument("--step", type=float, default=powerup.STEP, help="noise time step NT in s")
     parser.add_argument("--kind", default="trrandom", choices=noise.KINDS, help="source on the unpowered cell")
+    parser.add_argument("--resistance", type=float, default=RESISTANCE,
+                        help=f"resistor of the pairs in ohm, at least {WHITE_STEPS} NT / C(Q); the second point "
+                             f"takes {SHORT_RESISTANCE / RESISTANCE:g} of it")
     parser.add_argument("--work", default=str(ROOT / "build" / "study" / "floating"))
     options = parser.parse_args(argv)
     work = Path(options.work)
+    if not (options.step > 0 and options.resistance > 0):
+        parser.error("--step and --resistance must be positive")
 
     failed = []
     capacitance = storage_capacitance()
+    resistance = options.resistance
+    short = resistance * SHORT_RESISTANCE / RESISTANCE
+    if resistance * capacitance < WHITE_STEPS * options.step:
+        print(f"floating: RC = {resistance * capacitance * 1e9:.1f} ns on {resistance / 1e6:g} Mohm is under "
+              f"{WHITE_STEPS} NT = {WHITE_STEPS * options.step * 1e9:g} ns; give a resistance of at least "
+              f"{WHITE_STEPS * options.step / capacitance / 1e6:.0f} Mohm", file=sys.stderr)
+        return 2
     for kind in noise.KINDS:
-        measured, hand = rc_run(work / f"rc_{kind}", options.step, kind)
-        print(f"floating: {kind} on {RESISTANCE / 1e6:g} Mohm and C(Q) = {capacitance * 1e15:.3f} fF: "
+        measured, hand = rc_run(work / f"rc_{kind}", options.step, kind, resistance=resistance)
+        print(f"floating: {kind} on {resistance / 1e6:g} Mohm and C(Q) = {capacitance * 1e15:.3f} fF: "
               f"rms {measured * 1e3:.3f} mV, sqrt(kT/C) {hand * 1e3:.3f} mV, ratio {measured / hand:.3f}")
         if abs(measured / hand - 1) > RC_TOLERANCE:
             failed.append(f"{kind} rms off sqrt(kT/C) by more than {RC_TOLERANCE:.0%}")
     # trnoise interpolates between its samples, so only trrandom is held
-    measured, hand = rc_run(work / "rc_short", options.step, resistance=SHORT_RESISTANCE)
-    expected = held_ratio(options.step, SHORT_RESISTANCE * capacitance)
-    print(f"floating: trrandom on {SHORT_RESISTANCE / 1e6:g} Mohm and C(Q): ratio {measured / hand:.3f}, "
+    measured, hand = rc_run(work / "rc_short", options.step, resistance=short)
+    expected = held_ratio(options.step, short * capacitance)
+    print(f"floating: trrandom on {short / 1e6:g} Mohm and C(Q): ratio {measured / hand:.3f}, "
           f"held samples give {expected:.3f}")
     if abs(measured / hand / expected - 1) > HELD_TOLERANCE:
-        failed.append(f"the {SHORT_RESISTANCE / 1e6:g} Mohm rms is off the held-sample value by more than "
+        failed.append(f"the {short / 1e6:g} Mohm rms is off the held-sample value by more than "
                       f"{HELD_TOLERANCE:.0%}")
     worst, hand = unpowered_run(work / "unpowered", options.step, options.kind)
     print(f"floating: unpowered cell over {UNPOWERED_TIME * 1e6:g} us: largest |V(Q)| {worst[0] * 1e3:.3f} mV, "

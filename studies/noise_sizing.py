@@ -28,12 +28,18 @@ POINTS_PER_DECADE = 10
 DECIDES = {"tt": 0.60, "ss": 0.35, "ff": 0.80}
 # band in which flicker is weighed against the white floor
 BAND_HZ = (1e5, 1e8)
-# NT, the solver's largest step (None for ngspice's own) and the end of a power-up at each corner
+# NT, the solver's largest step (None for ngspice's own) and the end of a power-up at each corner. NT and tmax
+# were chosen by the step test and the flip test of studies/bench_steps.py on the bench form below; the cell
+# study keeps its reference, NT = 4 ns with ngspice's own step, and takes only the end voltage
 SETTINGS = {
-    "tt": (4e-9, None, 0.85),
-    "ss": (4e-9, None, 0.6),
-    "ff": (4e-9, None, 1.0),
+    "tt": (128e-9, 32e-9, 0.85),
+    "ss": (128e-9, 128e-9, 0.6),
+    "ff": (32e-9, 4e-9, 1.0),
 }
+# the bench form on which studies/bench_steps.py chose NT and tmax: the SHA-256 of the puf8x8 subcircuit of
+# the extracted netlist, from .subckt to .ends (benches/fingerprint.py, netlist_digest), and the linear ramp
+# of noise.ramp_source
+FORM_NETLIST = "89b4a97925916c30bc9b2135a56baa3adf8392ffd09be841b2dc2d34dd191241"
 
 
 def supplies(vdd):
@@ -187,7 +193,8 @@ def size_corner(corner, folder, cell=CELL):
         "where that is the floor. Above end_vdda_v it is the kit's value, because there the devices conduct beyond",
         "weak inversion, where 2 q I does not bound the channel noise, and no power-up reaches those supplies.",
     ]
-    kit = noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points, notes, *SETTINGS[corner.name])
+    kit = noise.Table(corner.name, corner.process, corner.vdd, corner.temp, points, notes, *SETTINGS[corner.name],
+                      FORM_NETLIST, noise.ramp_source(corner.vdd))
     return shot_floor(kit, folder / "floor", cell)
 
 

@@ -74,10 +74,16 @@ def test_committed_tables_carry_the_settings_of_the_generator():
     for corner, (step, tmax, end) in noise_sizing.SETTINGS.items():
         table = corner_table(corner)
         assert (table.step, table.tmax, table.end_vdda) == (step, tmax, end)
+        assert table.form_netlist == noise_sizing.FORM_NETLIST
+        assert table.form_supply == noise.ramp_source(table.vdd)
+
+
+def test_ramp_source_is_the_linear_ramp():
+    assert noise.ramp_source(1.98) == "pwl(0 0 1.25e-05 1.98)"
 
 
 def test_auto_and_a_number_are_read_as_tmax():
-    assert noise.read_table(TABLE).tmax is None
+    assert noise.read_table(CASES / "noise_table_tmax_auto.tsv").tmax is None
     assert noise.read_table(CASES / "noise_table_tmax_number.tsv").tmax == pytest.approx(8e-9)
 
 
@@ -101,6 +107,10 @@ def test_auto_and_a_number_are_read_as_tmax():
     ("noise_table_density_wrong.tsv", "is not the kit's value"),
     ("noise_table_raised_word.tsv", "raised is 'yes'"),
     ("noise_table_raised_above_end.tsv", "VDDA = 0.075 V is raised"),
+    ("noise_table_no_form.tsv", "form_netlist_sha256 is None, where the 64 hex digits"),
+    ("noise_table_form_short.tsv", "form_netlist_sha256 is 'b93f8ca8"),
+    ("noise_table_form_capitals.tsv", "form_netlist_sha256 is '2B93F8CA"),
+    ("noise_table_no_supply.tsv", "no form_supply"),
 ])
 def test_bad_tables_refused(case, message):
     print(f"reading {case}, expecting {message!r}")
@@ -119,6 +129,7 @@ def test_written_table_reads_back(tmp_path):
     again = noise.read_table(tmp_path / "ff.tsv")
     assert again.points == table.points and again.tmax == pytest.approx(8e-9)
     assert (again.step, again.end_vdda) == (table.step, table.end_vdda)
+    assert (again.form_netlist, again.form_supply) == (table.form_netlist, table.form_supply)
 
 
 def test_floor_applies_only_up_to_the_end_voltage():
@@ -334,3 +345,27 @@ def test_unpowered_check_sees_quadrupled_density(tmp_path):
     print(f"fourfold S(0 V): largest excursions {worst[0] * 1e3:.3f} and {worst[1] * 1e3:.3f} mV, "
           f"sqrt(kT/C) {hand * 1e3:.3f} mV")
     assert max(worst) >= hand
+
+
+def test_floating_resistance_keeps_its_default_and_refuses_a_short_time_constant(capsys):
+    # the default, 100 Mohm on C(Q) of about 0.865 fF, is 21.6 NT at 4 ns and 2.7 NT at 32 ns
+    assert floating.RESISTANCE == 100e6
+    assert floating.main(["--step", "32e-9"]) == 2
+    assert "give a resistance of at least 740 Mohm" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        floating.main(["--resistance", "0"])
+
+
+def test_floating_rms_span_grows_with_rc():
+    assert floating.rc_time(100e6, 0.865e-15) == floating.RC_TIME
+    assert floating.rc_time(110e6, 0.865e-15) == floating.RC_TIME
+    assert floating.rc_time(3e9, 0.865e-15) == pytest.approx(1000 * 3e9 * 0.865e-15)
+
+
+def test_rc_rms_is_kt_over_c_at_32_ns(tmp_path):
+    # the resistor that keeps RC at 20 NT when NT is 32 ns
+    capacitance = floating.storage_capacitance()
+    resistance = 20 * 32e-9 / capacitance
+    measured, hand = floating.rc_run(tmp_path, 32e-9, resistance=resistance)
+    print(f"{resistance / 1e6:.0f} Mohm: rms {measured * 1e3:.3f} mV against sqrt(kT/C) {hand * 1e3:.3f} mV")
+    assert abs(measured / hand - 1) <= 0.10

@@ -8,10 +8,10 @@ Two commands set everything up and run everything:
 
 ```
 make          # creates .venv, installs kutsel, builds every layout and netlist under build/
-make test     # unit tests, own checks, signoff run signoff/puf.toml, then the open items
+make test     # unit tests on two workers, own checks two at a time, signoff run signoff/puf.toml, then the open items
 ```
 
-CI runs `.ci/run`, which installs what is missing and calls these two commands.
+CI runs `.ci/run`, which installs what is missing and calls these two commands. `make test` runs its stages one after another and prints the wall time of each; the unit tests run on two workers (`pytest -n 2`, from pytest-xdist in the `test` extra) and the own checks two at a time (`make -j2 checks`).
 
 You need these tools on the machine. None of them is installed by the project:
 
@@ -127,7 +127,10 @@ The deck computes the figures from the final node voltages in ngspice and also w
 
 ```
 python3 benches/fingerprint.py --corner tt --seed 3 --mismatch -o build/fingerprint/tt_3
+python3 benches/fingerprint.py --corner ff --seed 3 --mismatch --power-ups 6 --table my_ff.tsv -o build/fingerprint/ff_3
 ```
+
+`--table` takes a noise table in place of the corner's own, so that runs with other settings can stand side by side; it is refused under signoff, where the bench takes the corner's table.
 
 The figures at each corner, the cost of a sample and the fault that the bench must catch are in `doc/fingerprint.rst`.
 
@@ -143,15 +146,20 @@ Each table also carries the settings of a power-up at its corner, and every deck
 
 | Header line | Meaning | tt | ss | ff |
 |---|---|---|---|---|
-| `noise_step_s` | noise step NT | 4 ns | 4 ns | 4 ns |
-| `tmax_s` | largest step of `tran`, or `auto` for ngspice's own | auto | auto | auto |
+| `noise_step_s` | noise step NT | 128 ns | 128 ns | 32 ns |
+| `tmax_s` | largest step of `tran`, or `auto` for ngspice's own | 32 ns | 128 ns | 4 ns |
 | `end_vdda_v` | VDDA at which a power-up ends | 0.85 V | 0.6 V | 1.0 V |
+| `form_netlist_sha256` | SHA-256 of the extracted `puf8x8` on which NT and tmax were chosen | the same at every corner | | |
+| `form_supply` | the supply source of the bench on which they were chosen | `pwl(0 0 1.25e-05 1.8)` | `pwl(0 0 1.25e-05 1.62)` | `pwl(0 0 1.25e-05 1.98)` |
+
+NT and tmax were chosen by the step test and the flip test of `studies/bench_steps.py` on the fingerprint bench itself (see `doc/fingerprint.rst`, Noise step and solver step). The bench writes `form.txt` into its run folder with its own netlist digest and supply source beside the table's, and prints `form_held`. A run on another form still gives its figures, and `checks/fingerprint_states.py` fails it, so a new netlist or supply source reruns the tests before it lands.
 
 The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps are judged against, and takes only the end voltage from the table.
 
 ```
 make noise-tables    # rewrite studies/noise/*.tsv with their settings
 make study-cell      # tables against a fresh run, hand check, floating nodes, offset study
+make study-steps     # the step and flip tests that chose NT and tmax of each table
 ```
 
 `make study-cell` runs outside CI and takes about 17 CPU-hours, over 2 hours on 8 cores, most of it in the 0.25 ns runs that check the 4 ns reference. It shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.

@@ -1,3 +1,3 @@
 # Fingerprint bench run
 
-`tt_sample_1` holds `command.log`, `powerup_1.txt` and `powerup_2.txt` of sample 1 at tt, written by `benches/fingerprint.py` under `signoff sim signoff/puf.toml fingerprint --corner tt,ss,ff --samples 2`. The power-up states are byte-identical to those of the same sample in `signoff run signoff/puf.toml`. The tests recompute the figures from the states and damage copies of the files.
+`tt_sample_1` holds `command.log`, `powerup_1.txt`, `powerup_2.txt`, `form.txt` and the ngspice log `run.log` of sample 1 at tt, written by `benches/fingerprint.py` under `signoff sim signoff/puf.toml fingerprint --corner tt --samples 2`, with the tt table at NT 128 ns and tmax 32 ns. The tests recompute the figures from the states, read the time points from the log and the bench form from `form.txt`, and damage copies of the files.
