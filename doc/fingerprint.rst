@@ -47,7 +47,7 @@ A run fails in any of these cases:
 * a cell's nodes end within 20 % of VDDA of each other,
 * a storage net of the list reaches no device of the netlist, which would leave its noise source on a new floating node,
 * the figures that the deck computes in ngspice differ from those recomputed in Python from the exported states,
-* the PU1 current of cell 0,0 of chip A at 1 ns, before the noise gain opens, differs by more than 1 % between the power-ups.
+* the PU1 current of cell 0,0 of chip A at a quarter of the noise step, before the noise gain opens, differs by more than 1 % between the power-ups.
 
 The bench takes its settings from the header of the corner's noise table, where ``studies/noise_sizing.py`` writes them, and keeps no value of its own.
 
@@ -60,20 +60,22 @@ The bench takes its settings from the header of the corner's noise table, where 
      - End voltage
      - Stop time
    * - tt
-     - 4 ns
-     - ngspice's own
+     - 128 ns
+     - 32 ns
      - 0.85 V
      - 5.90 us
    * - ss
-     - 4 ns
-     - ngspice's own
+     - 128 ns
+     - 128 ns
      - 0.6 V
      - 4.63 us
    * - ff
+     - 64 ns
      - 4 ns
-     - ngspice's own
      - 1.0 V
      - 6.31 us
+
+NT and the largest solver step of each corner were chosen by the step test and the flip test on this bench (see Noise step and solver step below). Each table also records the bench form they were chosen on: the SHA-256 of the ``puf8x8`` subcircuit of the extracted netlist, from ``.subckt`` to ``.ends``, and the supply source. The bench writes ``form.txt`` into its run folder with its own digest and source beside the table's, and prints ``form_held``. A run on another form still gives its figures, and ``checks/fingerprint_states.py`` fails it, so a new layout, the fallback replay source or the move to ``puf`` reruns both tests before it lands. ``tests/test_fingerprint_bench.py`` holds this with a netlist whose first PU1 is widened, a supply source with another waveform, a ``form.txt`` whose verdict does not follow from its lines, and a missing, garbled or short ``form.txt``, each of which fails the check.
 
 The end voltages are those by which every one of 200 power-ups of the nominal cell at zero offset in the cell study had resolved with at least 0.1 V to spare. The longer runs of the cell study's noise step probe decided closer to the end at tt and ff (see the cell study report, Where the cells decide). At tt the first end voltage, 0.8 V, left only 0.089 V, so it was raised to 0.85 V. A bench whose end comes too early still fails its run on an unresolved cell and never gives a wrong bit. The bench also prints ``time_points_1`` and ``time_points_2``, the length of ``time`` after each power-up.
 

@@ -35,12 +35,15 @@ SEEDS = tuple(range(1, 21))
 NS = 1e-9
 # the reference: NT = 4 ns with ngspice's own step
 REFERENCE = (4 * NS, None)
-# at each corner and candidate NT, the tmax tried from the largest down; each is held against its half,
-# and the first that holds is taken. NT 8 and 16 ns are not run while a coarser NT holds (see the report)
+# at each corner and candidate NT, the tmax tried from the largest down; each is held against its half, and
+# the first that holds is taken. NT 8 ns is not in the plan, nor 16 ns at tt and ss: a power-up takes at least
+# 4.4 time points for each noise step, more there than the coarser candidates take at their chosen tmax
 CHAINS = {
     "tt": {128 * NS: (128 * NS, 64 * NS, 32 * NS, 16 * NS), 64 * NS: (64 * NS, 32 * NS, 16 * NS)},
     "ss": {128 * NS: (128 * NS, 64 * NS), 64 * NS: (64 * NS, 32 * NS)},
-    "ff": {32 * NS: (32 * NS, 16 * NS, 8 * NS, 4 * NS, 2 * NS), 64 * NS: (64 * NS, 32 * NS, 16 * NS, 8 * NS)},
+    "ff": {32 * NS: (32 * NS, 16 * NS, 8 * NS, 4 * NS, 2 * NS),
+           64 * NS: (64 * NS, 32 * NS, 16 * NS, 8 * NS, 4 * NS, 2 * NS),
+           16 * NS: (16 * NS, 8 * NS, 4 * NS)},
 }
 # the reference itself against tmax 2 ns
 REFERENCE_CHAINS = {"ff": (None, 2 * NS)}
@@ -247,7 +250,7 @@ def corner_report(corner, work=WORK):
         rows, pick = chain(corner, nt, values, work)
         for tmax, half, verdict, count in rows:
             differ = verdict.details["differ"]
-            seeds = "" if count == len(SEEDS) else f" (seeds 1 to {count}, which already exceed the limit)"
+            seeds = "" if count == len(SEEDS) else f" ({count} seeds, which already exceed the limit)"
             lines.append(f"| {ns(nt)} ns | {ns(tmax)} ns | {ns(half)} ns | {differ[0]} / {differ[1]} of "
                          f"{verdict.details['bits']}{seeds} | "
                          f"{'yes' if verdict.holds else 'no: ' + '; '.join(verdict.reasons)} |")
@@ -279,7 +282,11 @@ def corner_report(corner, work=WORK):
                  f"{ref_cost['points']:.0f} | {ref_cost['cpu']:.0f} ({ref_cost['cpu_low']:.0f} to "
                  f"{ref_cost['cpu_high']:.0f}) | |")
     best = None
-    for nt, tmax in chosen.items():
+    for nt, tmax in list(chosen.items()):
+        if not any(folder(corner, nt, tmax, steps.FLIP_POWER_UPS, seed, work).is_dir() for seed in SEEDS):
+            lines.append(f"| {describe(nt, tmax)} | | | | | | | | its six-power-up runs were not made |")
+            del chosen[nt]
+            continue
         candidate = seed_table(outcomes(corner, nt, tmax, steps.FLIP_POWER_UPS, work))
         verdict = steps.flip_test(candidate, reference)
         cost = costs(corner, nt, tmax, steps.FLIP_POWER_UPS, work)

@@ -34,7 +34,7 @@ BAND_HZ = (1e5, 1e8)
 SETTINGS = {
     "tt": (128e-9, 32e-9, 0.85),
     "ss": (128e-9, 128e-9, 0.6),
-    "ff": (32e-9, 4e-9, 1.0),
+    "ff": (64e-9, 4e-9, 1.0),
 }
 # the bench form on which studies/bench_steps.py chose NT and tmax: the SHA-256 of the puf8x8 subcircuit of
 # the extracted netlist, from .subckt to .ends (benches/fingerprint.py, netlist_digest), and the linear ramp

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from kutsel import noise
+from kutsel import noise, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "studies" / "noise" / "tt.tsv"
@@ -369,3 +369,18 @@ def test_rc_rms_is_kt_over_c_at_32_ns(tmp_path):
     measured, hand = floating.rc_run(tmp_path, 32e-9, resistance=resistance)
     print(f"{resistance / 1e6:.0f} Mohm: rms {measured * 1e3:.3f} mV against sqrt(kT/C) {hand * 1e3:.3f} mV")
     assert abs(measured / hand - 1) <= 0.10
+
+
+def test_trrandom_gives_the_same_noise_whatever_the_solver_step(tmp_path):
+    # the premise of the step test: at one NT and seed, a finer tmax changes the solver's points, not the noise
+    def samples(tmax, folder):
+        lines = ["one trrandom source", ".option seed=5", "V1 a 0 dc 0 trrandom(2 32n 0 1 0)", "R1 a b 1k",
+                 "C1 b 0 10f", ".control", f"tran 32n 2u 0 {tmax}"]
+        lines += [f"meas tran x{k} find v(a) at={(k + 0.5) * 32e-9:g}" for k in range(40)]
+        lines += [".endc", ".end"]
+        found = spice.figures(spice.run("\n".join(lines), folder, timeout=120))
+        return [found[f"x{k}"][0] for k in range(40)]
+
+    coarse, fine = samples("8n", tmp_path / "coarse"), samples("1n", tmp_path / "fine")
+    assert coarse == fine
+    assert len(set(coarse)) == 40

@@ -123,7 +123,7 @@ The symmetry check reads the extracted netlist with spicelib and prints the wors
 
 The fingerprint bench is a bench command, because it takes the noise table of the corner being run. It writes its own deck into the run folder with the header and the extracted netlist that signoff gives it. Chips A and B are two instances of the extracted `puf8x8` on one VDDA source, which ramps linearly from 0 V to the corner's supply in 12.5 us (10 to 90 % in 10 us). Every device of the netlist draws its own mismatch, so the two chips differ. The wordlines and bitlines are held at 0 V, and every `q_r_c` and `qb_r_c` carries the scaled `trrandom` source of the cell study from 0 V. The noise step NT, the solver's largest step and the end voltage are read from the corner's noise table, and the bench keeps no value of its own. Each power-up is a `tran` from rest that ends once VDDA passes the end voltage, and the second `tran` keeps the mismatch draw and gives fresh noise. A bit is 1 when Q ends above QB. The bench prints `time_points_1` and `time_points_2`, the time points of each power-up, beside the figures and `ngspice_cpu_s`.
 
-The deck computes the figures from the final node voltages in ngspice and also writes each power-up state to `powerup_1.txt` and `powerup_2.txt` in the run folder. The bench recomputes the figures from those files in Python and fails when the two differ, when a cell's nodes end within 20 % of VDDA of each other, or when the PU1 current of cell 0,0 of chip A at 1 ns differs by more than 1 % between the power-ups, which would mean a new mismatch draw. You can run it outside signoff at a corner of the specification:
+The deck computes the figures from the final node voltages in ngspice and also writes each power-up state to `powerup_1.txt` and `powerup_2.txt` in the run folder. The bench recomputes the figures from those files in Python and fails when the two differ, when a cell's nodes end within 20 % of VDDA of each other, or when the PU1 current of cell 0,0 of chip A at a quarter of the noise step differs by more than 1 % between the power-ups, which would mean a new mismatch draw. You can run it outside signoff at a corner of the specification:
 
 ```
 python3 benches/fingerprint.py --corner tt --seed 3 --mismatch -o build/fingerprint/tt_3
@@ -146,7 +146,7 @@ Each table also carries the settings of a power-up at its corner, and every deck
 
 | Header line | Meaning | tt | ss | ff |
 |---|---|---|---|---|
-| `noise_step_s` | noise step NT | 128 ns | 128 ns | 32 ns |
+| `noise_step_s` | noise step NT | 128 ns | 128 ns | 64 ns |
 | `tmax_s` | largest step of `tran`, or `auto` for ngspice's own | 32 ns | 128 ns | 4 ns |
 | `end_vdda_v` | VDDA at which a power-up ends | 0.85 V | 0.6 V | 1.0 V |
 | `form_netlist_sha256` | SHA-256 of the extracted `puf8x8` on which NT and tmax were chosen | the same at every corner | | |
