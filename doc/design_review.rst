@@ -42,7 +42,7 @@ Findings of the design review
        One power-up of two extracted chips is timed first against a budget of 40 s, and the budget table totals about 150 CPU-min.
        A 4 us tau was not taken because it leaves only 25 % margin to the 2 us floor at the fast crossing.
      - A timed ``signoff sim`` of one power-up, recorded in the fingerprint issue, and the duration of CI.
-     - Exists, over budget. With NT = 4 ns at every corner one sample of two extracted chips with dummy rings and two power-ups takes several times the budget, also with the end voltages of the tables (see the fingerprint report, Cost). The bench cost issue chooses NT and the solver step. The dummy ring of ``puf8x8`` has its wordline gates and latch supply at VSS, so none of its devices switches, but its 432 transistors are still evaluated at every time point.
+     - Exists, within the budget in CI. The noise step and solver step of each corner are chosen by the step and flip tests on the bench (see the fingerprint report, Noise step and solver step): NT 128 ns with tmax 32 ns at tt, NT 128 ns with tmax 128 ns at ss and NT 64 ns with tmax 4 ns at ff. In ``.ci/run`` on a clean clone under ``taskset -c 0,1`` a sample took 16.4, 8.0 and 67.0 CPU-s (means of 10), a mean of 30.5 s against the budget of 33 s, with 331, 168 and 1878 time points a power-up against 6558, 5161 and 7012 at 4 ns. The dummy ring's 432 transistors are still evaluated at every time point.
    * - 4
      - A 6T cell that is an exact mirror image about a line shorts Q to QB where the cross-coupling wire meets the centre line.
        Breaking the mirror with one crossover on li1 and the other on met1 gives every cell the same bias.
@@ -96,7 +96,7 @@ Findings of the design review
      - CI is budgeted for 2 cores, with about 100 CPU-min for signoff and at most 33 s for a fingerprint sample.
        The sample meets it through the NT chosen at the fastest corner and a second ``tran`` in place of ``reset``.
      - The timed sample of the fingerprint bench, and the duration of CI on a clean clone.
-     - Not met. A fingerprint sample takes about six times the 33 s budget (see the fingerprint report, Cost), so CI on 2 cores takes longer than 60 minutes. The figures go to the next design review.
+     - Met. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended in 1105 s (18.4 minutes), of which ``signoff run`` took 979 s. The mean sample of the three corners took 30.5 CPU-s there, and 33.8 s in six runs side by side with their references (see the fingerprint report, Cost).
    * - 11
      - The fingerprint timing was taken on a faster ramp and a smaller netlist than CI runs.
        Behind the ramp gate VDDA passes 1.0 V about 14 us after PWR_EN, and the dummy ring, periphery and gate were left out.
@@ -104,7 +104,7 @@ Findings of the design review
      - The real bench is timed at the slowest corner when first built and again when it holds ``puf``.
        Over 33 s goes to the next review, with a VDDA source that replays the extracted ramp as the fallback.
      - The two timed samples, in the fingerprint and top macro issues.
-     - Timed for the bench on ``puf8x8`` with a source ramp, over budget (see the fingerprint report, Cost). Not built yet for the top macro ``puf``.
+     - Timed for the bench on ``puf8x8`` with a source ramp at every corner, within the budget as the mean of the three corners in CI (see the fingerprint report, Cost). Not built yet for the top macro ``puf``.
    * - 12
      - A hand check of the noise table at full supply alone cannot see an error in the entries near 0.45 V, which are about 1e5 times smaller.
        A 1 Gohm hold resistor adds 66 % at 0.4 V and nothing visible at 1.8 V.
@@ -118,7 +118,7 @@ Findings of the design review
      - medium
      - NT is chosen at ff and -40 C as the largest step whose variance of V(Q) - V(QB) at a fixed VDDA just before the cell resolves holds within 10 % when NT is halved, from at least 200 power-ups.
      - The NT comparison of ``studies/cell_study.py``, reported in the cell study.
-     - Exists as the reference for the bench tests. The first run chose NT = 4 ns from 4800 power-ups a step at ff. The study now holds that reference against 0.25 ns with 3200 power-ups each at every corner, with the probe where each corner's cells decide (finding 21). ``tests/test_cell_study.py`` holds the comparison on made-up variances. The choice of NT and tmax for the bench goes to the bench cost issue.
+     - Exists as the reference for the bench tests. The first run chose NT = 4 ns from 4800 power-ups a step at ff. The study holds that reference against 0.25 ns with 3200 power-ups each at every corner, with the probe where each corner's cells decide (finding 21), and ``tests/test_cell_study.py`` holds the comparison on made-up variances. The bench's NT and tmax are chosen per corner by the step and flip tests of ``studies/bench_steps.py`` against this reference (findings 23 and 24).
    * - 14
      - ``reset`` keeps the mismatch draw only when the deck sets ``.option seed``.
        Without it one drain current went from 76 to 664 nA after ``reset``.
@@ -146,14 +146,14 @@ Findings of the design review
      - NT is decided from at least 3200 power-ups at the candidate, its half and the finest step, all with noise from 0 V.
        Every corner is timed, and the timed run prints its time points per power-up.
      - The probe of the reference in ``studies/cell_study.py`` (3200 power-ups at 4 ns and at 0.25 ns at each corner) and the bench's ``time_points_1`` and ``time_points_2``; the NT table and the samples timed under ``taskset -c 0,1`` in the bench cost issue.
-     - Part built. The probe and the time points exist (see the cell study report, Noise step of the reference, and the fingerprint report, Cost). The choice of NT and its timing wait for the bench cost issue.
+     - Exists. The probe of the reference is run (see the cell study report, Noise step of the reference), every corner's sample is timed in ``.ci/run`` under ``taskset -c 0,1``, and the bench prints ``time_points_1`` and ``time_points_2``. The candidates are ranked by time points, and the NT of each corner is decided by the flip test on 20 seeds with six power-ups (see the fingerprint report, Noise step and solver step).
    * - 18
      - The CI table does not close on 2 cores.
        Its lines add to 100.2 CPU-min, 60.1 minutes on 2 cores before the ramp gate's own checks.
      - medium
      - The table is rebuilt from measured lines, with each check's CPU, a line for the own checks and unit tests, and the margin stated.
      - The duration of CI on a clean clone under ``taskset -c 0,1``, with the CPU of each line printed.
-     - Not built yet (bench cost issue).
+     - Exists for the lines that are built. The fingerprint report (CI on 2 cores) gives each stage of ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at its wall time, with the CPU of each signoff check from report.json and the summed ``ngspice_cpu_s`` of the samples. The lines of parts not built yet stay estimates.
    * - 19
      - At ff the low hand check would compare the floor with itself.
        At 0.45 V the ff table is raised by 7.7, so its entry equals 2 q (I_PD + I_PU) and the ratio is 1.000 whatever the operating point gets wrong.
@@ -176,45 +176,45 @@ Findings of the design review
      - NT and tmax are chosen per corner by tests of the bench itself against the 4 ns reference.
        The probe moves to where each corner's cells decide and holds the reference's 4 ns against 0.25 ns with 3200 power-ups, and both values are stored with the table.
      - The probe at each corner in ``studies/cell_study.py``, with its probe VDDA taken from the decision window; the step and flip tests in the bench cost issue.
-     - Part built. The probe sits in the middle of the window in which each corner's cells decided (0.67 V at tt, 0.42 V at ss, 0.86 V at ff), and there the variance at 0.25 ns is 1.014, 0.999 and 1.003 times the one at 4 ns, each +- 0.035 to 0.036, from 3200 power-ups a step (see the cell study report, Noise step of the reference). The tables carry NT and tmax. The bench tests wait for the bench cost issue.
+     - Exists. The probe sits in the middle of the window in which each corner's cells decided (0.67 V at tt, 0.42 V at ss, 0.86 V at ff), and there the variance at 0.25 ns is 1.014, 0.999 and 1.003 times the one at 4 ns, each +- 0.035 to 0.036, from 3200 power-ups a step (see the cell study report, Noise step of the reference). The bench tests see what the probe cannot: at ff, NT 32 ns, halving tmax from 8 to 4 ns changed 3 and 4 of the 512 bits of seeds 1 to 4, and only 4 ns against 2 ns held (1 and 2 of 2560). The tables carry the chosen NT and tmax.
    * - 22
      - The 33 s a sample is a machine figure, and ff cannot reach it by the step alone.
      - medium
      - The budget is the mean of the three corners' samples, one corner may stand above it, and each cost is also given as its ratio to the 4 ns reference of the same seeds.
      - The timed samples per corner with their reference ratios, and CI's duration under ``taskset -c 0,1``.
-     - Not built yet (bench cost issue).
+     - Exists. In ``.ci/run`` on 2 cores the samples took 16.4, 8.0 and 67.0 CPU-s at tt, ss and ff, a mean of 30.5 s, with ff alone above 33 s; six runs side by side on 8 cores, the three samples and their references of seed 1, gave a mean of 33.8 s and a ratio of 0.21 to the references. The budget is the mean of the three corners' samples. Each cost is also given as its ratio to the 4 ns reference of the same seed, run side by side (see the fingerprint report, Cost).
    * - 23
      - The flip comparison judges the solver step, and neither the chosen ff pair nor the reference is shown to be converged.
        At ff, NT 32 ns, tmax 16 ns against 8 ns changed 2, 3 and 2 of 128 bits in the first power-up.
      - high
      - A step test fixes tmax at each corner's NT, and the reference is held to the same test against tmax 2 ns at ff.
      - The step test at tt, ss and ff and for the reference at ff, and a unit test of the bit comparison with one bit changed.
-     - Part built. The tables carry tmax (``auto`` until it is chosen), and the bench puts it on its ``tran`` line. The step test waits for the bench cost issue.
+     - Exists. ``kutsel.steps.step_test``, with unit cases for one bit and three bits changed, a failed run on either side, unequal seed lists and missing or garbled input. The step test chose tmax 32 ns at tt, 128 ns at ss and 4 ns at ff. The reference, NT = 4 ns with ngspice's own step, against tmax 2 ns at ff: 0 and 0 of the 2560 bits differ, so the reference holds.
    * - 24
      - A comparison of 20 seeds and two power-ups passes a doubling or a halving of the flips too often.
      - medium
      - An equivalence test over six power-ups on 20 seeds: the 95 % interval of the flip ratio from a paired bootstrap lies within 0.67 to 1.5, and mean hw and hd_inter within one point.
      - Unit tests at both edges of the band with the ratio above and below 1, and the flip test's table at each corner.
-     - Not built yet (bench cost issue).
+     - Exists. ``kutsel.steps.flip_test``, with unit cases just inside and just outside each edge of the band with the candidate above and below the reference, and the flip test's table at each corner (see the fingerprint report, Noise step and solver step).
    * - 25
      - The chosen pair is re-timed but not re-compared when the bench changes, and a crossing has no table of its own.
      - medium
      - The table records the netlist and supply source its pair was chosen on, and a bench run on another form is reported and fails the own checks.
        A crossing that runs noise gets its own table, end voltage and both tests, and stays pending until then.
      - A test that a table chosen for another form is reported, the ff tests on ``puf`` in the top macro issue, and the crossings study.
-     - Not built yet (bench cost issue, top macro ``puf`` and crossings study). The bench refuses a table made for another process, temperature or supply.
+     - Part built. Each table records the SHA-256 of the ``puf8x8`` subcircuit and the supply source its pair was chosen on, the bench writes its own beside them in ``form.txt`` and prints ``form_held``, and ``checks/fingerprint_states.py`` fails a run on another form; ``tests/test_fingerprint_bench.py`` holds it with a widened PU1, another supply waveform and a damaged ``form.txt``. The pullup_widened fault runs on another form, prints ``form_held = 0`` in all 30 samples and is still caught. The ff tests on ``puf`` wait for the top macro, and a crossing's own table for the crossings study.
    * - 26
      - CI on 2 cores misses 60 minutes on a slower machine, and serial stages were counted as if spread.
      - medium
      - CI's 60 minutes on 2 cores is measured on the machine at hand, the unit tests run with pytest-xdist on both cores and the own checks under ``make -j2``, and candidates are ranked by time points.
      - CI under ``taskset -c 0,1`` on a clean clone with each stage's wall time printed.
-     - Not built yet (bench cost issue). The bench prints its time points per power-up.
+     - Exists. ``make test`` runs the unit tests with ``pytest -n 2`` (pytest-xdist in the ``test`` extra) and the own checks under ``make -j2``, and prints each stage's wall time; ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended in 1105 s. Candidates are ranked by time points.
    * - 27
      - Edge cases of the flip comparison are undefined: both totals zero, all ties, a difference of exactly one point, and a run that fails on an unresolved cell.
      - low
      - Inclusive limits, and a failed run on either side fails the comparison.
      - Unit cases for both totals zero, all ties, exact equality at each limit and one failed run on either side.
-     - Not built yet (bench cost issue).
+     - Exists. The limits are inclusive, and ``tests/test_steps.py`` holds both totals zero (undecided, fails), all seeds tied, a difference of exactly one point in hw and in hd_inter in both directions, and a failed run on either side.
 
 Cases found by reading the plan
 -------------------------------

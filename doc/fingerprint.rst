@@ -90,7 +90,7 @@ You can run the bench outside signoff at a corner of the specification. It then 
 Results
 -------
 
-.. list-table:: Mean of 10 samples, from ``signoff run signoff/puf.toml`` with the raised tables and the end voltages of the tables (least and greatest sample in brackets)
+.. list-table:: Mean of 10 samples, from ``signoff run signoff/puf.toml`` in ``.ci/run`` on a clean clone of commit 260afdc under ``taskset -c 0,1``, with the steps of the tables (least and greatest sample in brackets)
    :header-rows: 1
 
    * - Corner
@@ -98,21 +98,21 @@ Results
      - hd_inter_pct (40 to 60)
      - hd_intra_pct (at most 10)
    * - tt
-     - 51.17 (44.5 to 55.5)
-     - 49.84 (42.2 to 60.9)
-     - 1.02 (0 to 2.3)
+     - 51.09 (44.5 to 55.5)
+     - 50.00 (42.2 to 60.9)
+     - 0.94 (0 to 3.9)
    * - ss
-     - 50.23 (39.8 to 56.3)
-     - 49.84 (39.1 to 59.4)
-     - 2.03 (0 to 3.9)
+     - 50.47 (41.4 to 57.0)
+     - 49.06 (35.9 to 54.7)
+     - 1.95 (0 to 3.1)
    * - ff
-     - 50.94 (43.8 to 57.0)
-     - 51.25 (43.8 to 57.8)
-     - 1.41 (0 to 2.3)
+     - 51.09 (44.5 to 55.5)
+     - 50.31 (42.2 to 59.4)
+     - 1.25 (0 to 3.1)
 
-The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch row hd_intra_corners gives 2.03 % at ss and 1.41 % at ff. The sample standard deviation of one sample's hw is 3.7 to 4.9 points and of its hd_inter 5.5 to 7.4 points, so the mean of 10 samples has a standard error of about 1.2 to 2.3 points. The margin of every mean to its nearest limit is at least 8.75 points (hd_inter at ff).
+The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch row hd_intra_corners gives 1.95 % at ss and 1.25 % at ff. The margin of every mean to its nearest limit is at least 8.91 points (hw at tt and at ff). One ss sample gave hd_inter 35.9 %, below 40 %; the row holds the mean of 10 samples, and in this run the sample standard deviation of one sample's hw was 3.6 to 4.4 points and of its hd_inter 6.0 to 6.9 points.
 
-.. list-table:: The same means before this change, with the kit's densities and every power-up ended at VDDA = 1.0 V
+.. list-table:: The same means with NT = 4 ns and ngspice's own step at every corner (the previous sign-off run, with the raised tables and the same end voltages)
    :header-rows: 1
 
    * - Corner
@@ -120,19 +120,19 @@ The rows hold hw and hd_inter at every corner and hd_intra at tt. The stretch ro
      - hd_inter_pct
      - hd_intra_pct
    * - tt
-     - 51.25
-     - 50.31
-     - 1.25
+     - 51.17
+     - 49.84
+     - 1.02
    * - ss
      - 50.23
      - 49.84
-     - 2.27
+     - 2.03
    * - ff
-     - 50.86
-     - 51.09
-     - 1.64
+     - 50.94
+     - 51.25
+     - 1.41
 
-hw and hd_inter at ss repeat exactly, which is what an unchanged first power-up gives, since the ss table is the kit's at every supply and the seeds are the same. The states of the earlier run were not kept, so the bits were not compared. hd_intra at ss changed, most likely because the second power-up now draws its noise after a shorter first one, which was not checked on its own. The raise at tt lies below 0.375 V, before the tt cells decide (0.63 to 0.71 V in the cell study), and hd_intra at tt moved from 1.25 to 1.02 %. That is about 0.15 bits a chip, within the spread of 10 samples (a standard error of 0.23 points), so these samples cannot show which way the raise moves hd_intra at tt.
+The coarser steps draw other noise, so the samples' bits are not the same, and the means moved by 0.08 to 0.94 points, within the standard error of 10 samples (1.2 to 2.3 points for hw and hd_inter). A first ``.ci/run`` on commit 9142993, with NT 32 ns at ff and the same tt and ss tables, gave the same tt and ss means to the last digit, and at ff hw 51.41, hd_inter 50.63 and hd_intra 1.25 %. The same seeds repeat: ``test_seeded_runs_repeat_and_keep_their_mismatch`` passed in both runs, and the states of tt sample 1 in both runs are byte-identical to the recorded case in ``tests/cases/fingerprint``.
 
 Fault pullup_widened
 --------------------
@@ -143,37 +143,39 @@ Its build redraws the layouts with ``make layouts``, which runs ``python -m kuts
 
 Before the entry was added, ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 2`` ran on a copy with the patch applied and rebuilt. Both samples passed with every node resolved, which needs each noise source on a storage net of the faulted layout, and gave hw_pct 77.3 and 80.5 % with hd_intra_pct up to 1.6 %.
 
-.. list-table:: The hw row under the fault, mean of 10 samples, from the fault run of ``signoff run signoff/puf.toml`` in ``.ci/run`` on a clean clone, with the raised tables and the end voltages of the tables
+.. list-table:: The hw row under the fault, mean of 10 samples, from the fault run of ``signoff run signoff/puf.toml`` in ``.ci/run`` on a clean clone of commit 260afdc under ``taskset -c 0,1``, with the steps of the tables
    :header-rows: 1
 
    * - Corner
      - hw_pct (40 to 60)
      - Least and greatest sample
-     - Before this change
+     - With NT = 4 ns and ngspice's own step
    * - tt
+     - 78.75
+     - 76.6 to 83.6
      - 79.06
-     - 77.3 to 83.6
-     - 78.98
    * - ss
-     - 96.17
-     - 93.8 to 98.4
+     - 96.09
+     - 93.8 to 97.7
      - 96.17
    * - ff
-     - 31.17
+     - 31.02
      - 25.0 to 37.5
-     - 31.48
+     - 31.17
+
+The faulted layout is another bench form, so all 30 fault samples printed ``form_held = 0`` and wrote ``form = other`` beside their figures, and the fault is still caught through the hw row. The own check of the exported states runs on the row samples only.
 
 The fault is caught at every corner, but at ff and -40 C it biases the cells the other way. The wider PU1 adds diffusion capacitance to Q and gate capacitance to QB as well as pull-up current, and at ff the added load seems to outweigh the current. No run separates the two effects.
 
 Second method
 -------------
 
-The deck computes the three figures in ngspice from the final node voltages, and writes each power-up state to ``powerup_1.txt`` and ``powerup_2.txt`` (VDDA, then the final voltage of every Q and QB of each chip). ``checks/fingerprint_states.py`` reads those files, derives the bits in Python with ``kutsel.fingerprint``, recomputes the figures and compares them with what the bench printed. ``make test`` runs it on every fingerprint sample after ``signoff run``. On the run above all 30 samples agree. ``tests/test_fingerprint_bench.py`` holds the check on a recorded tt sample, with a printed figure one bit off in either direction, a garbled, missing or short state file, and a missing log or figure, each of which must fail. ``tests/test_fingerprint.py`` holds the metric code on bit vectors made by hand.
+The deck computes the three figures in ngspice from the final node voltages, and writes each power-up state to ``powerup_1.txt`` and ``powerup_2.txt`` (VDDA, then the final voltage of every Q and QB of each chip). ``checks/fingerprint_states.py`` reads those files, derives the bits in Python with ``kutsel.fingerprint``, recomputes the figures and compares them with what the bench printed. ``make test`` runs it on every fingerprint sample after ``signoff run``, and it also fails a run whose ``form.txt`` is missing, garbled or names another form than its table's. On the run above all 30 samples agree. ``tests/test_fingerprint_bench.py`` holds the check on a recorded tt sample, with a printed figure one bit off in either direction, a garbled, missing or short state file, and a missing log or figure, each of which must fail. ``tests/test_fingerprint.py`` holds the metric code on bit vectors made by hand.
 
 Repeatability and spread
 ------------------------
 
-With the seeded ``trrandom`` sources a second run repeats the first bit for bit. ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 10`` wrote power-up states byte-identical to those of the 10 tt samples of ``signoff run signoff/puf.toml``, and ``python3 studies/fingerprint_spread.py FIRST SECOND`` on the two sample folders shows no change in any figure and 0 of 2560 bits changed. ``test_seeded_runs_repeat_and_keep_their_mismatch`` holds the same for a run outside signoff. With the raised tables and the end voltages of the tables, two whole runs of ``signoff run signoff/puf.toml``, one in the working tree and one in ``.ci/run`` on a clean clone, wrote all 60 state files of the 30 row samples byte-identical, and ``studies/fingerprint_spread.py`` found 0 of 7680 bits changed.
+With the seeded ``trrandom`` sources a second run repeats the first bit for bit. ``signoff sim signoff/puf.toml fingerprint --corner tt --samples 10`` wrote power-up states byte-identical to those of the 10 tt samples of ``signoff run signoff/puf.toml``, and ``python3 studies/fingerprint_spread.py FIRST SECOND`` on the two sample folders shows no change in any figure and 0 of 2560 bits changed. ``test_seeded_runs_repeat_and_keep_their_mismatch`` holds the same for a run outside signoff. With the raised tables, the end voltages of the tables and NT = 4 ns at every corner (the previous sign-off), two whole runs of ``signoff run signoff/puf.toml``, one in the working tree and one in ``.ci/run`` on a clean clone, wrote all 60 state files of the 30 row samples byte-identical, and ``studies/fingerprint_spread.py`` found 0 of 7680 bits changed.
 
 ``trnoise`` is not seeded in ngspice 45, so it draws new noise in every run. The spread below was measured with the kit's densities and every power-up ended at 1.0 V, before this change, and has not been run again with the raised tables. Two runs of the tt samples with ``trnoise`` in place of ``trrandom`` (``python3 benches/fingerprint.py --kind trnoise`` as the bench command of a scratch copy of ``signoff/puf.toml``, each with ``signoff sim ... --corner tt --samples 10``) keep the mismatch draws of the samples and give the spread from noise alone.
 
@@ -203,75 +205,243 @@ With the seeded ``trrandom`` sources a second run repeats the first bit for bit.
 
 28 of the 2560 bits changed between the two runs. Against the ``trrandom`` run of the same samples the first ``trnoise`` run changed 30 bits and moved the mean of hd_inter by 1.25 points. Both moves are well inside the margin of at least 8.7 points that every row has.
 
+Noise step and solver step
+--------------------------
+
+NT and the solver's largest step (tmax) of each corner were chosen by two tests on this bench, as the architecture plans them (Power-up and noise model). The tests are product code in ``kutsel/steps.py`` with their unit tests in ``tests/test_steps.py``. ``studies/bench_steps.py`` (``make study-steps``) runs the bench with ``--mismatch`` on seeds 1 to 20, two chips a seed, each run in its own folder under ``build/steps`` from its own copy of the corner's table, in which only NT and tmax differ. It writes *Noise step and solver step of the fingerprint bench* (``studies/steps/report.md``), which holds every pair tried with its counts. The runs were made with the bench of this change while the bench did not yet write ``form.txt``; the deck it writes is the same text, which was compared for one ff run.
+
+* The step test holds a tmax against its half at the same NT and seeds. ``trrandom`` gives the same noise whatever the solver's step (``test_trrandom_gives_the_same_noise_whatever_the_solver_step`` in ``tests/test_noise.py`` holds 40 samples of one source equal at tmax 8 ns and 1 ns), so every bit that changes is solver error. It holds when at most 2 of the 2560 bits of 20 seeds differ in each of the first two power-ups. At each NT, tmax is tried from NT down, and the first that holds against its half is taken. Some pairs were run on fewer seeds (3 to 12) and stopped once their count had passed the limit, because a count over 2 can only grow with more seeds; ``studies/bench_steps.py`` runs a pair on seeds 1 to 4 first and on all 20 only where it still holds there.
+* The flip test holds a candidate against the reference, NT = 4 ns with ngspice's own step, on the same 20 seeds with six power-ups each. Flips are the bits of power-ups 2 to 6 that differ from power-up 1. It holds when the 95 % interval of the ratio of total flips, from a paired bootstrap over the seeds (seed 20261225, 10000 draws), lies within 0.67 to 1.5 and the mean hw and the mean hd_inter lie within one point of the reference's. Limits are inclusive, and a failed run on either side fails it.
+* Of the candidates that hold, the one with the fewest time points a power-up is taken.
+
+The first two power-ups of a six-power-up run give the same bits as the two-power-up run of the same seed and settings on every seed that has both (the report gives the counts), so a step test can read either.
+
+.. list-table:: Step test, two power-ups of seeds 1 to 20 (2560 bits), from *Noise step and solver step of the fingerprint bench*; a pair run on fewer seeds had already passed the limit there
+   :header-rows: 1
+
+   * - Corner
+     - NT
+     - tmax against its half: bits that differ in power-up 1 / 2
+     - tmax taken
+   * - tt
+     - 128 ns
+     - 128 ns: 16 / 14 of 1536 (12 seeds); 64 ns: 7 / 8 of 1536 (12 seeds); 32 ns: 0 / 1
+     - 32 ns
+   * - tt
+     - 64 ns
+     - 64 ns: 0 / 2
+     - 64 ns
+   * - ss
+     - 128 ns
+     - 128 ns: 0 / 0
+     - 128 ns
+   * - ss
+     - 64 ns
+     - 64 ns: 0 / 0
+     - 64 ns
+   * - ff
+     - 64 ns
+     - 64 ns: 60 / 66 of 512 (4 seeds); 32 ns: 43 / 43 of 512 (4 seeds); 16 ns: 16 / 10 of 384 (3 seeds); 8 ns: 2 / 3 of 384 (3 seeds); 4 ns: 1 / 2
+     - 4 ns
+   * - ff
+     - 32 ns
+     - 32 ns: 21 / 18 of 512 (4 seeds); 16 ns: 8 / 12 of 512 (4 seeds); 8 ns: 3 / 4 of 512 (4 seeds); 4 ns: 0 / 1
+     - 4 ns
+   * - ff
+     - 16 ns
+     - 16 ns: 10 / 5 of 1536 (12 seeds); 8 ns: 7 / 8
+     - none; the chain was not taken on, because at tmax 4 ns NT 16 ns takes 2767 points a power-up, more than NT 64 ns at 4 ns
+   * - ff
+     - 4 ns (reference)
+     - ngspice's own step against 2 ns: 0 / 0
+     - the reference holds
+
+.. list-table:: Flip test, six power-ups of seeds 1 to 20 against the reference, from the same report
+   :header-rows: 1
+
+   * - Corner
+     - Pair
+     - Flips, reference's flips
+     - Ratio, 95 % interval
+     - Mean hw and hd_inter, reference's
+     - Time points a power-up
+     - CPU-s a run of six power-ups, mean
+     - Holds
+   * - tt
+     - NT 128 ns, tmax 32 ns
+     - 134, 120
+     - 1.117, 0.867 to 1.434
+     - 50.98 and 50.55 %, 51.13 and 50.39 %
+     - 331 (reference 6558)
+     - 57 (reference 655)
+     - yes
+   * - tt
+     - NT 64 ns, tmax 64 ns
+     - 132, 120
+     - 1.100, 0.829 to 1.402
+     - 50.98 and 51.02 %, 51.13 and 50.39 %
+     - 414
+     - 54
+     - yes
+   * - ss
+     - NT 128 ns, tmax 128 ns
+     - 263, 286
+     - 0.920, 0.767 to 1.119
+     - 50.63 and 51.56 %, 50.43 and 51.95 %
+     - 168 (reference 5161)
+     - 26 (reference 518)
+     - yes
+   * - ss
+     - NT 64 ns, tmax 64 ns
+     - 291, 286
+     - 1.017, 0.839 to 1.222
+     - 50.59 and 51.80 %, 50.43 and 51.95 %
+     - 325
+     - 38
+     - yes
+   * - ff
+     - NT 64 ns, tmax 4 ns
+     - 162, 163
+     - 0.994, 0.774 to 1.237
+     - 51.02 and 50.78 %, 50.94 and 51.41 %
+     - 1878 (reference 7012)
+     - 196 (reference 711)
+     - yes
+   * - ff
+     - NT 32 ns, tmax 4 ns
+     - 155, 163
+     - 0.951, 0.777 to 1.138
+     - 51.13 and 50.86 %, 50.94 and 51.41 %
+     - 2175
+     - 334
+     - yes
+
+The chosen pairs are those with the fewest time points that hold both tests: NT 128 ns with tmax 32 ns at tt, NT 128 ns with tmax 128 ns at ss and NT 64 ns with tmax 4 ns at ff. The CPU of the six-power-up runs is given for completeness only. The runs shared the 8 cores with a changing number of other runs, from 8 to about 12, so their CPU times cannot be compared across pairs, and the time points can.
+
+
+NT 8 ns was not run. A power-up takes at least 4.4 time points for each noise step whatever the solver's step, which at 8 ns is 3470 points at ff, 3250 at tt and 2550 at ss, more than the chosen pair of each corner takes. NT 16 ns was not run at tt and ss for the same reason (at least 1620 and 1270 points). At ff it was run, because its 4.4 points a step (1765 with tmax 16 ns) lie below the 2176 of NT 32 ns with tmax 4 ns. There tmax 16 ns against 8 ns and 8 ns against 4 ns both failed, and at 4 ns NT 16 ns takes 2767 points, more than NT 64 ns at 4 ns, so the chain was not taken further.
+
+At ff the solver's step, not the noise step, sets the cost. At NT 32 ns and at 64 ns each halving of tmax down to 4 ns changed bits in the first 3 or 4 seeds (at 32 ns 21 and 18, 8 and 12, 3 and 4 of 512 bits in the two power-ups), and only 4 ns against 2 ns held. This is finding 21 of the design review in numbers: the cells that decide at ff lie so near zero offset that the solver's error decides them, and the single-cell probe cannot see it. The plan took tmax 8 ns at ff from a review pilot; on this bench 8 ns changes about one bit in 128 a power-up against 4 ns.
+
+Attempts to cut the ff sample further, each on a few seeds only:
+
+* Gear integration (``.option method=gear``) in place of the trapezoidal rule, seed 3, NT 32 ns: tmax 8 ns against 4 ns still changed 1 and 2 bits of the 128, as the trapezoidal rule did (0 and 2), with the same time points (1388 and 2178).
+* Fewer iterations a point: ``reltol = 3e-3`` in place of 1e-3, seed 1, NT 32 ns, tmax 2 ns, first power-up with ``rusage all``: 8720 Newton iterations against 8801 (0.9 % fewer) on the same 3753 points. ngspice needs two iterations a point to see convergence, and the bench takes 2.35.
+* A tighter step only where the ff cells decide: tmax 8 ns, and from VDDA = 0.6 V (3.79 us) a 1 ps RC driven by a 35 MHz sine, whose truncation error holds the solver's step near 4 ns there. Seeds 1 to 4, NT 32 ns: 1674 to 1683 time points a power-up against 2176 with tmax 4 ns throughout, and the same bits as tmax 4 ns in all 1024 of the two power-ups, while tmax 8 ns alone changed 7. It was not taken into the bench: it was held on 4 seeds, not on the 20 of the step test, and not to the flip test, and NT 64 ns with tmax 4 ns, which both tests hold, brought the mean under the budget without it.
+
+The floating-node check was run again at each NT that the tables take, and at 32 ns, with a resistor that keeps RC at 20 NT on C(Q) = 0.865 fF (``python3 studies/floating.py --step NT --resistance R``). All three passed.
+
+.. list-table:: Floating-node check at the chosen noise steps
+   :header-rows: 1
+
+   * - NT
+     - Resistor
+     - rms over sqrt(kT/C), ``trrandom`` and ``trnoise``
+     - At a tenth of the resistor, against the held-sample value
+     - Largest abs(V(Q)) of the unpowered cell over 5 us (sqrt(kT/C) = 2.189 mV)
+   * - 128 ns (tt, ss)
+     - 2970 Mohm
+     - 0.996 and 1.005
+     - 0.930 against 0.923
+     - 0.155 mV
+   * - 64 ns (ff)
+     - 1490 Mohm
+     - 0.996 and 0.979
+     - 0.930 against 0.924
+     - 0.275 mV
+   * - 32 ns
+     - 741 Mohm
+     - 0.997 and 0.996
+     - 0.928 against 0.923
+     - 0.221 mV
+
+The rms is taken over 1000 RC where that is longer than 100 us, so that its statistical error stays near 2 %. ``--step 32e-9`` with the default 100 Mohm is refused, because RC is then 2.7 NT; the default run at 4 ns is unchanged.
+
 Cost
 ----
 
-The budget of the plan is 33 CPU-s for one sample of two chips and two power-ups, as the mean of the three corners, so that CI ends within 60 minutes on 2 cores. With NT = 4 ns at every corner the bench still takes several times that, and the bench cost issue chooses a coarser NT and the solver step for each corner.
+The budget of the plan is 33 CPU-s for one sample of two chips and two power-ups, as the mean of the three corners, and one corner may stand above it. The number of time points follows NT, tmax and the end voltage, and unlike the CPU time it does not move with the load.
 
-The number of time points follows NT and the end voltage, and unlike the CPU time it does not move with the load. Every noise step of 4 ns takes 4.4 to 4.5 points. The end voltages of the tables cut the points of a power-up at tt from 7705 to 6558, by the ratio 0.85 / 1.0 of the stop times, and at ss to 5161. ff keeps its end at 1.0 V and its 7012 points, and is now the slowest corner.
+.. list-table:: One sample of each corner's table beside the reference of the same seed (seed 1, two chips, two power-ups), the six runs side by side on the otherwise idle 8 cores, from ``python3 studies/bench_steps.py --no-run --cost-seed 1``
+   :header-rows: 1
 
-.. list-table:: One sample with the end voltages of the tables
+   * - Corner
+     - Pair
+     - Time points a power-up
+     - ``ngspice_cpu_s``
+     - Reference: time points, CPU-s
+     - CPU ratio
+   * - tt
+     - NT 128 ns, tmax 32 ns
+     - 332
+     - 20.9
+     - 6558, 167.7
+     - 0.125
+   * - ss
+     - NT 128 ns, tmax 128 ns
+     - 168
+     - 11.1
+     - 5161, 133.8
+     - 0.083
+   * - ff
+     - NT 64 ns, tmax 4 ns
+     - 1878
+     - 69.3
+     - 7012, 178.2
+     - 0.389
+   * - mean
+     -
+     -
+     - 33.8
+     - 159.9
+     - 0.211
+
+In the sign-off run of ``.ci/run`` on 2 cores, where two samples ran at a time, the samples took 16.4, 8.0 and 67.0 CPU-s at tt, ss and ff (means of 10), a mean of 30.5 s, within the budget of 33 s. Beside the references, six runs on the otherwise idle 8 cores, the same pairs took 33.8 s, just over it: the CPU of a point grows with the runs that share the machine. ff stands above the budget alone, as the plan allows one corner to, and the mean holds it in CI. The ratio to the reference, 0.21 over the three corners, carries over between machines better than the seconds do.
+
+A sample's CPU has two parts. Loading the header, the kit's models and the two netlists, with the expansion of the 1200 transistors and their mismatch parameters, takes a fixed part: ngspice's ``rusage all`` gave 5.5 s of netlist loading and 4.0 s of subcircuit and parameter expansion for a run outside signoff, whose deck takes the kit's whole mismatch library (seed 1 at tt, NT 64 ns, beside the study's 8 runs on 8 cores). Each power-up then costs its time points, at 2.3 to 3.0 Newton iterations a point (3.0 in that run, 2.35 at ff with tmax 2 ns) and about 8.6 ms an iteration there, three quarters of it in loading the matrix, most of that in evaluating the transistors. At ff, where the step test holds tmax at 4 ns, a power-up takes 5.7 times the points of tt, and ff carries most of the mean.
+
+CI on 2 cores
+-------------
+
+``.ci/run`` on a clean clone of commit 260afdc with an empty HOME under ``taskset -c 0,1``, while other runs used the remaining 6 cores of the machine, ended in 1105 s (18.4 minutes) with exit 0. ``make test`` printed each stage's wall time, and the CPU of the fingerprint samples is the sum of their ``ngspice_cpu_s``. These lines replace those of the plan's CI table (Sign-off and CI) that this change measures; the lines of the parts not built yet stay as the plan gives them.
+
+.. list-table:: Stages of ``.ci/run`` on 2 cores
    :header-rows: 1
 
    * - Run
-     - tt
-     - ss
-     - ff
-   * - time points of each power-up, every sample of every run below
-     - 6558
-     - 5161
-     - 7012
-   * - ``signoff run signoff/puf.toml`` in ``.ci/run`` on a clean clone, 8 cores shared with the cell study and for a time with another ``signoff run``, mean of 10 samples
-     - 286 s
-     - 237 s
-     - 292 s
-   * - ``python3 benches/fingerprint.py --corner C --seed 11 --mismatch``, after this change
-     - 273 s
-     - 234 s
-     - 291 s
-   * - the same bench before this change (commit ac1a5ab, end at 1.0 V, the kit's densities), side by side
-     - 317 s
-     - 376 s
-     - 298 s
-   * - ratio of the two
-     - 0.86
-     - 0.62
-     - 0.98
-
-The six bench runs of seed 11 ran side by side on 6 cores, which they shared with six runs of the cell study, so their CPU times are high and only their ratios carry over. They show what the end voltages save. ss ends at 0.6 V in place of 1.0 V and costs 0.62 of what it did, tt ends at 0.85 V and costs 0.86, and ff keeps 1.0 V and costs the same. The two ff runs printed the same three figures, so the raise at ff, which lies below 0.575 V, left that sample's bits unchanged as far as the figures show. The ff cells decide later. This machine is slower than the one that made the figures below, so the CPU time of a sample cannot be compared across the two tables.
-
-.. list-table:: One sample before this change, every power-up ended at VDDA = 1.0 V, on another machine
-   :header-rows: 1
-
-   * - Run
-     - tt
-     - ss
-     - ff
-   * - ``signoff sim ... --corner tt,ss,ff --samples 2``, 6 runs on 8 cores
-     - 187 to 192 s
-     - 205 to 208 s
-     - 167 to 173 s
-   * - ``signoff run signoff/puf.toml`` on 8 cores, mean of 10 samples
-     - 196 s
-     - 240 s
-     - 159 s
-
-The CPU time is ngspice's own, as the bench prints it in ``ngspice_cpu_s`` from the resource usage of the finished process. In an earlier ``signoff run`` of sample 1 at tt, whose deck also printed ``rusage trantime`` after each power-up, ngspice gave 91.7 and 102.2 s for its two transient analyses, 193.9 s against 194.3 s of ``ngspice_cpu_s``. The time grows with the number of runs that share the machine, because the runs compete for cache and memory.
-
-.. list-table:: Parts of one sample at ss before this change (sample 1 of the ``signoff sim`` run above, its deck cut after loading, after the first power-up and whole, each run with ``/usr/bin/time`` while 11 other ngspice runs shared the 8 cores)
-   :header-rows: 1
-
-   * - Part
+     - Count
      - CPU
-   * - Loading the deck, models and two netlists
-     - 4.8 s
-   * - Power-up 1, to VDDA = 1.0 V at 7.7 us
-     - 124.9 s
-   * - Power-up 2
-     - 127.3 s
-   * - Whole sample
-     - 257.0 s
+     - Wall on 2 cores
+     - Basis
+   * - install, build, extraction and own checks
+     -
+     -
+     - 31 s
+     - measured: ``make`` 19 s (the venv, pip and the layouts), ``make -j2 checks`` 12 s
+   * - unit tests, with three live fingerprint runs
+     - 423 passed, 1 expected failure
+     -
+     - 95 s
+     - measured, ``pytest -n 2``
+   * - fingerprint, 10 samples at three corners
+     - 30 samples of two chips, two power-ups each
+     - 914 CPU-s: 16.4, 8.0 and 67.0 s a sample at tt, ss and ff, a mean of 30.5 s
+     - 487 s, the spec check
+     - measured; the spec check also runs the read margin benches
+   * - pullup_widened fault, the hw row again
+     - 30 samples
+     - 958 CPU-s: 16.8, 8.4 and 70.6 s a sample
+     - 491 s, the faults check
+     - measured; includes the rebuild of the patched copy
+   * - DRC, LVS and extraction of the bitcell and array, lock and rebuilt views
+     -
+     -
+     - 8 s
+     - measured, the seconds of each check in report.json
+   * - total
+     -
+     -
+     - 1105 s
+     - measured; ``signoff run`` took 979 s of it
 
-In a run of the tt deck (seed 3, outside signoff) with ``rusage all`` after each ``tran``, a power-up took 7705 time points, four or five for each noise step of 4 ns, with about two Newton iterations each, and 70 % of its time went into evaluating the 1200 transistors of the two chips. 432 of them are in the dummy rings, which do not switch but are still evaluated. The default solver took 156 s for that power-up and KLU 116 s.
-
-``signoff run signoff/puf.toml`` runs 30 fingerprint samples for the rows and 30 more for the pullup_widened fault. Before this change, on 6 cores of the other machine, it took 34 minutes and 12170 CPU-s, of which the 60 fingerprint samples took 12075 (the sum of their ``ngspice_cpu_s``). In ``.ci/run`` on a clean clone after this change, on 8 cores of this machine shared with the cell study and for a time with another ``signoff run``, the spec check took 1808 s and the fault check 1260 s, and the 60 samples took 15783 CPU-s (8146 for the rows and 7637 for the fault). On 2 cores that is about 130 minutes of samples alone, so CI on 2 cores stays far over 60 minutes until the bench cost issue coarsens the steps. ``.ci/run`` under ``taskset -c 0,1`` on a clean clone ran its unit tests in 637 s and was stopped by hand during ``signoff run``, so its whole duration on 2 cores was not measured.
+The first ``.ci/run`` of this change, on commit 9142993 with NT 32 ns at ff, ended in 1266 s under the same conditions, with 17.3, 8.2 and 78.4 CPU-s a sample (a mean of 34.6 s, over the budget), which is why ff was taken at NT 64 ns. With NT = 4 ns at every corner CI on 2 cores had run its unit tests alone for 637 s and was not run to its end.

@@ -152,7 +152,7 @@ Each table also carries the settings of a power-up at its corner, and every deck
 | `form_netlist_sha256` | SHA-256 of the extracted `puf8x8` on which NT and tmax were chosen | the same at every corner | | |
 | `form_supply` | the supply source of the bench on which they were chosen | `pwl(0 0 1.25e-05 1.8)` | `pwl(0 0 1.25e-05 1.62)` | `pwl(0 0 1.25e-05 1.98)` |
 
-NT and tmax were chosen by the step test and the flip test of `studies/bench_steps.py` on the fingerprint bench itself (see `doc/fingerprint.rst`, Noise step and solver step). The bench writes `form.txt` into its run folder with its own netlist digest and supply source beside the table's, and prints `form_held`. A run on another form still gives its figures, and `checks/fingerprint_states.py` fails it, so a new netlist or supply source reruns the tests before it lands.
+NT and tmax were chosen by the step test and the flip test of `studies/bench_steps.py` on the fingerprint bench itself, against the reference NT = 4 ns with ngspice's own step, on 20 mismatch seeds (see `doc/fingerprint.rst`, Noise step and solver step). The tests are `kutsel.steps.step_test` and `kutsel.steps.flip_test`. The study writes `studies/steps/report.md` with every pair tried; it runs outside CI, keeps each finished run under `build/steps` so a second call runs only what is missing, and its runs took 21.6 CPU-hours in 555 bench runs, 10.5 of them in the 60 references of six power-ups at 4 ns. The bench writes `form.txt` into its run folder with its own netlist digest and supply source beside the table's, and prints `form_held`. A run on another form still gives its figures, and `checks/fingerprint_states.py` fails it, so a new netlist or supply source reruns the tests before it lands.
 
 The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps are judged against, and takes only the end voltage from the table.
 
