@@ -34,7 +34,7 @@ def printed(folder):
 
 
 def form(folder):
-    """Say whether a run was made on the bench form that its table's steps were chosen on.
+    """Fail a run that was not made on the bench form that its table's steps were chosen on.
 
     The bench writes form.txt with its netlist digest and supply source and
     the table's; a missing or garbled file, or another form, raises.
@@ -44,15 +44,15 @@ def form(folder):
         lines = path.read_text().splitlines()
     except OSError as error:
         raise CheckError(f"cannot read {path}: {error}") from error
+    names = ("netlist_sha256", "table_netlist_sha256", "supply", "table_supply", "form")
     fields = {}
     for line in lines:
         if not line.strip():
             continue
-        if " = " not in line:
+        key, _, value = line.partition(" = ")
+        if not _ or key.strip() not in names or key.strip() in fields:
             raise CheckError(f"{path}: unexpected line {line!r}")
-        key, value = line.split(" = ", 1)
         fields[key.strip()] = value.strip()
-    names = ("netlist_sha256", "table_netlist_sha256", "supply", "table_supply", "form")
     missing = [name for name in names if name not in fields]
     if missing:
         raise CheckError(f"{path}: no {', '.join(missing)}")

@@ -285,6 +285,8 @@ def test_recorded_sample_agrees(capsys):
     ("claims_other", "does not follow"),
     ("missing", "cannot read"),
     ("garbled", "unexpected line"),
+    ("twice", "unexpected line"),
+    ("unknown", "unexpected line"),
     ("short", "form.txt: no table_supply, form"),
 ])
 def test_run_on_another_form_fails_the_check(tmp_path, capsys, damage, message):
@@ -304,6 +306,10 @@ def test_run_on_another_form_fails_the_check(tmp_path, capsys, damage, message):
         text = text.replace("held", "other")
     elif damage == "garbled":
         text += "form held\n"
+    elif damage == "twice":
+        text += "form = held\n"
+    elif damage == "unknown":
+        text += "seed = 1\n"
     elif damage == "short":
         text = "\n".join(text.splitlines()[:3]) + "\n"
     if damage == "missing":
