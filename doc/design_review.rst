@@ -96,7 +96,7 @@ Findings of the design review
      - CI is budgeted for 2 cores, with about 100 CPU-min for signoff and at most 33 s for a fingerprint sample.
        The sample meets it through the NT chosen at the fastest corner and a second ``tran`` in place of ``reset``.
      - The timed sample of the fingerprint bench, and the duration of CI on a clean clone.
-     - Met. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended in 1105 s (18.4 minutes), of which ``signoff run`` took 979 s. The mean sample of the three corners took 30.5 CPU-s there, and 33.8 s in six runs side by side with their references (see the fingerprint report, Cost).
+     - Met. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` ended in 1105 s (18.4 minutes), of which ``signoff run`` took 979 s. The mean sample of the three corners took 30.5 CPU-s there, 25.3 s in a later run on commit af8d89b with the other cores idle (900 s in all), and 33.8 s in six runs side by side with their references (see the fingerprint report, Cost).
    * - 11
      - The fingerprint timing was taken on a faster ramp and a smaller netlist than CI runs.
        Behind the ramp gate VDDA passes 1.0 V about 14 us after PWR_EN, and the dummy ring, periphery and gate were left out.

@@ -444,4 +444,6 @@ CI on 2 cores
      - 1105 s
      - measured; ``signoff run`` took 979 s of it
 
+A later ``.ci/run`` on commit af8d89b, which changed only the own check of ``form.txt`` and the documents, ran under the same ``taskset -c 0,1`` with the other 6 cores idle and ended in 900 s: ``make`` 18 s, unit tests 93 s (425 passed, 1 expected failure), own checks 12 s, ``signoff run`` 777 s (spec 407 s, faults 370 s). Its samples took 14.4, 6.9 and 54.5 CPU-s at tt, ss and ff, a mean of 25.3 s, and the fault samples 12.8, 6.5 and 52.1 s. All 60 state files of its 30 row samples are byte-identical to those of the run on commit 260afdc, so the figures of the Results table hold for it. The CPU of a sample fell by 12 to 19 % when the other cores were idle, which is the kind of load effect that the reference ratio is given for.
+
 The first ``.ci/run`` of this change, on commit 9142993 with NT 32 ns at ff, ended in 1266 s under the same conditions, with 17.3, 8.2 and 78.4 CPU-s a sample (a mean of 34.6 s, over the budget), which is why ff was taken at NT 64 ns. With NT = 4 ns at every corner CI on 2 cores had run its unit tests alone for 637 s and was not run to its end.
