@@ -62,11 +62,12 @@ def _responses(outcome, seed, power_ups, side):
             count = len(responses) if isinstance(responses, (list, tuple)) else 0
             raise ComparisonError(f"{where} chip {chip}: {count} power-ups where {power_ups} are needed")
         for index, vector in enumerate(responses[:power_ups], start=1):
-            if not isinstance(vector, (list, tuple)) or not vector:
+            if not isinstance(vector, (list, tuple)):
                 raise ComparisonError(f"{where} chip {chip} power-up {index}: no bits")
-            for bit in vector:
-                if isinstance(bit, bool) or bit not in (0, 1):
-                    raise ComparisonError(f"{where} chip {chip} power-up {index}: {bit!r} is not a bit")
+            try:
+                fingerprint._check(vector, f"{where} chip {chip} power-up {index}")
+            except fingerprint.FingerprintError as error:
+                raise ComparisonError(str(error)) from None
             lengths.add(len(vector))
     if len(lengths) != 1:
         raise ComparisonError(f"{where}: responses of unequal lengths {sorted(lengths)}")

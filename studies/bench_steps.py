@@ -338,13 +338,9 @@ def cost_runs(corners, seed, work=WORK, tables=TABLES):
     def one(job):
         corner, nt, tmax = job
         where = folder(corner, nt, tmax, steps.STEP_POWER_UPS, seed, cost)
+        run_one(corner, nt, tmax, steps.STEP_POWER_UPS, seed, cost)
         if not (where / "figures.txt").is_file():
-            where.mkdir(parents=True, exist_ok=True)
-            arguments = command(corner, nt, tmax, steps.STEP_POWER_UPS, seed, cost)
-            done = subprocess.run(arguments, capture_output=True, text=True)
-            if done.returncode != 0:
-                raise StudyError(f"{corner} {label(nt, tmax)} seed {seed}: {done.stderr.strip()}")
-            (where / "figures.txt").write_text(done.stdout)
+            raise StudyError(f"{corner} {label(nt, tmax)} seed {seed}: {(where / 'error.txt').read_text().strip()}")
         found = spice.figures((where / "figures.txt").read_text())
         points = [found[f"time_points_{index}"][0] for index in range(1, steps.STEP_POWER_UPS + 1)]
         return sum(points) / len(points), found["ngspice_cpu_s"][0]
