@@ -17,10 +17,18 @@ LOCKED_MC := 40
 CORNERS ?= $(LOCKED_CORNERS)
 MC ?= $(LOCKED_MC)
 
+# make fingerprint: chips, power-ups a chip, corner and noise scale of the study
+CHIPS ?= 20
+POWERUPS ?= 3
+CORNER ?= tt
+NOISE_SCALE ?= 1
+FINGERPRINT_ARGS = --chips '$(CHIPS)' --power-ups '$(POWERUPS)' --corner '$(CORNER)' --jobs '$(JOBS)' \
+	--noise-scale '$(NOISE_SCALE)'
+
 export PATH := $(BIN):$(PATH)
 
 .PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
-	signoff pending study-cell study-steps noise-tables clean
+	signoff pending study-cell study-steps fingerprint noise-tables clean
 
 all: layouts
 
@@ -123,6 +131,15 @@ study-cell: layouts extracted
 study-steps: layouts extracted
 	@echo "== step and flip tests of the fingerprint bench"
 	python studies/bench_steps.py --jobs $(JOBS)
+
+# CHIPS one-chip decks of the extracted puf8x8 with POWERUPS power-ups each, JOBS at a time; the bits are kept
+# in studies/fingerprint and the report goes to build/fingerprint/report.md. The call is checked before anything
+# is built or run.
+fingerprint: install
+	@$(BIN)/python studies/fingerprint_study.py --check $(FINGERPRINT_ARGS)
+	@$(MAKE) --no-print-directory layouts extracted
+	@echo "== make fingerprint CHIPS=$(CHIPS) POWERUPS=$(POWERUPS) CORNER=$(CORNER) NOISE_SCALE=$(NOISE_SCALE)"
+	$(BIN)/python studies/fingerprint_study.py $(FINGERPRINT_ARGS)
 
 clean:
 	rm -rf build

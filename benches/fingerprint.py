@@ -100,25 +100,32 @@ def stop_time(vdd, end_vdda):
     return RAMP * end_vdda / vdd
 
 
-def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, options=OPTIONS):
+def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, options=OPTIONS, chips=CHIPS,
+         after=()):
     """Write the deck with the noise step, solver step and end voltage of the table.
 
-    `includes` are lines that bring in the models and the cell.
+    `includes` are lines that bring in the models and the cell. `chips` names
+    the chips, A and B for the bench; with one chip the deck prints hw and
+    hd_intra and no inter-chip distance. `after` are control lines run after
+    the last power-up.
     """
     if power_ups < 2:
         raise BenchError(f"{power_ups} power-ups; the figures need at least two")
+    chips = tuple(chips)
+    if not 1 <= len(chips) <= 2 or len(set(chips)) != len(chips) or chips[0] != CHIPS[0]:
+        raise BenchError(f"chips {chips!r}: the deck holds chip {CHIPS[0]} first and at most two chips")
     if table.step is None or table.end_vdda is None:
         raise BenchError(f"the {table.corner} table gives no noise step or end voltage")
     stop = stop_time(vdd, table.end_vdda)
     limit = "" if table.tmax is None else f" 0 {table.tmax:g}"
-    nodes = {chip: storage(chip) for chip in CHIPS}
+    nodes = {chip: storage(chip) for chip in chips}
     lines = [title, *includes]
     if options:
         lines.append(f".option {options}")
-    lines.append("* two chips; wordlines and bitlines at 0 V")
-    lines += [f"X{chip} {ports()} {CELL}" for chip in CHIPS]
+    lines.append(f"* {'two chips' if len(chips) == 2 else 'one chip'}; wordlines and bitlines at 0 V")
+    lines += [f"X{chip} {ports()} {CELL}" for chip in chips]
     lines.append(f"Vdda vdda 0 {noise.ramp_source(vdd)}")
-    every = [node for chip in CHIPS for pair in nodes[chip] for node in pair]
+    every = [node for chip in chips for pair in nodes[chip] for node in pair]
     lines += noise.source_lines(every, "vdda", table, table.step, kind, 0.0)
     bits = ROWS * COLS
     lines += [".control", "save v(vdda) " + " ".join(f"v({node})" for node in every) + f" {current}"]
@@ -136,7 +143,7 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
             "let fvdda = v(vdda)[last]",
             f"echo vdda $&fvdda > {state}",
         ]
-        for chip in CHIPS:
+        for chip in chips:
             for side, names in zip(("q", "qb"), nodes[chip]):
                 vector = f"{side}{chip}"
                 lines.append(f"let {vector} = vector({bits})")
@@ -147,21 +154,24 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
                 f"let b{chip} = d{chip} gt 0",
                 f"let o{chip} = abs(d{chip}) lt {fingerprint.UNRESOLVED:g} * fvdda",
             ]
-        lines.append("let open = " + " + ".join(f"mean(o{chip}) * {bits}" for chip in CHIPS))
+        lines.append("let open = " + " + ".join(f"mean(o{chip}) * {bits}" for chip in chips))
         lines.append(f"echo unresolved_{index} = $&open")
-    first = [f"{{$p1}}.b{chip}" for chip in CHIPS]
+    first = [f"{{$p1}}.b{chip}" for chip in chips]
     lines += [
         "* figures from the final node voltages",
-        "let hw = 100 * (" + " + ".join(f"mean({vector})" for vector in first) + f") / {len(CHIPS)}",
-        f"let inter = 100 * mean({first[0]} ne {first[1]})",
+        "let hw = 100 * (" + " + ".join(f"mean({vector})" for vector in first) + f") / {len(chips)}",
     ]
-    pairs = [f"mean({{$p1}}.b{chip} ne {{$p{index}}}.b{chip})" for chip in CHIPS
+    if len(chips) == 2:
+        lines.append(f"let inter = 100 * mean({first[0]} ne {first[1]})")
+    pairs = [f"mean({{$p1}}.b{chip} ne {{$p{index}}}.b{chip})" for chip in chips
              for index in range(2, power_ups + 1)]
     lines.append("let intra = 100 * (" + " + ".join(pairs) + f") / {len(pairs)}")
+    lines.append("echo deck_hw_pct = $&hw")
+    if len(chips) == 2:
+        lines.append("echo deck_hd_inter_pct = $&inter")
+    lines.append("echo deck_hd_intra_pct = $&intra")
+    lines += list(after)
     lines += [
-        "echo deck_hw_pct = $&hw",
-        "echo deck_hd_inter_pct = $&inter",
-        "echo deck_hd_intra_pct = $&intra",
         ".endc",
         ".end",
     ]
@@ -226,24 +236,23 @@ def table_for(corner, process=None, temp=None, vdd=None, path=None):
     return table
 
 
-def evaluate(log, folder, power_ups=POWER_UPS):
-    """Read the deck's figures and recompute them from the exported states; return the figures."""
-    found = spice.figures(log)
+def resolved(found, power_ups=POWER_UPS):
+    """Fail a run in which a power-up left a cell unresolved, from the log's figures."""
     for index in range(1, power_ups + 1):
         open_cells = found.get(f"unresolved_{index}")
         if open_cells is None or len(open_cells) != 1:
             raise BenchError(f"the log gives no single unresolved_{index}")
         if open_cells[0] != 0:
             raise BenchError(f"power-up {index} left {open_cells[0]:g} storage node pairs unresolved")
-    second, by_chip = fingerprint.recompute(folder, CHIPS, ROWS * COLS, power_ups)
+
+
+def run_figures(found, power_ups=POWER_UPS):
+    """Return the PU1 current and the time points of each power-up from the log's figures.
+
+    The run fails when the PU1 current of a later power-up differs from the
+    first, because then the mismatch draw was not kept.
+    """
     figures = {}
-    for name in FIGURES:
-        values = found.get(f"deck_{name}")
-        if values is None or len(values) != 1:
-            raise BenchError(f"the log gives no single deck_{name}")
-        if abs(values[0] - second[name]) > AGREE:
-            raise BenchError(f"{name}: the deck gives {values[0]:g} and the exported states {second[name]:g}")
-        figures[name] = values[0]
     currents = [found.get(f"current_{index}") for index in range(1, power_ups + 1)]
     if any(value is None or len(value) != 1 for value in currents):
         raise BenchError("the log lacks a PU1 current of a power-up")
@@ -259,6 +268,23 @@ def evaluate(log, folder, power_ups=POWER_UPS):
         if points is None or len(points) != 1 or points[0] < 2:
             raise BenchError(f"the log gives no single time_points_{index}")
         figures[f"time_points_{index}"] = points[0]
+    return figures
+
+
+def evaluate(log, folder, power_ups=POWER_UPS):
+    """Read the deck's figures and recompute them from the exported states; return the figures."""
+    found = spice.figures(log)
+    resolved(found, power_ups)
+    second, by_chip = fingerprint.recompute(folder, CHIPS, ROWS * COLS, power_ups)
+    figures = {}
+    for name in FIGURES:
+        values = found.get(f"deck_{name}")
+        if values is None or len(values) != 1:
+            raise BenchError(f"the log gives no single deck_{name}")
+        if abs(values[0] - second[name]) > AGREE:
+            raise BenchError(f"{name}: the deck gives {values[0]:g} and the exported states {second[name]:g}")
+        figures[name] = values[0]
+    figures.update(run_figures(found, power_ups))
     return figures, by_chip
 
 

@@ -58,7 +58,7 @@ Findings of the design review
      - The report prints the value that ideal cells give at the same chip count beside the figure.
        The datasheet figure uses at least 1000 chips.
      - A test of the estimator on synthetic p = 0.5 data.
-     - Not built yet (``make fingerprint``).
+     - Exists. ``kutsel.population`` gives the plain estimate and the ideal value at the same chip count, and ``make fingerprint`` prints both; ``tests/test_population.py`` holds the estimator on 6400 fair cells of 20 chips (within three sigma of 0.775), a fully biased cell (0), unequal biases and counts either side of N/2 in both orders, and garbled input. The figure of 1000 chips is in the fingerprint report, Across many chips.
    * - 6
      - With PWR_EN tied high while VDD rises in 100 ns, the gate starts at ground and VDDA is at 1.04 V when VDD settles.
        READY stays low until 16 us.
@@ -125,8 +125,8 @@ Findings of the design review
      - medium
      - Every deck outside signoff sets ``.option seed``, and later power-ups are a second ``tran``.
        A test compares one device current in the first and the last power-up.
-     - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, the PU1 current check of the fingerprint bench with ``test_seeded_runs_repeat_and_keep_their_mismatch`` in ``tests/test_fingerprint_bench.py``, and the same test in ``make fingerprint`` when it is built.
-     - Exists for the cell study and the fingerprint bench. Not built yet for ``make fingerprint``.
+     - ``test_mismatch_repeats_across_power_ups`` in ``tests/test_cell_study.py``, the PU1 current check of the fingerprint bench with ``test_seeded_runs_repeat_and_keep_their_mismatch`` in ``tests/test_fingerprint_bench.py``, and the same check in ``make fingerprint``.
+     - Exists. Every chip deck of ``make fingerprint`` sets ``.option seed`` to its chip number, prints the PU1 current of cell 0,0 in its first and last power-up and fails the chip when they differ by more than 1 %; ``test_a_recorded_chip_with_a_fault_in_its_log_fails`` in ``tests/test_fingerprint_study.py`` holds that on a recorded chip with the last current moved by 2 %.
    * - 15
      - A low pulse of 80 ns on PWR_EN re-powers the array with hold and kick bypassed, because the replica keeps the latch set while the gate is still near 0.9 V, and READY returns over the old contents.
      - medium

@@ -447,3 +447,138 @@ CI on 2 cores
 A later ``.ci/run`` on commit af8d89b, which changed only the own check of ``form.txt`` and the documents, ran under the same ``taskset -c 0,1`` with the other 6 cores idle and ended in 900 s: ``make`` 18 s, unit tests 93 s (425 passed, 1 expected failure), own checks 12 s, ``signoff run`` 777 s (spec 407 s, faults 370 s). Its samples took 14.4, 6.9 and 54.5 CPU-s at tt, ss and ff, a mean of 25.3 s, and the fault samples 12.8, 6.5 and 52.1 s. All 60 state files of its 30 row samples are byte-identical to those of the run on commit 260afdc, so the figures of the Results table hold for it. The CPU of a sample fell by 12 to 19 % when the other cores were idle, which is the kind of load effect that the reference ratio is given for.
 
 The first ``.ci/run`` of this change, on commit 9142993 with NT 32 ns at ff, ended in 1266 s under the same conditions, with 17.3, 8.2 and 78.4 CPU-s a sample (a mean of 34.6 s, over the budget), which is why ff was taken at NT 64 ns. With NT = 4 ns at every corner CI on 2 cores had run its unit tests alone for 637 s and was not run to its end.
+
+Across many chips
+-----------------
+
+``make fingerprint CHIPS=N POWERUPS=P`` (``studies/fingerprint_study.py``) powers up N one-chip decks of the extracted ``puf8x8``, chip i with mismatch seed i, P times each, with the corner's table and the steps and end voltage that it carries, and keeps the bits in ``studies/fingerprint/<corner>.txt`` (see the README, Fingerprint study across many chips). The chips below were run with ``python3 studies/fingerprint_study.py --chips N --power-ups 3 --corner C --noise-scale S --jobs J`` from a copy of the sources of the commit that added these figures, with the same deck and key, 7 to 9 runs sharing the 8 cores of the machine (tt with 4 at a time, ff with 2, 3 and last 6, ss and the noise runs with 1). A later call with a larger N, as ff's restarts with more runs show, ran only the chips that were missing. Every figure of the tables comes from ``make fingerprint CHIPS=N POWERUPS=3 CORNER=C`` (with ``NOISE_SCALE=S`` for the noise runs) on the committed bits, which runs no chip, and from its report ``build/fingerprint/report.md``. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Section IV.A for the Hamming weight, the inter-chip distance and min-entropy, Section IV.B for the intra-chip distance); the Hamming weight and min-entropy use the first power-up of each chip.
+
+.. list-table:: Three power-ups a chip, from ``make fingerprint CHIPS=N POWERUPS=3 CORNER=C`` on the kept bits
+   :header-rows: 1
+
+   * - Corner
+     - Chips
+     - Hamming weight (%)
+     - Inter-chip distance (%), mean over every pair (least, greatest)
+     - Intra-chip distance (%), mean over the chips (greatest, chips without a flip)
+     - Min-entropy per cell (bits), and for ideal cells at the same N with one sigma of a 64-cell mean
+     - Unstable cells
+     - CPU a chip, mean (s), and time points a power-up
+   * - tt
+     - 1000
+     - 49.82
+     - 50.02 over 499500 pairs (20.3, 79.7)
+     - 1.291 (6.25, 297 chips)
+     - 0.9702; ideal 0.9643 +- 0.0033
+     - 1227 of 64000
+     - 26.6 (7.39 CPU-h in all), 343
+   * - ss
+     - 200
+     - 49.73
+     - 50.01 over 19900 pairs (26.6, 76.6)
+     - 2.684 (10.16, 16 chips)
+     - 0.9263; ideal 0.9221 +- 0.0072
+     - 505 of 12800
+     - 11.3 (0.63 CPU-h), 169
+   * - ff
+     - 200
+     - 49.83
+     - 50.03 over 19900 pairs (28.1, 76.6)
+     - 1.199 (5.47, 60 chips)
+     - 0.9264; ideal 0.9221 +- 0.0072
+     - 228 of 12800
+     - 89.7 (4.98 CPU-h), 1910
+
+Min-entropy per cell at tt is 0.9702 bits over 1000 chips, above the stretch row's 0.9. Ideal cells give 0.9643 at 1000 chips, so the array's cells are as unbiased as fair ones can be shown to be with this many chips: the figure lies 1.8 sigma above the ideal mean, which no set of biased cells can do on average, and reads as sampling spread. The least cell gives 0.9051. At ss and ff, with 200 chips, the figures lie within one sigma of their ideal values; at 20 chips (``make fingerprint CHIPS=20 POWERUPS=3``, the first 20 chips of tt) the same estimator gives 0.7916 against 0.7753 for ideal cells, which is why a plain figure of a few chips cannot be compared with 0.9.
+
+The intra-chip distance at tt over 1000 chips, 1.291 %, lies above the 0.94 % of the 20 chips of the sign-off run (Results) and the 1.016 % of this study's first 20 chips: the chips of sign-off and of this study differ, and the intra-chip distance of 20 chips spreads widely (the greatest chip here gives 6.25 %, and 297 of 1000 gave no flip). Its margin to the 10 % limit is 8.7 points at tt, 7.3 points at ss and 8.8 points at ff. A tenth of the tt chips took two to three times the time points in one of their power-ups (up to 947 against 330), and up to 150 CPU-s; those are chips with a cell that decides late.
+
+.. figure:: fingerprint_tt_distances.png
+
+   Inter-chip distance over the 499500 pairs and intra-chip distance over the 1000 chips at tt, written by ``studies/fingerprint_study.py`` (``make fingerprint CHIPS=1000 POWERUPS=3``).
+
+.. figure:: fingerprint_tt_bias_map.png
+
+   Share of ones in the first power-up of each cell over the 1000 chips at tt, row 0 at the bottom as in the layout (0.466 to 0.526), from the same command.
+
+Which cells to mask
+~~~~~~~~~~~~~~~~~~~
+
+After its last power-up each chip deck holds both storage nodes of every cell at 0 V, with VDDA at 0.3 V, and reads the currents Iq and Iqb that the cell drives into them; the charging imbalance is 100 (Iq - Iqb) / (|Iq| + |Iqb|). It is read in the same ngspice process, on the same mismatch draw, and the holds draw no current while the power-ups run. ``test_the_imbalance_agrees_with_zero_volt_sources_in_a_second_deck`` reads the same currents through 0 V sources in a deck of its own, seed 1 at tt, and finds every cell's imbalance within 0.2 %. A cell is unstable when its three power-ups did not all give the same bit.
+
+.. figure:: fingerprint_tt_prediction.png
+
+   Charging imbalance against the share of ones over three power-ups, every cell of the 1000 chips at tt, from the same command.
+
+.. list-table:: Charging imbalance as a predictor, from the reports of the runs above
+   :header-rows: 1
+
+   * - Run
+     - First bit follows the sign
+     - Unstable cell ranked before a stable one
+     - Mask to catch 50 % of the unstable cells
+     - To catch 90 %
+     - To catch all
+   * - tt, 1000 chips, 1227 unstable cells
+     - 94.4 %
+     - 0.897
+     - 9.3 % of cells (abs(imbalance) up to 2.65 %)
+     - 22.2 % (6.44 %)
+     - 65.9 % (21.6 %)
+   * - ss, 200 chips, 505 unstable
+     - 86.0 %
+     - 0.749
+     - 22.8 % (5.25 %)
+     - 53.8 % (13.3 %)
+     - 94.1 % (32.8 %)
+   * - ff, 200 chips, 228 unstable
+     - 93.1 %
+     - 0.851
+     - 13.1 % (4.65 %)
+     - 31.6 % (11.5 %)
+     - 62.6 % (25 %)
+
+The imbalance tells the unstable cells apart from the stable ones far better than chance, but not well enough to mask before silicon at a small cost: catching 90 % of the unstable cells at tt masks 22 % of all cells. The first bit follows its sign in 94 % of the cells, so the pull-ups' charging currents mostly decide the bit, and the rest is decided elsewhere.
+
+``studies/imbalance_probe.py`` compares other static measures on the same mismatch draws; its runs are under way and their table follows in the next commit.
+
+Noise ten to a thousand times the model's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell study found that the paper's offset curve implies a noise density 1000 to 4000 times the kit's. The same 50 chips at tt were run with every density of the tt table multiplied by 10, 100 and 1000 (``NOISE_SCALE``), with the table's noise step, solver step and end voltage, which the step and flip tests chose at the model's own noise and which were not tested again at the raised noise. This study gates nothing.
+
+.. list-table:: Intra-chip distance of chips 1 to 50 at tt, from ``make fingerprint CHIPS=50 POWERUPS=3 NOISE_SCALE=S``
+   :header-rows: 1
+
+   * - Noise density
+     - Intra-chip distance (%), mean of 50 chips (greatest chip)
+     - Distance to the 10 % limit (points)
+     - Hamming weight, inter-chip distance (%)
+     - Unstable cells of 3200
+     - CPU a chip (s)
+   * - the model's (the first 50 of the 1000 chips)
+     - 1.281 (4.69)
+     - 8.72 below
+     - 50.72, 49.79
+     - 61
+     - 22.7
+   * - 10 times
+     - 4.109 (9.38)
+     - 5.89 below
+     - 50.56, 49.83
+     - 190
+     - 36.5
+   * - 100 times
+     - 12.156 (20.31)
+     - 2.16 above, the row fails
+     - 50.34, 49.68
+     - 579
+     - 31.0
+   * - 1000 times
+     - 30.953 (44.53)
+     - 20.95 above
+     - 49.47, 49.84
+     - 1478
+     - 27.3
+
+The intra-chip distance grows about as the 0.45th power of the density (a factor of 3.2, 3.0 and 2.5 for each factor of 10), so the binding 10 % row holds up to about 50 times the model's noise and fails at 100 times. At the noise that the paper's curve implies the array would miss the row by a wide margin; the Hamming weight and the inter-chip distance do not see the noise.

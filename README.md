@@ -55,6 +55,7 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
 | `kutsel.export` | laygo2 design to klayout.db layout, GDS (without timestamps), SPICE and PNG preview |
 | `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
+| `kutsel.population` | figures across many chips: Hamming weight, inter-chip and intra-chip distance, min-entropy per cell with the value of ideal cells at the same chip count, and the masking of unstable cells by their imbalance |
 | `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
 
@@ -164,3 +165,19 @@ make study-steps     # the step and flip tests that chose NT and tmax of each ta
 
 `make study-cell` runs outside CI and takes about 17 CPU-hours, over 2 hours on 8 cores, most of it in the 0.25 ns runs that check the 4 ns reference. It shares the cores among ngspice runs with one thread each (`JOBS`, default `nproc`), and keeps each finished run under `build/study/cell`, so a second call only runs what is missing. The method and the results are in `doc/cell_study.rst`.
 
+
+## Fingerprint study across many chips
+
+```
+make fingerprint CHIPS=20 POWERUPS=3                 # tt, from the kept bits where they stand
+make fingerprint CHIPS=200 POWERUPS=3 CORNER=ff      # the same study at ff (or ss)
+make fingerprint CHIPS=50 POWERUPS=3 NOISE_SCALE=10  # tt with every noise density of the table times 10
+```
+
+`make fingerprint` powers up CHIPS chips POWERUPS times each on the extracted `puf8x8`, JOBS runs at a time (default `nproc`, one thread a run), and prints a progress line for each chip. Chip i is a deck of its own with mismatch seed i, built by `studies/fingerprint_study.py` from the functions of `benches/fingerprint.py` with one chip, the corner's noise table and the noise step, solver step and end voltage that the table carries; later power-ups are further `tran` runs in the same ngspice process. Each chip prints the PU1 current of cell 0,0 in its first and last power-up and fails when they differ by more than 1 %. After its last power-up the same process holds both storage nodes of every cell at 0 V, with VDDA at 0.3 V, and reads the current that the cell drives into each (the charging imbalance on the same mismatch draw).
+
+The bits of every chip and power-up, with each cell's imbalance and each chip's CPU time, go into `studies/fingerprint/<corner>.txt` (`<corner>_noise_x<scale>.txt` with NOISE_SCALE), which is committed and names its generator. The file is keyed by the SHA-256 of the `puf8x8` subcircuit, the table with its digest and settings, the corner, POWERUPS, the noise scale and the deck's own settings. A call runs only the chips of 1 to CHIPS that the file lacks under the same key, so `make fingerprint CHIPS=20 POWERUPS=3` on a clean clone reports from the committed bits and runs nothing; a changed key starts afresh and moves the old file to `build/fingerprint/replaced_<name>`.
+
+CHIPS and POWERUPS need whole numbers of at least 2, JOBS at least 1, NOISE_SCALE a positive number, and CORNER a corner of the specification with a noise table. A bad call stops with a message before anything is built or run. A chip whose run fails is reported by its seed and fails the command, and no report is written over a missing chip; the chips that finished stay kept.
+
+The report, `build/fingerprint/report.md` (with a copy and the plots in `build/fingerprint/<name>/`), gives the Hamming weight, the inter-chip distance over every pair of chips, the intra-chip distance, min-entropy per cell beside the value that ideal cells give at the same chip count, histograms of both distances, a map of each cell's bias across the chips, and the imbalance of every cell against its share of ones over its power-ups. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B) and are in `kutsel.population`. The figures of the runs are in `doc/fingerprint.rst`, Across many chips.
