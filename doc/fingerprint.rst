@@ -491,7 +491,7 @@ Across many chips
 
 Min-entropy per cell at tt is 0.9702 bits over 1000 chips, above the stretch row's 0.9. Ideal cells give 0.9643 at 1000 chips, so the array's cells are as unbiased as fair ones can be shown to be with this many chips: the figure lies 1.8 sigma above the ideal mean, which no set of biased cells can do on average, and reads as sampling spread. The least cell gives 0.9051. At ss and ff, with 200 chips, the figures lie within one sigma of their ideal values; at 20 chips (``make fingerprint CHIPS=20 POWERUPS=3``, the first 20 chips of tt) the same estimator gives 0.7916 against 0.7753 for ideal cells, which is why a plain figure of a few chips cannot be compared with 0.9.
 
-The intra-chip distance at tt over 1000 chips, 1.291 %, lies above the 0.94 % of the 20 chips of the sign-off run (Results) and the 1.016 % of this study's first 20 chips: the chips of sign-off and of this study differ, and the intra-chip distance of 20 chips spreads widely (the greatest chip here gives 6.25 %, and 297 of 1000 gave no flip). Its margin to the 10 % limit is 8.7 points at tt, 7.3 points at ss and 8.8 points at ff. A tenth of the tt chips took two to three times the time points in one of their power-ups (up to 947 against 330), and up to 150 CPU-s; those are chips with a cell that decides late.
+The intra-chip distance at tt over 1000 chips, 1.291 %, lies above the 0.94 % of the 20 chips of the sign-off run (Results) and the 1.016 % of this study's first 20 chips: the chips of sign-off and of this study differ, and the intra-chip distance of 20 chips spreads widely (the greatest chip here gives 6.25 %, and 297 of 1000 gave no flip). Its margin to the 10 % limit is 8.7 points at tt, 7.3 points at ss and 8.8 points at ff. At tt 99 of the 1000 chips took more than one and a half times the median 330 time points in at least one power-up (up to 1354), and the CPU of a chip ranged up to 153 s against a median of 19.9 s; at ff 3 of 200 chips did (up to 3752 points against 1877, and up to 533 CPU-s against a median of 73 s), at ss none. The points and CPU of each chip are in the kept files, and these counts were read from them.
 
 .. figure:: fingerprint_tt_distances.png
 
@@ -504,7 +504,7 @@ The intra-chip distance at tt over 1000 chips, 1.291 %, lies above the 0.94 % of
 Which cells to mask
 ~~~~~~~~~~~~~~~~~~~
 
-After its last power-up each chip deck holds both storage nodes of every cell at 0 V, with VDDA at 0.3 V, and reads the currents Iq and Iqb that the cell drives into them; the charging imbalance is 100 (Iq - Iqb) / (|Iq| + |Iqb|). It is read in the same ngspice process, on the same mismatch draw, and the holds draw no current while the power-ups run. ``test_the_imbalance_agrees_with_zero_volt_sources_in_a_second_deck`` reads the same currents through 0 V sources in a deck of its own, seed 1 at tt, and finds every cell's imbalance within 0.2 %. A cell is unstable when its three power-ups did not all give the same bit.
+After its last power-up each chip deck holds both storage nodes of every cell at 0 V, with VDDA at 0.3 V, and reads the currents Iq and Iqb that the cell drives into them; the charging imbalance is 100 (Iq - Iqb) / (|Iq| + |Iqb|). It is read in the same ngspice process, on the same mismatch draw, and the holds draw no current while the power-ups run. ``test_the_imbalance_agrees_with_zero_volt_sources_in_a_second_deck`` reads the same currents through 0 V sources in a deck of its own, seed 1 at tt, and finds every cell's imbalance within the test's tolerance of 0.2 % of its value. A cell is unstable when its three power-ups did not all give the same bit.
 
 .. figure:: fingerprint_tt_prediction.png
 
@@ -538,9 +538,78 @@ After its last power-up each chip deck holds both storage nodes of every cell at
      - 31.6 % (11.5 %)
      - 62.6 % (25 %)
 
-The imbalance tells the unstable cells apart from the stable ones far better than chance, but not well enough to mask before silicon at a small cost: catching 90 % of the unstable cells at tt masks 22 % of all cells. The first bit follows its sign in 94 % of the cells, so the pull-ups' charging currents mostly decide the bit, and the rest is decided elsewhere.
+The imbalance tells the unstable cells apart from the stable ones far better than chance, but not well enough to mask before silicon at a small cost: catching 90 % of the unstable cells at tt masks 22 % of all cells. The first bit follows its sign in 93 to 94 % of the cells at tt and ff and 86 % at ss, so the charging currents from rest mostly decide the bit, and the rest is decided by what the measure leaves out.
 
-``studies/imbalance_probe.py`` compares other static measures on the same mismatch draws; its runs are under way and their table follows in the next commit.
+``studies/imbalance_probe.py`` compares other static measures on the same mismatch draws, with a DC deck of its own for each chip: both nodes held at VDDA / 2 for VDDA from 0.3 to 0.9 V, and at tt the trip offset, the input offset at the cell's unstable balance point found by a DC search with Q - QB forced and the common mode free. Each deck read the kept imbalance again within one unit of its third digit, which shows that it drew the same mismatch. It ran on chips 1 to 60 of each corner, and the same measures again on chips 61 to 120, which the choice of the best VDDA below did not see. Its reports are committed beside the bits as ``studies/fingerprint/imbalance_probe_<corner>.md`` and ``imbalance_probe_<corner>_from_61.md``, and each names its command and CPU time (0.16 to 0.98 CPU-h).
+
+.. list-table:: Unstable cell ranked before a stable one; share of cells to mask to catch 90 % of the unstable cells. From ``python3 studies/imbalance_probe.py --corner C --chips 60 --jobs J``, with ``--trip`` at tt for chips 1 to 60 and ``--first 61`` for chips 61 to 120 (65, 83, 164, 146, 76 and 74 unstable cells of 3840 in the order of the columns)
+   :header-rows: 1
+
+   * - Measure
+     - tt, chips 1 to 60
+     - tt, 61 to 120
+     - ss, 1 to 60
+     - ss, 61 to 120
+     - ff, 1 to 60
+     - ff, 61 to 120
+   * - nodes at 0 V, VDDA 0.3 V (the kept measure)
+     - 0.894; 27.1 %
+     - 0.888; 22.4 %
+     - 0.753; 52.6 %
+     - 0.751; 54.1 %
+     - 0.834; 34.5 %
+     - 0.877; 25.9 %
+   * - nodes at VDDA / 2, VDDA 0.3 V
+     - 0.915; 19.3 %
+     - 0.907; 20.2 %
+     - 0.777; 48.5 %
+     - 0.774; 50.4 %
+     - 0.859; 29.5 %
+     - 0.888; 22.7 %
+   * - nodes at VDDA / 2, VDDA 0.45 V
+     - 0.944; 12.6 %
+     - 0.933; 14.9 %
+     - 0.803; 45.2 %
+     - 0.800; 45.0 %
+     - 0.880; 22.4 %
+     - 0.911; 19.8 %
+   * - nodes at VDDA / 2, VDDA 0.6 V
+     - 0.948; 10.7 %
+     - 0.948; 15.0 %
+     - 0.864; 38.3 %
+     - 0.855; 34.5 %
+     - 0.874; 33.5 %
+     - 0.930; 14.5 %
+   * - nodes at VDDA / 2, VDDA 0.75 V
+     - 0.783; 63.0 %
+     - 0.761; 61.8 %
+     - 0.910; 24.6 %
+     - 0.912; 23.1 %
+     - 0.670; 99.1 %
+     - 0.759; 77.0 %
+   * - nodes at VDDA / 2, VDDA 0.9 V
+     - 0.590; 98.2 %
+     - 0.567; 98.1 %
+     - 0.840; 48.8 %
+     - 0.846; 47.1 %
+     - 0.514; 97.4 %
+     - 0.548; 97.4 %
+   * - trip offset, VDDA 0.45 V (sign reversed)
+     - 0.561; 81.6 %
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+   * - trip offset, VDDA 0.67 V (sign reversed)
+     - 0.536; 85.0 %
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+
+The trip offset predicts neither the bit (its sign gives the first bit in 71 % and 67 % of the cells) nor the unstable cells (0.56 and 0.54, little better than chance): the power-up is a race of the charging currents from rest, not a departure from the balance point. Holding both nodes at VDDA / 2 with VDDA from 0.3 to 0.6 V does better than the kept measure at every corner and on both sets of chips, and the best VDDA differs by corner: 0.6 V at tt (0.948 on both sets, masking 11 and 15 % of the cells for 90 % of the unstable ones), 0.75 V at ss (0.910 and 0.912, 25 and 23 %), and at ff 0.45 V on chips 1 to 60 (0.880, 22 %) but 0.6 V on chips 61 to 120 (0.930, 15 %), with 0.874 and 34 % at 0.6 V on the first set. Above that VDDA both inverters conduct and the measure loses the sign, up to 100 % where Iq and Iqb take opposite signs. For a designer, a static measure on the mismatch draw sorts the cells well but does not single out the unstable ones: masking by it costs 11 to 25 % of the cells at its best VDDA to remove nine in ten of the unstable cells, which with three power-ups are 1.9 % of the cells at tt, 3.9 % at ss and 1.8 % at ff. None of these measures gates anything.
 
 Noise ten to a thousand times the model's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -581,4 +650,4 @@ The cell study found that the paper's offset curve implies a noise density 1000 
      - 1478
      - 27.3
 
-The intra-chip distance grows about as the 0.45th power of the density (a factor of 3.2, 3.0 and 2.5 for each factor of 10), so the binding 10 % row holds up to about 50 times the model's noise and fails at 100 times. At the noise that the paper's curve implies the array would miss the row by a wide margin; the Hamming weight and the inter-chip distance do not see the noise.
+The intra-chip distance grows about as the 0.45th power of the density (a factor of 3.2, 3.0 and 2.5 for each factor of 10), so the binding 10 % row holds up to about 65 times the model's noise (interpolated on a log-log line between the runs at 10 and 100 times) and fails at 100 times. At the noise that the paper's curve implies the array would miss the row by a wide margin; the Hamming weight and the inter-chip distance do not see the noise.

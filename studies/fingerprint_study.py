@@ -24,7 +24,6 @@ build/fingerprint/<label>/.
 
 import argparse
 import hashlib
-import importlib.util
 import math
 import os
 import re
@@ -40,6 +39,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kutsel import fingerprint, noise, population, spice  # noqa: E402
+from kutsel.scripts import load  # noqa: E402
 
 RESULTS = ROOT / "studies" / "fingerprint"
 WORK = ROOT / "build" / "fingerprint"
@@ -59,14 +59,7 @@ class StudyError(RuntimeError):
     pass
 
 
-def load_bench():
-    spec = importlib.util.spec_from_file_location("fingerprint_bench", ROOT / "benches" / "fingerprint.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-bench = load_bench()
+bench = load("fingerprint_bench", ROOT / "benches" / "fingerprint.py")
 
 
 # the calls

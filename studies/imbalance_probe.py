@@ -3,8 +3,10 @@
 
     python3 studies/imbalance_probe.py --corner tt --chips 60 --jobs 2 --trip
     python3 studies/imbalance_probe.py --corner ff --chips 60 --jobs 2
+    python3 studies/imbalance_probe.py --corner ff --chips 60 --first 61   # chips 61 to 120
 
-For chips 1 to N of studies/fingerprint/<corner>.txt it builds a DC deck of
+For chips FIRST to FIRST + N - 1 (1 to N by default) of
+studies/fingerprint/<corner>.txt it builds a DC deck of
 its own for each chip, with the same netlist and mismatch seed as its
 fingerprint deck, and reads static measures of every cell:
 
@@ -23,11 +25,11 @@ fingerprint deck, and reads static measures of every cell:
 Each is compared with the kept power-ups: the share of cells whose first bit
 follows its sign, how well its size sorts the unstable cells first
 (kutsel.population.rank_area), and how many cells must be masked to catch
-90 % of the unstable ones. Writes studies/fingerprint/imbalance_probe_<corner>.md.
+90 % of the unstable ones. Writes studies/fingerprint/imbalance_probe_<corner>.md, or
+imbalance_probe_<corner>_from_<first>.md where FIRST is not 1.
 """
 
 import argparse
-import importlib.util
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -39,6 +41,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from kutsel import population, spice  # noqa: E402
+from kutsel.scripts import load  # noqa: E402
 
 WORK = ROOT / "build" / "fingerprint" / "imbalance_probe"
 REPORTS = ROOT / "studies" / "fingerprint"
@@ -47,13 +50,6 @@ SPAN = 0.1
 STEP = 0.002
 TRIP_VDDA = (0.45, 0.67)
 MID_VDDA = (0.3, 0.45, 0.6, 0.75, 0.9)
-
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 study = load("fingerprint_study", ROOT / "studies" / "fingerprint_study.py")
@@ -155,6 +151,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--chips", type=int, default=60)
+    parser.add_argument("--first", type=int, default=1, help="seed of the first chip")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--trip", action="store_true", help="also sweep the trip offset (tt only)")
     parser.add_argument("--netlist", default=str(bench.EXTRACTED))
@@ -168,11 +165,11 @@ def main(argv=None):
         return 1
     corner = corners[args.corner]
     key, kept = study.read_results(study.RESULTS / f"{args.corner}.txt")
-    seeds = list(range(1, args.chips + 1))
+    seeds = list(range(args.first, args.first + args.chips))
     missing = [seed for seed in seeds if seed not in kept]
-    if args.chips < 2 or missing:
-        print(f"imbalance probe: {len(missing)} of chips 1 to {args.chips} are not kept in {args.corner}.txt",
-              file=sys.stderr)
+    if args.chips < 2 or args.first < 1 or missing:
+        print(f"imbalance probe: {len(missing)} of chips {args.first} to {args.first + args.chips - 1} are not kept "
+              f"in {args.corner}.txt, or fewer than 2 chips or a first seed below 1 were asked for", file=sys.stderr)
         return 1
     with ThreadPoolExecutor(args.jobs) as pool:
         results = list(pool.map(lambda seed: probe(seed, args.netlist, WORK, corner, args.trip), seeds))
@@ -199,12 +196,12 @@ def main(argv=None):
                      for vdda in TRIP_VDDA]
     cpu = sum(r[3] for r in results)
     command = (f"python3 studies/imbalance_probe.py --corner {args.corner} --chips {args.chips} --jobs {args.jobs}"
-               + (" --trip" if args.trip else ""))
+               + (f" --first {args.first}" if args.first != 1 else "") + (" --trip" if args.trip else ""))
     lines = [
         f"# Which static imbalance predicts a cell's power-up at {args.corner}",
         "",
         f"Written by studies/imbalance_probe.py; the command was `{command}`, {cpu / 3600:.2f} CPU-h. It reads the "
-        f"kept bits of chips 1 to {args.chips} of `studies/fingerprint/{args.corner}.txt` "
+        f"kept bits of chips {seeds[0]} to {seeds[-1]} of `studies/fingerprint/{args.corner}.txt` "
         f"({int(unstable.sum())} unstable cells of {64 * args.chips}) and runs a DC deck of its own for each chip "
         "with the same mismatch seed. The kept charging imbalance of every cell came out again within "
         f"{worst:.2f} units of its third significant digit, so the decks drew the same mismatch. The charging "
@@ -218,7 +215,8 @@ def main(argv=None):
         agree, counted, area, (_, threshold, caught, masked), left = judge(values, first, unstable)
         lines.append(f"| {name} | {agree} of {counted} ({100.0 * agree / counted:.1f} %) | {area:.3f} | "
                      f"{masked} cells ({100.0 * masked / counted:.1f} %), up to {threshold:.3g} | {left} |")
-    (REPORTS / f"imbalance_probe_{args.corner}.md").write_text("\n".join(lines) + "\n")
+    name = f"imbalance_probe_{args.corner}" + (f"_from_{args.first}" if args.first != 1 else "")
+    (REPORTS / f"{name}.md").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

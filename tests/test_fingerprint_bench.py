@@ -1,8 +1,6 @@
 """Fingerprint bench: its deck, its evaluation and the check of exported states."""
 
-import importlib.util
 import shutil
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -13,14 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "fingerprint" / "tt_sample_1"
 EXTRACTED = ROOT / "build" / "extracted" / "puf8x8.spice"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
+from kutsel.scripts import load  # noqa: E402
 
 bench = load("fingerprint_bench", ROOT / "benches" / "fingerprint.py")
 states = load("fingerprint_states", ROOT / "checks" / "fingerprint_states.py")

@@ -1,10 +1,8 @@
 """make fingerprint: its calls, its one-chip deck, its kept results and its report."""
 
-import importlib.util
 import math
 import shutil
 import subprocess
-import sys
 from itertools import combinations
 from pathlib import Path
 
@@ -15,14 +13,7 @@ CASE = ROOT / "tests" / "cases" / "fingerprint_study" / "tt_seed_1"
 KEPT = ROOT / "studies" / "fingerprint"
 EXTRACTED = ROOT / "build" / "extracted" / "puf8x8.spice"
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
+from kutsel.scripts import load  # noqa: E402
 
 study = load("fingerprint_study", ROOT / "studies" / "fingerprint_study.py")
 

@@ -1,8 +1,6 @@
 """The imbalance probe: its crossing search, its reading of the held currents and its judgement."""
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,14 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    sys.modules[name] = module
-    spec.loader.exec_module(module)
-    return module
-
+from kutsel.scripts import load  # noqa: E402
 
 probe = load("imbalance_probe", ROOT / "studies" / "imbalance_probe.py")
 
@@ -97,3 +88,4 @@ def test_chips_that_are_not_kept_stop_the_probe(capsys):
     assert probe.main(["--chips", "1"]) == 1
     assert probe.main(["--corner", "nokit"]) == 1
     assert probe.main(["--corner", "ff", "--trip"]) == 1
+    assert probe.main(["--chips", "2", "--first", "0"]) == 1

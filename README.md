@@ -56,6 +56,7 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.export` | laygo2 design to klayout.db layout, GDS (without timestamps), SPICE and PNG preview |
 | `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
 | `kutsel.population` | figures across many chips: Hamming weight, inter-chip and intra-chip distance, min-entropy per cell with the value of ideal cells at the same chip count, and the masking of unstable cells by their imbalance |
+| `kutsel.scripts` | `load`, which imports a bench, check or study script by its path, for the studies and tests that reuse one |
 | `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
 
@@ -181,3 +182,10 @@ The bits of every chip and power-up, with each cell's imbalance and each chip's 
 CHIPS and POWERUPS need whole numbers of at least 2, JOBS at least 1, NOISE_SCALE a positive number, and CORNER a corner of the specification with a noise table. A bad call stops with a message before anything is built or run. A chip whose run fails is reported by its seed and fails the command, and no report is written over a missing chip; the chips that finished stay kept.
 
 The report, `build/fingerprint/report.md` (with a copy and the plots in `build/fingerprint/<name>/`), gives the Hamming weight, the inter-chip distance over every pair of chips, the intra-chip distance, min-entropy per cell beside the value that ideal cells give at the same chip count, histograms of both distances, a map of each cell's bias across the chips, and the imbalance of every cell against its share of ones over its power-ups. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B) and are in `kutsel.population`. The figures of the runs are in `doc/fingerprint.rst`, Across many chips.
+
+`studies/imbalance_probe.py` compares other static measures of each cell on the same mismatch draws, on kept chips of one corner, and writes `studies/fingerprint/imbalance_probe_<corner>.md`:
+
+```
+python3 studies/imbalance_probe.py --corner tt --chips 60 --jobs 2 --trip   # with the trip offset sweep
+python3 studies/imbalance_probe.py --corner ff --chips 60 --first 61        # chips 61 to 120
+```
