@@ -321,6 +321,8 @@ def read_results(path):
         missing = [name for name in KEY if name not in key]
         if missing:
             raise StudyError(f"{where}: a chip line before the key lines {', '.join(missing)}")
+        if not re.fullmatch(r"[0-9]+", key["power_ups"]) or int(key["power_ups"]) < 2:
+            raise StudyError(f"{path}: power_ups is {key['power_ups']!r}, where a whole number of at least 2 is needed")
         chip = parse_chip(line, int(key["power_ups"]), where)
         if chip.seed in chips:
             raise StudyError(f"{where}: seed {chip.seed} is given twice")

@@ -209,6 +209,8 @@ def rewrite(path, old, new, count=1):
     ("cpu_s=9.50", "cpu_s=fast", "does not parse"),
     ("imbalance_pct=", "imbalance_pct=nan,", "not finite"),
     ("seed=1 ", "chip=1 ", "not a chip line"),
+    ("# key power_ups = 3", "# key power_ups = three", "power_ups is 'three'"),
+    ("# key power_ups = 3", "# key power_ups = 1", "power_ups is '1'"),
 ])
 def test_a_garbled_results_file_fails(tmp_path, old, new, message):
     path = tmp_path / "tt.txt"
