@@ -655,4 +655,4 @@ The intra-chip distance grows about as the 0.45th power of the density (a factor
 CI with make fingerprint
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The change that added ``make fingerprint`` adds 102 unit tests, among them one live run of two chips of two power-ups, one DC deck of the imbalance by 0 V sources and twelve bad calls of ``make fingerprint``; the 54 s that they took on one core (``pytest --durations``) are most of the growth of the unit stage. ``.ci/run`` on a clean clone of commit ea6f72c with an empty HOME under ``taskset -c 0,1``, with the other 6 cores idle, ended in 1268 s with exit 0: ``make`` 32 s, unit tests 160 s (527 passed, 1 expected failure), own checks 14 s, ``signoff run`` 1061 s (spec 549 s, faults 511 s). Its samples took 19.2, 9.3 and 74.0 CPU-s at tt, ss and ff, a mean of 34.2 s, over the budget of 33 s, and its states are byte-identical to the recorded tt case. The deck of the two-chip bench is the same as at commit 201aed6 but for the path of the netlist: tt seed 1 outside signoff, the two commits one after the other on one idle core, took 24.9 and 22.8 CPU-s at 201aed6 and 22.5 and 23.2 s at this change, so the machine, not the bench, ran slower than in the run on commit af8d89b (14.4 s at tt there). A first ``.ci/run`` of this change, on commit 16b014a while the imbalance probes ran on the other 6 cores, ended in 1741 s with exit 0 (unit tests 226 s, ``signoff run`` 1456 s) and samples of 26.1, 12.5 and 109.5 CPU-s.
+The change that added ``make fingerprint`` adds 104 unit tests, among them one live run of two chips of two power-ups, one DC deck of the imbalance by 0 V sources and twelve bad calls of ``make fingerprint``; on one core the new test files took 64 s, 43 s of it in the live run (``pytest --durations``), which is most of the growth of the unit stage. ``.ci/run`` on a clean clone of commit 1754e4c with an empty HOME under ``taskset -c 0,1``, with the other 6 cores idle, ended in 1265 s with exit 0: ``make`` 29 s, unit tests 158 s (529 passed, 1 expected failure), own checks 15 s, ``signoff run`` 1063 s (spec 558 s, faults 505 s). Its samples took 19.4, 10.1 and 73.6 CPU-s at tt, ss and ff, a mean of 34.4 s, over the budget of 33 s, and the states of tt sample 1 are byte-identical to the recorded case. The run on commit ea6f72c under the same conditions ended in 1268 s with samples of 19.2, 9.3 and 74.0 CPU-s. The deck of the two-chip bench is the same as at commit 201aed6 but for the path of the netlist: tt seed 1 outside signoff, the two commits one after the other on one idle core, took 24.9 and 22.8 CPU-s at 201aed6 and 22.5 and 23.2 s at this change, so the machine, not the bench, ran slower than in the run on commit af8d89b (14.4 s a tt sample there). A first ``.ci/run`` of this change, on commit 16b014a while the imbalance probes ran on the other 6 cores, ended in 1741 s with exit 0 (unit tests 226 s, ``signoff run`` 1456 s) and samples of 26.1, 12.5 and 109.5 CPU-s. On the clone of commit 1754e4c, after ``.ci/run``, ``make fingerprint CHIPS=20 POWERUPS=3`` ran no chip and wrote its report in 2.3 s.

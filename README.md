@@ -1,6 +1,6 @@
 # kutsel
 
-kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8` and the fingerprint bench are built so far.
+kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8`, the fingerprint bench and the fingerprint study across many chips (`make fingerprint`) are built so far.
 
 ## Getting started
 
