@@ -451,7 +451,7 @@ The first ``.ci/run`` of this change, on commit 9142993 with NT 32 ns at ff, end
 Across many chips
 -----------------
 
-``make fingerprint CHIPS=N POWERUPS=P`` (``studies/fingerprint_study.py``) powers up N one-chip decks of the extracted ``puf8x8``, chip i with mismatch seed i, P times each, with the corner's table and the steps and end voltage that it carries, and keeps the bits in ``studies/fingerprint/<corner>.txt`` (see the README, Fingerprint study across many chips). The chips below were run with ``python3 studies/fingerprint_study.py --chips N --power-ups 3 --corner C --noise-scale S --jobs J`` from a copy of the sources of the commit that added these figures, with the same deck and key, 7 to 9 runs sharing the 8 cores of the machine (tt with 4 at a time, ff with 2, 3 and last 6, ss and the noise runs with 1). A later call with a larger N, as ff's restarts with more runs show, ran only the chips that were missing. Every figure of the tables comes from ``make fingerprint CHIPS=N POWERUPS=3 CORNER=C`` (with ``NOISE_SCALE=S`` for the noise runs) on the committed bits, which runs no chip, and from its report ``build/fingerprint/report.md``. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Section IV.A for the Hamming weight, the inter-chip distance and min-entropy, Section IV.B for the intra-chip distance); the Hamming weight and min-entropy use the first power-up of each chip.
+``make fingerprint CHIPS=N POWERUPS=P`` (``studies/fingerprint_study.py``) powers up N one-chip decks of the extracted ``puf8x8``, chip i with mismatch seed i, P times each, with the corner's table and the steps and end voltage that it carries, and keeps the bits in ``studies/fingerprint/<corner>.txt`` (see the README, Fingerprint study across many chips). The chips below were run with ``python3 studies/fingerprint_study.py --chips N --power-ups 3 --corner C --noise-scale S --jobs J`` from a copy of the sources of the commit that added these figures, with the same deck and key, 7 to 9 runs sharing the 8 cores of the machine (tt with 4 at a time, ff with 2, 3 and last 6, ss and the noise runs with 1). A call after a stopped one ran only the chips that were missing: ff was stopped twice and called again with more runs at a time, with 123 and then 167 chips kept. Every figure of the tables comes from ``make fingerprint CHIPS=N POWERUPS=3 CORNER=C`` (with ``NOISE_SCALE=S`` for the noise runs) on the committed bits, which runs no chip, and from its report ``build/fingerprint/report.md``. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Section IV.A for the Hamming weight, the inter-chip distance and min-entropy, Section IV.B for the intra-chip distance); the Hamming weight and min-entropy use the first power-up of each chip.
 
 .. list-table:: Three power-ups a chip, from ``make fingerprint CHIPS=N POWERUPS=3 CORNER=C`` on the kept bits
    :header-rows: 1
