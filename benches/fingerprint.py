@@ -246,6 +246,19 @@ def resolved(found, power_ups=POWER_UPS):
             raise BenchError(f"power-up {index} left {open_cells[0]:g} storage node pairs unresolved")
 
 
+def agreed(found, second):
+    """Return the deck's figures deck_NAME for each NAME of `second`, failing where one differs from it."""
+    figures = {}
+    for name, value in second.items():
+        values = found.get(f"deck_{name}")
+        if values is None or len(values) != 1:
+            raise BenchError(f"the log gives no single deck_{name}")
+        if abs(values[0] - value) > AGREE:
+            raise BenchError(f"{name}: the deck gives {values[0]:g} and the exported states {value:g}")
+        figures[name] = values[0]
+    return figures
+
+
 def run_figures(found, power_ups=POWER_UPS):
     """Return the PU1 current and the time points of each power-up from the log's figures.
 
@@ -276,14 +289,7 @@ def evaluate(log, folder, power_ups=POWER_UPS):
     found = spice.figures(log)
     resolved(found, power_ups)
     second, by_chip = fingerprint.recompute(folder, CHIPS, ROWS * COLS, power_ups)
-    figures = {}
-    for name in FIGURES:
-        values = found.get(f"deck_{name}")
-        if values is None or len(values) != 1:
-            raise BenchError(f"the log gives no single deck_{name}")
-        if abs(values[0] - second[name]) > AGREE:
-            raise BenchError(f"{name}: the deck gives {values[0]:g} and the exported states {second[name]:g}")
-        figures[name] = values[0]
+    figures = agreed(found, second)
     figures.update(run_figures(found, power_ups))
     return figures, by_chip
 

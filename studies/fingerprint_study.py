@@ -209,13 +209,7 @@ def evaluate_chip(log, folder, seed, power_ups, cpu_s):
     run = bench.run_figures(found, power_ups)
     states = [fingerprint.read_state(Path(folder) / f"powerup_{index}.txt", ("a",), BITS)["a"]
               for index in range(1, power_ups + 1)]
-    checks = {"hw_pct": population.hw_pct([states[0]]), "hd_intra_pct": population.hd_intra_pct([states])}
-    for name, second in checks.items():
-        values = found.get(f"deck_{name}")
-        if values is None or len(values) != 1:
-            raise StudyError(f"seed {seed}: the log gives no single deck_{name}")
-        if abs(values[0] - second) > bench.AGREE:
-            raise StudyError(f"seed {seed}: {name} is {values[0]:g} in the deck and {second:g} from the states")
+    bench.agreed(found, {"hw_pct": population.hw_pct([states[0]]), "hd_intra_pct": population.hd_intra_pct([states])})
     held = found.get("imbalance_vdda")
     if held is None or len(held) != 1 or abs(held[0] - IMBALANCE_VDDA) > 1e-6:
         raise StudyError(f"seed {seed}: the imbalance was not read at VDDA = {IMBALANCE_VDDA:g} V: {held}")
@@ -410,7 +404,7 @@ def summary(chips, power_ups, supply=None):
         "hd_inter_pct": population.hd_inter_pct(first),
         "inter_min_pct": 100.0 * float(inter.min()) / BITS,
         "inter_max_pct": 100.0 * float(inter.max()) / BITS,
-        "hd_intra_pct": population.hd_intra_pct(responses),
+        "hd_intra_pct": float(intra.mean()),
         "intra_max_pct": float(intra.max()),
         "intra_zero_chips": int((intra == 0).sum()),
         "hmin_cells": each,

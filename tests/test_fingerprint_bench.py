@@ -382,3 +382,17 @@ def test_seeded_runs_repeat_and_keep_their_mismatch(tmp_path, capsys):
     print(f"PU1 current of cell 0,0, seed 3: {first}; seed 4: {other_currents}")
     assert len(first) == 2 and abs(first[1] - first[0]) <= bench.CURRENT_AGREE * abs(first[0])
     assert abs(other_currents[0] - first[0]) > bench.CURRENT_AGREE * abs(first[0])
+
+
+@pytest.mark.parametrize("chips", [("b",), ("a", "b", "c"), ("a", "a"), ()])
+def test_deck_refuses_other_chips(chips):
+    with pytest.raises(bench.BenchError, match="at most two chips"):
+        tt_deck(chips=chips)
+
+
+def test_one_chip_deck_prints_no_inter_chip_distance():
+    text = tt_deck(chips=("a",), after=["echo done_after = 1"])
+    assert "\nXa " in text and "\nXb " not in text
+    assert "deck_hd_inter_pct" not in text and "deck_hd_intra_pct" in text
+    assert text.index("echo done_after = 1") > text.rindex("\ntran ")
+

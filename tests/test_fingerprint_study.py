@@ -123,7 +123,7 @@ def test_the_recorded_chip_reads_its_bits_and_imbalance(tmp_path):
     (lambda log, folder: log.replace("current_3           =  2.086424e-13", "current_3 = 2.13e-13"),
      "mismatch draw was not kept"),
     (lambda log, folder: log.replace("unresolved_2 = 0", "unresolved_2 = 1"), "left 1 storage node pairs unresolved"),
-    (lambda log, folder: log.replace("deck_hw_pct = 53.125", "deck_hw_pct = 54.6875"), "hw_pct is 54.6875"),
+    (lambda log, folder: log.replace("deck_hw_pct = 53.125", "deck_hw_pct = 54.6875"), "hw_pct: the deck gives 54.6875"),
     (lambda log, folder: log.replace("deck_hd_intra_pct = 0\n", ""), "no single deck_hd_intra_pct"),
     (lambda log, folder: log.replace("imbalance_vdda = 0.3", "imbalance_vdda = 0.4"), "not read at VDDA"),
     (lambda log, folder: log.replace("imbalance_vdda = 0.3\n", ""), "not read at VDDA"),
