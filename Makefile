@@ -5,6 +5,7 @@ VENV := .venv
 BIN := $(abspath $(VENV))/bin
 CELLS := puf6t
 ARRAYS := puf8x8
+PRIMS := pair_n pair_n_ptap pair_p_cc_ntap mirror_n_1x4_ptap
 BENCHES := snm fingerprint
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
@@ -41,7 +42,7 @@ install: $(BIN)/kutsel
 
 LIBRARY := $(shell find kutsel -name '*.py')
 
-layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds)
+layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds) $(PRIMS:%=build/%.gds)
 
 # Draw from the sources in this folder with python -m, not the kutsel script,
 # because a copied .venv (as in a fault run) still points at the tree it was
@@ -57,6 +58,16 @@ build/puf8x8.gds: $(LIBRARY) | install
 	@echo "== kutsel array puf6t --rows 8 --cols 8"
 	$(KUTSEL) array puf6t --rows 8 --cols 8 -o $@
 
+# sign-off fixtures of the primitives
+PRIM_pair_n := pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated
+PRIM_pair_n_ptap := $(PRIM_pair_n) --ring ptap
+PRIM_pair_p_cc_ntap := pair pfet_01v8 --w 0.84 --l 0.15 --fingers 4 --style common_centroid --ring ntap
+PRIM_mirror_n_1x4_ptap := mirror nfet_01v8 --w 0.84 --l 0.5 --ratio 1:4 --ring ptap
+
+$(PRIMS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
+	@echo "== kutsel $(PRIM_$*)"
+	$(KUTSEL) $(PRIM_$*) -o $@
+
 # one stage of make test, with its wall time
 stage = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 	echo "== stage $(strip $(1)) took $$(( $$(date +%s) - start )) s"
@@ -69,7 +80,8 @@ test: layouts
 	@$(call stage,pending)
 
 # the netlists that signoff simulates, which the studies, checks and tests read
-extracted: $(CELLS:%=build/extracted/%.spice) $(ARRAYS:%=build/extracted/%.spice)
+extracted: $(CELLS:%=build/extracted/%.spice) $(ARRAYS:%=build/extracted/%.spice) \
+	$(PRIMS:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/%.gds
 	@echo "== signoff extract $(CONFIG) $*"

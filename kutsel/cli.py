@@ -4,7 +4,7 @@ import argparse
 import re
 import sys
 
-from kutsel import arrays, export
+from kutsel import arrays, export, prims
 from kutsel.cells import CELLS
 
 # bitcells that the array generator tiles
@@ -27,7 +27,29 @@ def _parser():
     array.add_argument("--cols", required=True, help=f"columns of active cells, 1 to {arrays.MAX_SIZE}")
     array.add_argument("-o", "--output", required=True,
                        help="GDS file to write, named after the array's cell; the SPICE and PNG go beside it")
+    pair = commands.add_parser("pair", help="draw two matched devices A and B with joined sources")
+    _device_options(pair)
+    pair.add_argument("--fingers", default="2", help="fingers of each device, an even whole number")
+    pair.add_argument("--style", default="interdigitated", help=f"finger pattern ({', '.join(prims.STYLES)})")
+    _ring_options(pair)
+    mirror = commands.add_parser("mirror", help="draw a current mirror with its centroids together")
+    _device_options(mirror)
+    mirror.add_argument("--ratio", default="1:4", help="reference and output units, as R:O")
+    _ring_options(mirror)
     return parser
+
+
+def _device_options(command):
+    command.add_argument("device", help=f"kit device ({', '.join(sorted(prims.tech.DEVICES))})")
+    command.add_argument("--w", required=True, help="width of one finger, um")
+    command.add_argument("--l", required=True, help="gate length, um")
+    command.add_argument("--no-dummies", action="store_true", help="leave out the dummy finger at each end")
+
+
+def _ring_options(command):
+    command.add_argument("--ring", help=f"enclose it in a guard ring ({', '.join(prims.RING_KINDS)})")
+    command.add_argument("-o", "--output", required=True,
+                         help="GDS file to write, named after the top cell; the SPICE and PNG go beside it")
 
 
 def _output(options):
@@ -87,6 +109,59 @@ def _array(options):
     _write(drawing, arrays.netlist(rows, cols, generator, name), path)
 
 
+def _number(name, text):
+    try:
+        return float(text)
+    except ValueError:
+        raise CommandError(f"--{name} must be a number in um, not {text!r}") from None
+
+
+def _whole(name, text, accepted):
+    if not re.fullmatch(r"[+-]?\d+", text.strip()):
+        raise CommandError(f"--{name} must be {accepted}, not {text!r}")
+    return int(text)
+
+
+def _ratio(text):
+    parts = text.split(":")
+    accepted = "two positive whole numbers as R:O, such as 1:4"
+    if len(parts) != 2 or not all(re.fullmatch(r"\d+", part.strip()) for part in parts):
+        raise CommandError(f"--ratio must be {accepted}, not {text!r}")
+    return tuple(int(part) for part in parts)
+
+
+def _primitive(options):
+    path = _output(options)
+    name = path.stem
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise CommandError(f"output {path} must be named after the top cell, in letters, digits and underscores")
+    w, l = _number("w", options.w), _number("l", options.l)
+    dummies = not options.no_dummies
+    words = [options.command, options.device, "--w", options.w, "--l", options.l]
+    if options.no_dummies:
+        words.append("--no-dummies")
+
+    # build the whole circuit and check every argument before the first file is written
+    try:
+        inner = None if options.ring is None else f"{name}_core"
+        if options.command == "pair":
+            fingers = _whole("fingers", options.fingers, "an even whole number of at least 2")
+            cell = prims.pair(options.device, w, l, fingers=fingers, style=options.style, dummies=dummies,
+                              name=inner or name)
+            words += ["--fingers", options.fingers, "--style", options.style]
+        else:
+            cell = prims.mirror(options.device, w, l, ratio=_ratio(options.ratio), dummies=dummies,
+                                name=inner or name)
+            words += ["--ratio", options.ratio]
+        if options.ring is not None:
+            cell = prims.guard_ring(cell, kind=options.ring, name=name)
+            words += ["--ring", options.ring]
+    except prims.PrimError as error:
+        raise CommandError(str(error)) from error
+    generator = "kutsel " + " ".join(words)
+    _write(cell.layout(), cell.netlist(generator), path)
+
+
 def main(argv=None):
     options = _parser().parse_args(argv)
     try:
@@ -94,6 +169,8 @@ def main(argv=None):
             _cell(options)
         elif options.command == "array":
             _array(options)
+        elif options.command in ("pair", "mirror"):
+            _primitive(options)
     except CommandError as error:
         print(f"kutsel: error: {error}", file=sys.stderr)
         return 2

@@ -214,3 +214,80 @@ def mosfet(drawing, device, x, y, w, l, fingers=1):
             drawing.rect(tech.POLY, gate, y - overhang, gate + l, y + w + overhang)
             left = gate + l + to_gate
     return columns
+
+
+# transistor fingers for the primitives
+def column_contacts(drawing, x, w):
+    """A contact column across a diffusion of height w at x: licons, li, mcons and their met1.
+
+    Returns the y range of the met1."""
+    size = tech.rule("licon.1")
+    pitch = size + tech.rule("licon.2")
+    count = max(1, (w - 2 * tech.rule("licon.5c") - size) // pitch + 1)
+    span = (count - 1) * pitch
+    bottom = snap(w // 2 - span // 2)
+    for row in range(count):
+        drawing.square(tech.LICON, x, bottom + row * pitch, size)
+    li_low = bottom - size // 2 - tech.rule("li.5")
+    li_high = bottom + span + size // 2 + tech.rule("li.5")
+    drawing.rect(tech.LI, x - size // 2, li_low, x + size // 2, li_high)
+
+    # mcons along the li, with met1 long enough for its minimum area
+    size = tech.rule("ct.1")
+    pitch = size + tech.rule("ct.2")
+    count = max(1, (li_high - li_low - size) // pitch + 1)
+    span = (count - 1) * pitch
+    bottom = snap((li_low + li_high) // 2 - span // 2)
+    for row in range(count):
+        drawing.square(tech.MCON, x, bottom + row * pitch, size)
+    half = size // 2 + tech.rule("m1.4")
+    low, high = bottom - size // 2 - tech.rule("m1.5"), bottom + span + size // 2 + tech.rule("m1.5")
+    grow = -(-tech.rule("m1.6") // (2 * half)) - (high - low)
+    if grow > 0:
+        low, high = low - snap_up(-(-grow // 2)), high + snap_up(-(-grow // 2))
+    drawing.rect(tech.MET1, x - half, low, x + half, high)
+    return low, high
+
+
+def finger_pitch(l):
+    """Distance between neighbouring contact columns of a finger row, in nm."""
+    return l + 2 * tech.rule("licon.11") + tech.rule("licon.1")
+
+
+def finger(drawing, device, w, l, gate_low, gate_high):
+    """One finger with both its contact columns, the left one at x = 0, and the diffusion from y = 0 to w.
+
+    The gate runs from gate_low to gate_high, which lie beyond the diffusion where the gate is contacted.
+    Neighbouring fingers overlap by one contact column, whose shapes are drawn alike in both."""
+    limits = tech.DEVICES[device]
+    pitch = finger_pitch(l)
+    end = tech.rule("licon.1") // 2 + tech.rule("licon.5a")
+    drawing.rect(tech.DIFF, -end, 0, pitch + end, w)
+    margin = tech.rule("nsd.5a")
+    implant = tech.PSDM if limits.kind == "pmos" else tech.NSDM
+    drawing.rect(implant, -end - margin, -margin, pitch + end + margin, w + margin)
+    if limits.kind == "pmos":
+        well(drawing, -end, 0, pitch + end, w, tech.rule("difftap.8"))
+    gate = tech.rule("licon.1") // 2 + tech.rule("licon.11")
+    overhang = tech.rule("poly.8")
+    drawing.rect(tech.POLY, gate, min(gate_low, -overhang), gate + l, max(gate_high, w + overhang))
+    for x in (0, pitch):
+        column_contacts(drawing, x, w)
+
+
+def well(drawing, x0, y0, x1, y1, enclosure):
+    """An n-well round a box, grown to the minimum well width."""
+    minimum = tech.rule("nwell.1")
+    grow_x = max(enclosure, snap_up(-(-(minimum - (x1 - x0)) // 2)))
+    grow_y = max(enclosure, snap_up(-(-(minimum - (y1 - y0)) // 2)))
+    return drawing.rect(tech.NWELL, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
+
+
+def poly_contact(drawing, x, y, npc=True):
+    """A poly pad with its licon and li pad at x, y; the li pad runs along x."""
+    size = tech.rule("licon.1")
+    drawing.square(tech.LICON, x, y, size)
+    landing(drawing, tech.POLY, x, y, size, tech.rule("licon.8"), tech.rule("licon.8a"), "y")
+    if npc:
+        landing(drawing, tech.NPC, x, y, size, tech.rule("licon.15"), tech.rule("licon.15"), "y")
+    return li_pad(drawing, x, y, "x")

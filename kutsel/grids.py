@@ -11,6 +11,9 @@ LIBRARY = "kutsel"
 
 # laygo2 layer names, as [name, purpose]
 LAYERS = {
+    ("nwell", "drawing"): tech.NWELL,
+    ("poly", "drawing"): tech.POLY,
+    ("npc", "drawing"): tech.NPC,
     ("li1", "drawing"): tech.LI,
     ("met1", "drawing"): tech.MET1,
     ("met2", "drawing"): tech.MET2,

@@ -117,3 +117,48 @@ def test_failed_write_removes_staged_files(tmp_path, monkeypatch):
     with pytest.raises(OSError, match="no preview"):
         export.write_cell(puf6t.layout(), puf6t.circuit().spice("test"), target)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_pair_with_ring_writes_gds_spice_png(tmp_path):
+    result = kutsel("pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--ring", "ptap", "-o", "build/pn.gds",
+                    cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    for suffix in ("gds", "spice", "png"):
+        assert (tmp_path / f"build/pn.{suffix}").stat().st_size > 0
+    netlist = (tmp_path / "build/pn.spice").read_text()
+    generator = "kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated --ring ptap"
+    assert netlist.startswith(f"* pn_core, written by {generator}")
+    assert ".subckt pn DA DB GA GB S B" in netlist and "Xinner DA DB GA GB S B pn_core" in netlist
+
+
+def test_mirror_two_runs_identical(tmp_path):
+    for folder in ("a", "b"):
+        result = kutsel("mirror", "pfet_01v8", "--w", "0.42", "--l", "0.3", "--ratio", "2:3", "-o",
+                        f"{folder}/m.gds", cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+    assert digest(tmp_path / "a/m.gds") == digest(tmp_path / "b/m.gds")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["pair", "nokit", "--w", "0.84", "--l", "0.15"], "device: unknown device 'nokit'; accepted: nfet_01v8, pfet_01v8"),
+    (["pair", "nfet_01v8", "--w", "0.3", "--l", "0.15"], "w = 0.3 um is outside 0.42 to 100.0 um for nfet_01v8"),
+    (["pair", "pfet_01v8", "--w", "0.84", "--l", "0.1"], "l = 0.1 um is under the 0.15 um minimum of pfet_01v8"),
+    (["pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--fingers", "0"],
+     "fingers must be an even whole number of at least 2"),
+    (["pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--fingers", "3", "--style", "common_centroid"],
+     "for style 'common_centroid' (half in each row), not 3"),
+    (["pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--fingers", "two"], "--fingers must be an even whole"),
+    (["pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--style", "zigzag"], "style: unknown style 'zigzag'"),
+    (["pair", "nfet_01v8", "--w", "0.84", "--l", "0.15", "--ring", "deep"], "unknown ring kind 'deep'"),
+    (["pair", "nfet_01v8", "--w", "wide", "--l", "0.15"], "--w must be a number in um, not 'wide'"),
+    (["mirror", "nfet_01v8", "--w", "0.84", "--l", "0.5", "--ratio", "1:0"], "ratio must be two positive whole"),
+    (["mirror", "nfet_01v8", "--w", "0.84", "--l", "0.5", "--ratio", "1.5:2"], "--ratio must be two positive whole"),
+    (["mirror", "nfet_01v8", "--w", "0.84", "--l", "0.5", "--ratio", "4"], "--ratio must be two positive whole"),
+    (["mirror", "nfet_01v8", "--w", "0.84", "--l", "0.5", "--ratio=-1:4"], "--ratio must be two positive whole"),
+])
+def test_bad_primitive_call_writes_nothing(tmp_path, arguments, message):
+    before = sorted(path.name for path in tmp_path.rglob("*"))
+    result = kutsel(*arguments, "-o", "out/x.gds", cwd=tmp_path)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*")) == before
