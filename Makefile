@@ -29,6 +29,7 @@ FINGERPRINT_ARGS = --chips '$(CHIPS)' --power-ups '$(POWERUPS)' --corner '$(CORN
 export PATH := $(BIN):$(PATH)
 
 .PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
+	check-matching prims-pictures \
 	signoff pending study-cell study-steps fingerprint noise-tables clean
 
 all: layouts
@@ -68,6 +69,10 @@ $(PRIMS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
 	@echo "== kutsel $(PRIM_$*)"
 	$(KUTSEL) $(PRIM_$*) -o $@
 
+# previews of the fixtures for doc/prims.rst
+prims-pictures: $(PRIMS:%=build/%.gds)
+	for cell in $(PRIMS); do cp build/$$cell.png doc/prims_$$cell.png; done
+
 # one stage of make test, with its wall time
 stage = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
 	echo "== stage $(strip $(1)) took $$(( $$(date +%s) - start )) s"
@@ -91,7 +96,7 @@ unit: install extracted
 	@echo "== unit tests"
 	pytest -q -p no:cacheprovider -n 2 tests
 
-checks: check-symmetry-cell check-symmetry-array check-noise-tables
+checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching
 
 check-symmetry-cell: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
@@ -100,6 +105,10 @@ check-symmetry-cell: layouts extracted
 check-symmetry-array: layouts extracted
 	@echo "== symmetry of the extracted array"
 	python checks/symmetry.py build/extracted/puf8x8.spice --rows 8 --cols 8
+
+check-matching: layouts extracted
+	@echo "== matching of the primitives' devices"
+	python checks/matching.py $(PRIMS)
 
 check-noise-tables: layouts
 	@echo "== noise tables against hand calculations"
