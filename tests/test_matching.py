@@ -466,3 +466,19 @@ def test_drain_junction_capacitance(tmp_path):
     swapped = CJ * values["as"] * 1e-12 + CJSW * (values["ps"] * 1e-6 - width) + CJSWG * width
     assert abs(swapped / hand - 1) > 0.1
     assert simulated == pytest.approx(hand, rel=0.01)
+
+
+def test_extracted_areas_against_the_drawing():
+    # An inner contact column spans the finger pitch less one gate length, 0.43 - 0.15 um, across w = 0.84 um.
+    # Magic gives each of its two fingers half of it, and a perimeter of the half's two ends and its gate edge.
+    column = 0.430 - 0.150
+    half_area = column * 0.84 / 2
+    half_perimeter = 2 * column / 2 + 0.84
+    devices = matching.read_netlist(BUILD / "extracted" / "pair_n.spice", "pair_n")
+    inner = [device for device in devices if device.gate in ("GA", "GB")]
+    print(f"hand: {half_area:.4f} um2, {half_perimeter:.4f} um a finger's terminal")
+    for device in inner:
+        print(device.name, device.values)
+        for area, perimeter in (("ad", "pd"), ("as", "ps")):
+            assert device.values[area] == pytest.approx(half_area, rel=1e-3)
+            assert device.values[perimeter] == pytest.approx(half_perimeter, rel=1e-3)
