@@ -613,7 +613,7 @@ def pair(device, w, l, fingers=2, style="interdigitated", dummies=True, name=Non
     """Two matched devices A and B with joined sources; ports DA, DB, GA, GB, S, B.
 
     w is the width of one finger and fingers the count of each device."""
-    limits, w_nm, l_nm = _check_device(device, w, l)
+    _, w_nm, l_nm = _check_device(device, w, l)
     if style not in STYLES:
         raise PrimError(f"style: unknown style {style!r}; accepted: {', '.join(STYLES)}")
     if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 2 or fingers % 2:
@@ -638,24 +638,15 @@ def pair(device, w, l, fingers=2, style="interdigitated", dummies=True, name=Non
                 (plan_row(ends + upper + ends, roles, "S", ("S", "DA", "DB"), ("GB", "GA")), True)]
         connectors = [("S", "left"), ("DA", "left"), ("GA", "left"), ("S", "right"), ("DB", "right"),
                       ("GB", "right")]
-    geometry = FingerGeometry(device, w_nm, l_nm)
-    ports = ["DA", "DB", "GA", "GB", "S", "B"]
-    circuit = _circuit(name, ports, rows, roles, geometry, w, l, "S", "B")
-    kind = "ptap" if limits.kind == "nmos" else "ntap"
-
-    def build(origin, labels):
-        return _assemble(name, geometry, rows, roles, "B", kind, connectors, ports, labels, origin)
-
-    build, width, height, pins = _normalised(build)
-    return Primitive(name, circuit, [], width, height, pins, _body_ties(device, "B"),
-                     lambda labels: build(labels)[:2])
+    return _matched(name, FingerGeometry(device, w_nm, l_nm), w, l, rows, roles, connectors,
+                    ["DA", "DB", "GA", "GB", "S", "B"])
 
 
 def mirror(device, w, l, ratio=(1, 4), dummies=True, name=None):
     """A diode-connected reference and an output of ratio units, centroids together; ports REF, OUT, S, B.
 
     A unit is two fingers of width w around one drain contact, so every drain is an inner column."""
-    limits, w_nm, l_nm = _check_device(device, w, l)
+    _, w_nm, l_nm = _check_device(device, w, l)
     if (not isinstance(ratio, (tuple, list)) or len(ratio) != 2
             or any(isinstance(value, bool) or not isinstance(value, int) or value < 1 for value in ratio)):
         raise PrimError(f"ratio must be two positive whole numbers (reference, output), not {ratio!r}")
@@ -667,23 +658,25 @@ def mirror(device, w, l, ratio=(1, 4), dummies=True, name=None):
     roles = {"R": Role("REF", "REF"), "O": Role("OUT", "REF")}
     ends = [DUMMY] if dummies else []
     units = centred_units(reference, output)
+    rows = [(plan_row(ends + _fingers(row) + ends, roles, "S", ("S", "REF", "OUT"), ("REF",)), index == 1)
+            for index, row in enumerate(units)]
     connectors = [("REF", "left"), ("REF", "right")]
-    if len(units) == 1:
-        rows = [(plan_row(ends + _fingers(units[0]) + ends, roles, "S", ("S", "REF", "OUT"), ("REF",)), False)]
-    else:
-        rows = [(plan_row(ends + _fingers(units[0]) + ends, roles, "S", ("S", "REF", "OUT"), ("REF",)), False),
-                (plan_row(ends + _fingers(units[1]) + ends, roles, "S", ("S", "REF", "OUT"), ("REF",)), True)]
+    if len(rows) == 2:
         connectors += [("S", "left"), ("OUT", "right")]
-    geometry = FingerGeometry(device, w_nm, l_nm)
-    ports = ["REF", "OUT", "S", "B"]
+    return _matched(name, FingerGeometry(device, w_nm, l_nm), w, l, rows, roles, connectors,
+                    ["REF", "OUT", "S", "B"])
+
+
+def _matched(name, geometry, w, l, rows, roles, connectors, ports):
+    """The primitive of rows of fingers with joined sources S and body B."""
     circuit = _circuit(name, ports, rows, roles, geometry, w, l, "S", "B")
-    kind = "ptap" if limits.kind == "nmos" else "ntap"
+    kind = "ptap" if tech.DEVICES[geometry.device].kind == "nmos" else "ntap"
 
     def build(origin, labels):
         return _assemble(name, geometry, rows, roles, "B", kind, connectors, ports, labels, origin)
 
     build, width, height, pins = _normalised(build)
-    return Primitive(name, circuit, [], width, height, pins, _body_ties(device, "B"),
+    return Primitive(name, circuit, [], width, height, pins, _body_ties(geometry.device, "B"),
                      lambda labels: build(labels)[:2])
 
 
