@@ -5,12 +5,9 @@ import tempfile
 from pathlib import Path
 
 import klayout.db as db
-import numpy as np
-from laygo2.object.physical import Instance, Pin, Rect, Text
 
-from kutsel import tech
-from kutsel.draw import Drawing
-from kutsel.grids import LAYERS
+# the translation of laygo2 designs lives with the grids, and is kept here under its old name
+from kutsel.grids import to_layout  # noqa: F401
 
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
@@ -33,61 +30,6 @@ def check_writable(path):
     if not os.access(probe, os.W_OK):
         raise ExportError(f"output folder {folder} cannot be written")
     return path
-
-
-# laygo2 transforms as KLayout's fixpoint codes
-TRANSFORMS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
-
-
-def _layer(layout, name):
-    key = tuple(str(part) for part in name)
-    if key not in LAYERS:
-        raise ExportError(f"laygo2 layer {list(key)} has no SKY130 layer")
-    layer = LAYERS[key]
-    return layout.layer(layer.number, layer.datatype)
-
-
-def to_layout(design, library, layout=None):
-    """Translate a laygo2 design into a klayout.db cell, drawing each template's cell once."""
-    drawing = Drawing(design.cellname, layout)
-    layout, top = drawing.layout, drawing.cell
-    masters = {}
-
-    def master(name):
-        if name not in masters:
-            if name not in library.drawers:
-                raise ExportError(f"{design.cellname} places {name}, which no template draws")
-            masters[name] = library.drawers[name](layout).cell
-        return masters[name]
-
-    for element in design.elements.values():
-        if isinstance(element, Instance):
-            if element.transform not in TRANSFORMS:
-                raise ExportError(f"{element.name}: transform {element.transform} is not supported")
-            if element.shape is not None and np.prod(element.shape) != 1:
-                raise ExportError(f"{element.name}: instance arrays are not supported")
-            x, y = (int(value) for value in element.xy)
-            turn = db.Trans(TRANSFORMS[element.transform], db.Vector(x, y))
-            top.insert(db.CellInstArray(master(element.cellname).cell_index(), turn))
-        elif isinstance(element, (Rect, Pin)):
-            (x0, y0), (x1, y1) = element.bbox
-            if isinstance(element, Rect):
-                x0, x1 = x0 - element.hextension, x1 + element.hextension
-                y0, y1 = y0 - element.vextension, y1 + element.vextension
-            box = db.Box(int(x0), int(y0), int(x1), int(y1))
-            if box.width() == 0 or box.height() == 0:
-                raise ExportError(f"{design.cellname}: empty shape {element.name} on {list(element.layer)}")
-            top.shapes(_layer(layout, element.layer)).insert(box)
-            if isinstance(element, Pin):
-                metal = str(element.layer[0])
-                text = db.Text(element.netname, db.Trans(box.center().x, box.center().y))
-                top.shapes(_layer(layout, (metal, "label"))).insert(text)
-        elif isinstance(element, Text):
-            x, y = (int(value) for value in element.xy)
-            top.shapes(_layer(layout, element.layer)).insert(db.Text(element.text, db.Trans(x, y)))
-        else:
-            raise ExportError(f"{design.cellname}: cannot export {element.__class__.__name__} {element.name}")
-    return drawing
 
 
 def write_gds(layout, path):

@@ -1,7 +1,9 @@
 """laygo2 grids and templates for SKY130."""
 
+import klayout.db as db
 import numpy as np
 from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+from laygo2.object.physical import Instance, Pin, Rect, Text
 from laygo2.object.template import NativeInstanceTemplate
 
 from kutsel import tech
@@ -150,3 +152,58 @@ def routing(name, library, vertical, horizontal, extent, x_extension=0, y_extens
         vextension0=CircularMapping([x_extension] * len(xs)),
         hextension0=CircularMapping([y_extension] * len(ys)),
     )
+
+
+# laygo2 transforms as KLayout's fixpoint codes
+TRANSFORMS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
+
+
+def _layer(layout, name):
+    key = tuple(str(part) for part in name)
+    if key not in LAYERS:
+        raise GridError(f"laygo2 layer {list(key)} has no SKY130 layer")
+    layer = LAYERS[key]
+    return layout.layer(layer.number, layer.datatype)
+
+
+def to_layout(design, library, layout=None):
+    """Translate a laygo2 design into a klayout.db cell, drawing each template's cell once."""
+    drawing = Drawing(design.cellname, layout)
+    layout, top = drawing.layout, drawing.cell
+    masters = {}
+
+    def master(name):
+        if name not in masters:
+            if name not in library.drawers:
+                raise GridError(f"{design.cellname} places {name}, which no template draws")
+            masters[name] = library.drawers[name](layout).cell
+        return masters[name]
+
+    for element in design.elements.values():
+        if isinstance(element, Instance):
+            if element.transform not in TRANSFORMS:
+                raise GridError(f"{element.name}: transform {element.transform} is not supported")
+            if element.shape is not None and np.prod(element.shape) != 1:
+                raise GridError(f"{element.name}: instance arrays are not supported")
+            x, y = (int(value) for value in element.xy)
+            turn = db.Trans(TRANSFORMS[element.transform], db.Vector(x, y))
+            top.insert(db.CellInstArray(master(element.cellname).cell_index(), turn))
+        elif isinstance(element, (Rect, Pin)):
+            (x0, y0), (x1, y1) = element.bbox
+            if isinstance(element, Rect):
+                x0, x1 = x0 - element.hextension, x1 + element.hextension
+                y0, y1 = y0 - element.vextension, y1 + element.vextension
+            box = db.Box(int(x0), int(y0), int(x1), int(y1))
+            if box.width() == 0 or box.height() == 0:
+                raise GridError(f"{design.cellname}: empty shape {element.name} on {list(element.layer)}")
+            top.shapes(_layer(layout, element.layer)).insert(box)
+            if isinstance(element, Pin):
+                metal = str(element.layer[0])
+                text = db.Text(element.netname, db.Trans(box.center().x, box.center().y))
+                top.shapes(_layer(layout, (metal, "label"))).insert(text)
+        elif isinstance(element, Text):
+            x, y = (int(value) for value in element.xy)
+            top.shapes(_layer(layout, element.layer)).insert(db.Text(element.text, db.Trans(x, y)))
+        else:
+            raise GridError(f"{design.cellname}: cannot export {element.__class__.__name__} {element.name}")
+    return drawing

@@ -8,7 +8,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Pin as LaygoPin
 from laygo2.object.physical import Rect
 
-from kutsel import draw, export, grids, tech
+from kutsel import draw, grids, tech
 from kutsel.circuit import Circuit, Instance
 from kutsel.draw import Drawing, LayoutError, mcon, tap, via1, via2
 
@@ -142,7 +142,7 @@ class Primitive:
         if layout is not None and layout.has_cell(self.name):
             return _Existing(layout.cell(self.name))
         design, library = self.build(labels)
-        return export.to_layout(design, library, layout)
+        return grids.to_layout(design, library, layout)
 
     def netlist(self, generator):
         """The subcircuit with every subcircuit that it instantiates ahead of it."""
@@ -160,6 +160,10 @@ class Primitive:
 
     def write(self, path, generator=None):
         """Write NAME.gds, NAME.spice and NAME.png, all three or none."""
+        # File output lies below the generators in the library's layers, so a primitive that is written on
+        # its own imports it here, and one that is placed in a larger design never does.
+        from kutsel import export
+
         path = export.check_writable(path)
         if path.stem != self.name:
             raise export.ExportError(f"output {path} must be named after the cell, {self.name}.gds")
@@ -594,11 +598,9 @@ def _route(design, library, wiring):
 
 def _normalised(build):
     """Run a drawing's build with its lower left corner moved to the origin; returns the build and size."""
-    from kutsel import export
-
     start = (100000, 100000)
     design, library, _ = build(start, False)
-    box = export.to_layout(design, library).bbox()
+    box = grids.to_layout(design, library).bbox()
     origin = (start[0] - box.left, start[1] - box.bottom)
     return (lambda labels: build(origin, labels)), box.width(), box.height(), build(origin, False)[2]
 

@@ -157,8 +157,8 @@ def test_export_refuses_unknown_layer():
 
     design = Design(name="bad", libname=grids.LIBRARY)
     design.append(Rect(xy=[[0, 0], [100, 100]], layer=["met9", "drawing"]))
-    with pytest.raises(export.ExportError, match="met9"):
-        export.to_layout(design, grids.Library())
+    with pytest.raises(grids.GridError, match="met9"):
+        grids.to_layout(design, grids.Library())
 
 
 def test_export_keeps_mirrors():

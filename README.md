@@ -49,18 +49,18 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.tech` | layer numbers from the kit's KLayout layer properties, the rule values the generators use (each with the kit's rule name), device limits |
 | `kutsel.circuit` | circuit model (ports, kit devices with sizes, instances) and SPICE writer |
 | `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads, `mosfet` (an `nfet_01v8` or `pfet_01v8` with fingers, implant and well) and `tap` (a ptap or ntap with its contacts, implant and well) |
-| `kutsel.grids` | the laygo2 set-up for SKY130: placement grids, met1/met2 and met2/met3 routing grids with their via templates, and `Library`, which wraps the project's own drawings as laygo2 templates |
+| `kutsel.grids` | the laygo2 set-up for SKY130: placement grids, met1/met2 and met2/met3 routing grids with their via templates, `Library`, which wraps the project's own drawings as laygo2 templates, and `to_layout`, which translates a laygo2 design into a klayout.db cell |
 | `kutsel.prims` | `tap_row`, a row of n-well and substrate ties with VDDA and VSS rails that abuts a row of bitcells; `pair`, `mirror` and `guard_ring`, the matched devices and rings of the analog blocks |
 | `kutsel.cells` | the bitcell `puf6t` and its dummy `puf6t_dummy` |
 | `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
-| `kutsel.export` | laygo2 design to klayout.db layout, GDS (without timestamps), SPICE and PNG preview |
+| `kutsel.export` | GDS (without timestamps), SPICE and PNG preview of a drawn cell, all three or none |
 | `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
 | `kutsel.population` | figures across many chips: Hamming weight, inter-chip and intra-chip distance, min-entropy per cell with the value of ideal cells at the same chip count, and the masking of unstable cells by their imbalance |
 | `kutsel.scripts` | `load`, which imports a bench, check or study script by its path, for the studies and tests that reuse one |
 | `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
 
-Leaf cells are drawn on klayout.db, and blocks are placed and routed on laygo2 grids. The array places its cells, tap rows and vias as laygo2 instances, and routes its edge straps, rail extensions and bitline ends on laygo2 routing grids. Device shapes, contacts and the shapes inside a leaf cell are drawn with `kutsel.draw` on klayout.db, because their rule-driven offsets (enclosures on two sides, implant growth to minimum width) do not lie on any routing track. laygo2 has no KLayout interface, and its own GDS writer drops instance mirroring, so `kutsel.export.to_layout` translates a laygo2 design into a klayout.db cell, drawing each template's cell once.
+Leaf cells are drawn on klayout.db, and blocks are placed and routed on laygo2 grids. The array places its cells, tap rows and vias as laygo2 instances, and routes its edge straps, rail extensions and bitline ends on laygo2 routing grids. Device shapes, contacts and the shapes inside a leaf cell are drawn with `kutsel.draw` on klayout.db, because their rule-driven offsets (enclosures on two sides, implant growth to minimum width) do not lie on any routing track. laygo2 has no KLayout interface, and its own GDS writer drops instance mirroring, so `kutsel.grids.to_layout` translates a laygo2 design into a klayout.db cell, drawing each template's cell once. It lies with the grids because a primitive translates its own design to find its size and the layers that a guard ring must clear.
 
 ## Bitcell puf6t
 
