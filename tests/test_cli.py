@@ -26,10 +26,15 @@ def test_cell_writes_gds_spice_png(tmp_path):
     assert (tmp_path / "out/puf6t.spice").read_text().startswith("* puf6t, written by kutsel cell puf6t")
 
 
-def test_two_runs_identical(tmp_path):
+def assert_two_runs_identical(tmp_path, name, *arguments):
     for folder in ("a", "b"):
-        assert kutsel("cell", "puf6t", "-o", f"{folder}/puf6t.gds", cwd=tmp_path).returncode == 0
-    assert digest(tmp_path / "a/puf6t.gds") == digest(tmp_path / "b/puf6t.gds")
+        result = kutsel(*arguments, "-o", f"{folder}/{name}.gds", cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+    assert digest(tmp_path / f"a/{name}.gds") == digest(tmp_path / f"b/{name}.gds")
+
+
+def test_two_runs_identical(tmp_path):
+    assert_two_runs_identical(tmp_path, "puf6t", "cell", "puf6t")
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -63,10 +68,7 @@ def test_array_writes_gds_spice_png(tmp_path):
 
 
 def test_array_two_runs_identical(tmp_path):
-    for folder in ("a", "b"):
-        result = kutsel("array", "puf6t", "--rows", "3", "--cols", "2", "-o", f"{folder}/puf3x2.gds", cwd=tmp_path)
-        assert result.returncode == 0, result.stderr
-    assert digest(tmp_path / "a/puf3x2.gds") == digest(tmp_path / "b/puf3x2.gds")
+    assert_two_runs_identical(tmp_path, "puf3x2", "array", "puf6t", "--rows", "3", "--cols", "2")
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -132,11 +134,7 @@ def test_pair_with_ring_writes_gds_spice_png(tmp_path):
 
 
 def test_mirror_two_runs_identical(tmp_path):
-    for folder in ("a", "b"):
-        result = kutsel("mirror", "pfet_01v8", "--w", "0.42", "--l", "0.3", "--ratio", "2:3", "-o",
-                        f"{folder}/m.gds", cwd=tmp_path)
-        assert result.returncode == 0, result.stderr
-    assert digest(tmp_path / "a/m.gds") == digest(tmp_path / "b/m.gds")
+    assert_two_runs_identical(tmp_path, "m", "mirror", "pfet_01v8", "--w", "0.42", "--l", "0.3", "--ratio", "2:3")
 
 
 @pytest.mark.parametrize("arguments, message", [
