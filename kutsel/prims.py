@@ -134,9 +134,6 @@ class Primitive:
     ties: dict
     build: object = field(repr=False)
 
-    def design(self, labels=True):
-        return self.build(labels)
-
     def layout(self, layout=None, labels=True):
         """Draw into a klayout.db layout; a cell already drawn there under the same name is reused."""
         if layout is not None and layout.has_cell(self.name):
@@ -869,11 +866,8 @@ def guard_ring(cell, kind="ptap", port=None, name=None):
         design = Design(name=name, libname=grids.LIBRARY)
         ring = library.add(f"{name}_ring", [[0, 0], [outer_x, outer_y]],
                            _ring_drawer(f"{name}_ring", kind, outer_x, outer_y, filled))
-        spot = grids.placement(f"{name}_spot", tech.GRID_NM, tech.GRID_NM)
-        design.place(ring.generate(name="ring", transform="R0"), spot,
-                     mn=[margin // tech.GRID_NM, margin // tech.GRID_NM])
-        design.place(cell.template(library).generate(name="inner", transform="R0"), spot,
-                     mn=[inset // tech.GRID_NM, inset // tech.GRID_NM])
+        _place(design, ring, "ring", margin, margin)
+        _place(design, cell.template(library), "inner", inset, inset)
         if labels:
             for pin in pins + ([] if not joined else [ring_pin]):
                 design.append(LaygoPin(xy=np.array([pin.box[:2], pin.box[2:]]), layer=[pin.metal, "pin"],
