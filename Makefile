@@ -6,6 +6,7 @@ BIN := $(abspath $(VENV))/bin
 CELLS := puf6t
 ARRAYS := puf8x8
 PRIMS := pair_n pair_n_ptap pair_p_cc_ntap mirror_n_1x4_ptap
+PASSIVES := mim_8 mim_5p res_6 res_2meg pnp_1x8
 BENCHES := snm fingerprint
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
@@ -29,7 +30,7 @@ FINGERPRINT_ARGS = --chips '$(CHIPS)' --power-ups '$(POWERUPS)' --corner '$(CORN
 export PATH := $(BIN):$(PATH)
 
 .PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
-	check-matching prims-pictures \
+	check-matching check-passives prims-pictures \
 	signoff pending study-cell study-steps fingerprint noise-tables clean
 
 all: layouts
@@ -43,7 +44,7 @@ install: $(BIN)/kutsel
 
 LIBRARY := $(shell find kutsel -name '*.py')
 
-layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds) $(PRIMS:%=build/%.gds)
+layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds) $(PRIMS:%=build/%.gds) $(PASSIVES:%=build/%.gds)
 
 # Draw from the sources in this folder with python -m, not the kutsel script,
 # because a copied .venv (as in a fault run) still points at the tree it was
@@ -65,13 +66,19 @@ PRIM_pair_n_ptap := $(PRIM_pair_n) --ring ptap
 PRIM_pair_p_cc_ntap := pair pfet_01v8 --w 0.84 --l 0.15 --fingers 4 --style common_centroid --ring ntap
 PRIM_mirror_n_1x4_ptap := mirror nfet_01v8 --w 0.84 --l 0.5 --ratio 1:4 --ring ptap
 
-$(PRIMS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
+PRIM_mim_8 := mim cap_mim_m3_1 --units 8
+PRIM_mim_5p := mim cap_mim_m3_1 --units 16 --w 12.35 --l 12.35 --no-dummies
+PRIM_res_6 := res res_xhigh_po_0p35 --segments 6
+PRIM_res_2meg := res res_xhigh_po_0p35 --segments 16 --length 16.975
+PRIM_pnp_1x8 := pnp pnp_05v5_W0p68L0p68 --ratio 1:8
+
+$(PRIMS:%=build/%.gds) $(PASSIVES:%=build/%.gds): build/%.gds: $(LIBRARY) | install
 	@echo "== kutsel $(PRIM_$*)"
 	$(KUTSEL) $(PRIM_$*) -o $@
 
 # previews of the fixtures for doc/prims.rst
-prims-pictures: $(PRIMS:%=build/%.gds)
-	for cell in $(PRIMS); do cp build/$$cell.png doc/prims_$$cell.png; done
+prims-pictures: $(PRIMS:%=build/%.gds) $(PASSIVES:%=build/%.gds)
+	for cell in $(PRIMS) $(PASSIVES); do cp build/$$cell.png doc/prims_$$cell.png; done
 
 # one stage of make test, with its wall time
 stage = start=$$(date +%s); $(MAKE) --no-print-directory $(1) || exit 1; \
@@ -86,7 +93,7 @@ test: layouts
 
 # the netlists that signoff simulates, which the studies, checks and tests read
 extracted: $(CELLS:%=build/extracted/%.spice) $(ARRAYS:%=build/extracted/%.spice) \
-	$(PRIMS:%=build/extracted/%.spice)
+	$(PRIMS:%=build/extracted/%.spice) $(PASSIVES:%=build/extracted/%.spice)
 
 build/extracted/%.spice: build/%.gds
 	@echo "== signoff extract $(CONFIG) $*"
@@ -96,7 +103,7 @@ unit: install extracted
 	@echo "== unit tests"
 	pytest -q -p no:cacheprovider -n 2 tests
 
-checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching
+checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching check-passives
 
 check-symmetry-cell: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
@@ -109,6 +116,10 @@ check-symmetry-array: layouts extracted
 check-matching: layouts extracted
 	@echo "== matching of the primitives' devices"
 	python checks/matching.py $(PRIMS)
+
+check-passives: layouts extracted
+	@echo "== values of the capacitor, resistor and pnp arrays"
+	python checks/passives.py $(PASSIVES)
 
 check-noise-tables: layouts
 	@echo "== noise tables against hand calculations"

@@ -1,6 +1,7 @@
 """The kutsel command."""
 
 import argparse
+import math
 import re
 import sys
 
@@ -36,7 +37,32 @@ def _parser():
     _device_options(mirror)
     mirror.add_argument("--ratio", default="1:4", help="reference and output units, as R:O")
     _ring_options(mirror)
+    mim = commands.add_parser("mim", help="draw an array of MiM capacitor units on one bottom plate")
+    mim.add_argument("device", help=f"kit capacitor ({', '.join(sorted(prims.tech.CAPACITORS))})")
+    mim.add_argument("--units", required=True, help="units, a whole number")
+    mim.add_argument("--groups", help="units of each group, as A,B,...; one group unless given")
+    mim.add_argument("--w", default="10", help="width of one unit, um")
+    mim.add_argument("--l", default="10", help="length of one unit, um")
+    mim.add_argument("--no-centroid", action="store_true", help="fill the grid group after group")
+    _array_options(mim, "leave out the ring of dummy units")
+    res = commands.add_parser("res", help="draw resistor segments in series or in parallel")
+    res.add_argument("device", help=f"kit resistor ({', '.join(sorted(prims.tech.RESISTORS))})")
+    res.add_argument("--segments", required=True, help="segments, a whole number")
+    res.add_argument("--length", default=str(prims.RES_LENGTH), help="length of one segment, um")
+    res.add_argument("--connect", default="series", help=f"connection ({', '.join(prims.CONNECTIONS)})")
+    _array_options(res, "leave out the dummy segment at each end")
+    pnp = commands.add_parser("pnp", help="draw two groups of pnp units with their centroids together")
+    pnp.add_argument("device", help=f"kit bipolar ({', '.join(sorted(prims.tech.BIPOLARS))})")
+    pnp.add_argument("--ratio", default="1:8", help="units of the two groups, as A:B")
+    pnp.add_argument("--no-centroid", action="store_true", help="fill the grid group after group")
+    _array_options(pnp, "leave out the ring of dummy units")
     return parser
+
+
+def _array_options(command, dummies):
+    command.add_argument("--no-dummies", action="store_true", help=dummies)
+    command.add_argument("-o", "--output", required=True,
+                         help="GDS file to write, named after the top cell; the SPICE and PNG go beside it")
 
 
 def _device_options(command):
@@ -111,9 +137,12 @@ def _array(options):
 
 def _number(name, text):
     try:
-        return float(text)
+        value = float(text)
     except ValueError:
         raise CommandError(f"--{name} must be a number in um, not {text!r}") from None
+    if not math.isfinite(value):
+        raise CommandError(f"--{name} must be a finite number in um, not {text!r}")
+    return value
 
 
 def _whole(name, text, accepted):
@@ -122,12 +151,60 @@ def _whole(name, text, accepted):
     return int(text)
 
 
-def _ratio(text):
+def _ratio(text, accepted="two positive whole numbers as R:O, such as 1:4"):
     parts = text.split(":")
-    accepted = "two positive whole numbers as R:O, such as 1:4"
     if len(parts) != 2 or not all(re.fullmatch(r"\d+", part.strip()) for part in parts):
         raise CommandError(f"--ratio must be {accepted}, not {text!r}")
     return tuple(int(part) for part in parts)
+
+
+def _groups(text):
+    parts = text.split(",")
+    if not all(re.fullmatch(r"\s*\d+\s*", part) for part in parts):
+        raise CommandError(f"--groups must be whole numbers as A,B,..., such as 4,4, not {text!r}")
+    return tuple(int(part) for part in parts)
+
+
+def _named_output(options):
+    path = _output(options)
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", path.stem):
+        raise CommandError(f"output {path} must be named after the top cell, in letters, digits and underscores")
+    return path
+
+
+def _array_primitive(options):
+    path = _named_output(options)
+    dummies = not options.no_dummies
+    words = [options.command, options.device]
+
+    # build the whole circuit and check every argument before the first file is written
+    try:
+        if options.command == "mim":
+            units = _whole("units", options.units, "a whole number of at least 1")
+            groups = None if options.groups is None else _groups(options.groups)
+            w, l = _number("w", options.w), _number("l", options.l)
+            cell = prims.mim_array(options.device, units, centroid=not options.no_centroid, groups=groups,
+                                   dummies=dummies, w=w, l=l, name=path.stem)
+            words += ["--units", options.units] + (["--groups", options.groups] if groups else [])
+            words += ["--w", options.w, "--l", options.l]
+        elif options.command == "res":
+            segments = _whole("segments", options.segments, "a whole number of at least 1")
+            length = _number("length", options.length)
+            cell = prims.res_array(options.device, segments, length=length, connect=options.connect,
+                                   dummies=dummies, name=path.stem)
+            words += ["--segments", options.segments, "--length", options.length, "--connect", options.connect]
+        else:
+            ratio = _ratio(options.ratio, "two positive whole numbers as A:B, such as 1:8")
+            cell = prims.pnp_array(options.device, ratio=ratio, centroid=not options.no_centroid,
+                                   dummies=dummies, name=path.stem)
+            words += ["--ratio", options.ratio]
+    except prims.PrimError as error:
+        raise CommandError(str(error)) from error
+    if getattr(options, "no_centroid", False):
+        words.append("--no-centroid")
+    if options.no_dummies:
+        words.append("--no-dummies")
+    _write(cell.layout(), cell.netlist("kutsel " + " ".join(words)), path)
 
 
 def _primitive(options):
@@ -171,6 +248,8 @@ def main(argv=None):
             _array(options)
         elif options.command in ("pair", "mirror"):
             _primitive(options)
+        else:
+            _array_primitive(options)
     except CommandError as error:
         print(f"kutsel: error: {error}", file=sys.stderr)
         return 2

@@ -1,5 +1,7 @@
 """Drawing of SKY130 layout shapes."""
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from kutsel import tech
@@ -291,3 +293,191 @@ def poly_contact(drawing, x, y, npc=True):
     if npc:
         landing(drawing, tech.NPC, x, y, size, tech.rule("licon.15"), tech.rule("licon.15"), "y")
     return li_pad(drawing, x, y, "x")
+
+
+# passive and bipolar devices
+def cut_grid(drawing, layer, size, space, x0, y0, x1, y1):
+    """As many square cuts as fit in the box at the given spacing, centred in it; returns their bounding box."""
+    pitch = size + space
+    columns = max(1, (x1 - x0 - size) // pitch + 1)
+    rows = max(1, (y1 - y0 - size) // pitch + 1)
+    left = snap((x0 + x1) // 2 - ((columns - 1) * pitch + size) // 2)
+    bottom = snap((y0 + y1) // 2 - ((rows - 1) * pitch + size) // 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * pitch, bottom + row * pitch
+            drawing.rect(layer, x, y, x + size, y + size)
+    return left, bottom, left + (columns - 1) * pitch + size, bottom + (rows - 1) * pitch + size
+
+
+def res_xhigh_po(drawing, w, length, x=0, y=0, implants=True):
+    """A p+ poly resistor body of w by length nm from its lower left corner at x, y, with a contacted head
+    beyond each end.
+
+    implants=False leaves out the urpm, psdm and npc, which an array draws once over all its segments.
+    Returns the met1 boxes of the lower and upper heads."""
+    head = tech.rule("rpm.head")
+    drawing.rect(tech.POLY, x, y - head, x + w, y + length + head)
+    drawing.rect(tech.POLYRES, x, y, x + w, y + length)
+    if implants:
+        res_implants(drawing, x, y - head, x + w, y + length + head)
+
+    # long licons across each head, li and met1 over them
+    size, long = tech.rule("licon.1b"), tech.rule("licon.1c")
+    pitch = tech.rule("rpm.licon")
+    count = max(1, (w + 20) // pitch)
+    centre = x + w // 2
+    first = snap(centre - (count - 1) * pitch // 2)
+    heads = []
+    for low, high in ((y - long, y), (y + length, y + length + long)):
+        for index in range(count):
+            left = snap(first + index * pitch - size // 2)
+            drawing.rect(tech.LICON, left, low, left + size, high)
+        reach = tech.rule("li.5")
+        drawing.rect(tech.LI, x, low - reach, x + w, high + reach)
+        box = cut_grid(drawing, tech.MCON, tech.rule("ct.1"), tech.rule("ct.2"), x, low, x + w, high)
+        grow = tech.rule("m1.5")
+        heads.append(drawing.rect(tech.MET1, box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow))
+    return heads
+
+
+def res_implants(drawing, x0, y0, x1, y1):
+    """urpm, psdm and npc over resistor poly that spans the box, head ends included."""
+    grow = tech.rule("rpm.3")
+    side = max(grow, snap_up(-(-(tech.rule("urpm.1a") - (x1 - x0)) // 2)))
+    drawing.rect(tech.URPM, x0 - side, y0 - grow, x1 + side, y1 + grow)
+    for layer, rule_name in ((tech.PSDM, "rpm.psdm"), (tech.NPC, "rpm.npc")):
+        grow = tech.rule(rule_name)
+        drawing.rect(layer, x0 - grow, y0 - grow, x1 + grow, y1 + grow)
+
+
+def cap_mim_m3_1(drawing, w, l, x=0, y=0, plate=True):
+    """A MiM capacitor of w by l nm from its lower left corner at x, y: capm over its met3 bottom plate, with
+    via3 cuts and met4 over them as the top plate's contact.
+
+    plate=False leaves out the met3, which an array draws as one sheet. Returns the met4 box."""
+    drawing.rect(tech.CAPM, x, y, x + w, y + l)
+    if plate:
+        grow = tech.rule("capm.3")
+        drawing.rect(tech.MET3, x - grow, y - grow, x + w + grow, y + l + grow)
+    inset = MIM_VIA_INSET
+    box = cut_grid(drawing, tech.VIA3, tech.rule("via3.1"), tech.rule("via3.2"),
+                   x + inset, y + inset, x + w - inset, y + l - inset)
+    grow = tech.rule("m4.3") + 35
+    return drawing.rect(tech.MET4, box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+
+
+MIM_VIA_INSET = 200     # capm beyond its via3 cuts, above capm.4
+
+
+@dataclass(frozen=True)
+class PnpPlan:
+    """Rings of a vertical pnp round an emitter of side emitter nm, as distances from its centre."""
+
+    emitter: int
+
+    @property
+    def half(self):
+        return self.emitter // 2
+
+    @property
+    def base_inner(self):
+        return self.half + 345
+
+    @property
+    def base_outer(self):
+        return self.base_inner + 360
+
+    @property
+    def well(self):
+        return self.base_outer + tech.rule("difftap.10")
+
+    @property
+    def collector_inner(self):
+        return self.well + tech.rule("difftap.11")
+
+    @property
+    def collector_outer(self):
+        return self.collector_inner + 505
+
+    @property
+    def base_middle(self):
+        return snap((self.base_inner + self.base_outer) // 2)
+
+    @property
+    def collector_middle(self):
+        return snap((self.collector_inner + self.collector_outer) // 2)
+
+    @property
+    def pitch(self):
+        """Unit pitch where neighbours share their collector ring."""
+        return 2 * self.collector_outer
+
+
+def pnp_05v5(drawing, emitter, x=0, y=0, collector=True):
+    """A vertical pnp centred on x, y: a p+ emitter of side emitter nm in an n-well base with its n+ tap
+    ring, the pnp marker, and a p+ tap ring round it that ties the substrate, the collector.
+
+    Each ring carries licons along its centre line and li over them; the emitter carries licons, li, mcons
+    and met1. Returns the met1 box of the emitter."""
+    plan = PnpPlan(emitter)
+    half = plan.half
+    implant = tech.rule("nsd.5a") + 5
+
+    # emitter
+    drawing.rect(tech.DIFF, x - half, y - half, x + half, y + half)
+    drawing.around(tech.PSDM, x, y, half + implant, half + implant)
+    inset = tech.rule("licon.5c")
+    box = cut_grid(drawing, tech.LICON, tech.rule("licon.1"), tech.rule("licon.2"),
+                   x - half + inset, y - half + inset, x + half - inset, y + half - inset)
+    reach = tech.rule("li.5")
+    drawing.rect(tech.LI, box[0] - reach, box[1] - reach, box[2] + reach, box[3] + reach)
+    box = cut_grid(drawing, tech.MCON, tech.rule("ct.1"), tech.rule("ct.2"), box[0], box[1], box[2], box[3])
+    grow = tech.rule("m1.5")
+    emitter_met1 = drawing.rect(tech.MET1, box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+
+    # base ring in its well, and the marker over the well
+    _tap_ring(drawing, tech.NSDM, x, y, plan.base_inner, plan.base_outer, implant)
+    drawing.around(tech.NWELL, x, y, plan.well, plan.well)
+    marker = plan.well + tech.rule("difftap.11")
+    drawing.around(tech.PNPID, x, y, marker, marker)
+
+    # collector ring
+    if collector:
+        _tap_ring(drawing, tech.PSDM, x, y, plan.collector_inner, plan.collector_outer, implant,
+                  inner_implant=plan.well)
+    return emitter_met1
+
+
+def _tap_ring(drawing, implant, x, y, inner, outer, grow, inner_implant=None):
+    """A square tap ring between the half sizes inner and outer about x, y, with its implant, licons along
+    its centre line clear of the corners, and an li ring over them."""
+    inner_implant = inner - grow if inner_implant is None else inner_implant
+    for layer, low, high in ((tech.TAP, inner, outer), (implant, inner_implant, outer + grow)):
+        drawing.rect(layer, x - high, y - high, x + high, y - low)
+        drawing.rect(layer, x - high, y + low, x + high, y + high)
+        drawing.rect(layer, x - high, y - low, x - low, y + low)
+        drawing.rect(layer, x + low, y - low, x + high, y + low)
+    middle = snap((inner + outer) // 2)
+    size = tech.rule("licon.1")
+    pitch = size + tech.rule("licon.2") + tech.GRID_NM
+
+    # licons on the centre line, short of the corners, where neither the tap nor the li would reach far
+    # enough past them along one axis; those of the sides stop a pitch shorter still
+    reach = middle - size // 2 - tech.rule("li.5")
+    count = 2 * reach // pitch + 1
+    offsets = [snap(-(count - 1) * pitch // 2) + index * pitch for index in range(count)]
+    for offset in offsets:
+        drawing.square(tech.LICON, x + offset, y - middle, size)
+        drawing.square(tech.LICON, x + offset, y + middle, size)
+    for offset in offsets:
+        if abs(offset) <= reach - pitch:
+            drawing.square(tech.LICON, x - middle, y + offset, size)
+            drawing.square(tech.LICON, x + middle, y + offset, size)
+    half = size // 2
+    low, high = middle - half, middle + half
+    drawing.rect(tech.LI, x - high, y - high, x + high, y - low)
+    drawing.rect(tech.LI, x - high, y + low, x + high, y + high)
+    drawing.rect(tech.LI, x - high, y - low, x - low, y + low)
+    drawing.rect(tech.LI, x + low, y - low, x + high, y + low)
+    return middle

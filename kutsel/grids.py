@@ -16,10 +16,13 @@ LAYERS = {
     ("nwell", "drawing"): tech.NWELL,
     ("poly", "drawing"): tech.POLY,
     ("npc", "drawing"): tech.NPC,
+    ("urpm", "drawing"): tech.URPM,
+    ("psdm", "drawing"): tech.PSDM,
     ("li1", "drawing"): tech.LI,
     ("met1", "drawing"): tech.MET1,
     ("met2", "drawing"): tech.MET2,
     ("met3", "drawing"): tech.MET3,
+    ("met4", "drawing"): tech.MET4,
 }
 for _metal, _layer in tech.PINS.items():
     LAYERS[(_metal, "pin")] = _layer

@@ -1,5 +1,6 @@
 """Primitives built from the kit devices."""
 
+import math
 import re
 from dataclasses import dataclass, field
 
@@ -188,6 +189,8 @@ def _leaf(name, draw_cell):
 def _um_to_nm(name, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise PrimError(f"{name} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise PrimError(f"{name} must be a finite number in um, not {value!r}")
     nm = round(value * 1000)
     if abs(nm - value * 1000) > 1e-6 or nm % tech.GRID_NM:
         raise PrimError(f"{name} = {value} um is off the {tech.GRID_NM} nm grid")
@@ -877,3 +880,570 @@ def guard_ring(cell, kind="ptap", port=None, name=None):
     ties = dict(cell.ties)
     ties[kind] = net
     return Primitive(name, circuit, cell.parts + [cell.circuit], width, height, pins, ties, build)
+
+
+# common-centroid grids
+def centroid_grid(counts, exact):
+    """A grid of sum(counts) cells and the group of each cell, as rows of group indexes from the bottom.
+
+    Cells that mirror each other through the grid's centre go to one group, so every group's centroid lies
+    at the centre. That needs at most one group of odd count, and a centre cell for it. Where the counts do
+    not allow it, exact=True stops, and exact=False splits the innermost pairs between the odd groups."""
+    total = sum(counts)
+    shapes = sorted(((rows, total // rows) for rows in range(1, total + 1)
+                     if total % rows == 0 and rows <= total // rows),
+                    key=lambda shape: shape[1] - shape[0])
+    odd = [group for group, count in enumerate(counts) if count % 2]
+
+    def fits(shape):
+        centre = shape[0] % 2 and shape[1] % 2
+        return not odd or (len(odd) == 1 and centre)
+
+    fitting = [shape for shape in shapes if fits(shape)]
+    if not fitting and exact:
+        raise PrimError(f"no grid of {total} cells holds the centroids of {tuple(counts)} together: at most "
+                        "one count may be odd, and then the grid needs a centre cell")
+    rows, columns = (fitting or shapes)[0]
+
+    # cells paired through the centre, the innermost first
+    def key(cell):
+        row, column = cell
+        y, x = 2 * row - (rows - 1), 2 * column - (columns - 1)
+        return (x * x + y * y, -y, -x)
+
+    cells = sorted(((row, column) for row in range(rows) for column in range(columns)), key=key)
+    centre = None
+    pairs, seen = [], set()
+    for cell in cells:
+        image = (rows - 1 - cell[0], columns - 1 - cell[1])
+        if image == cell:
+            centre = cell
+        elif cell not in seen:
+            seen.update((cell, image))
+            pairs.append((cell, image))
+
+    grid = [[None] * columns for _ in range(rows)]
+    left = list(counts)
+    singles = list(odd)
+    if centre is not None:
+        group = singles.pop(0)
+        grid[centre[0]][centre[1]] = group
+        left[group] -= 1
+    while singles:
+        (first, second), pairs = pairs[0], pairs[1:]
+        for cell, group in ((first, singles.pop(0)), (second, singles.pop(0))):
+            grid[cell[0]][cell[1]] = group
+            left[group] -= 1
+
+    # the remaining pairs, each to the group furthest behind its share
+    wanted = [count // 2 for count in left]
+    given = [0] * len(counts)
+    for cell, image in pairs:
+        group = max(range(len(counts)),
+                    key=lambda index: ((wanted[index] - given[index]) / wanted[index] if wanted[index] else -1,
+                                       -index))
+        given[group] += 1
+        for row, column in (cell, image):
+            grid[row][column] = group
+    return grid
+
+
+def reading_grid(counts):
+    """The most nearly square grid of sum(counts) cells, filled group after group from the lower left."""
+    total = sum(counts)
+    rows = max(rows for rows in range(1, total + 1) if total % rows == 0 and rows <= total // rows)
+    order = [group for group, count in enumerate(counts) for _ in range(count)]
+    columns = total // rows
+    return [order[row * columns:(row + 1) * columns] for row in range(rows)]
+
+
+def _with_ring(grid):
+    """The grid inside a ring of dummy cells."""
+    columns = len(grid[0]) + 2
+    return [[DUMMY] * columns] + [[DUMMY] + list(row) + [DUMMY] for row in grid] + [[DUMMY] * columns]
+
+
+def _count(name, value, least=1):
+    if isinstance(value, bool) or not isinstance(value, int) or value < least:
+        raise PrimError(f"{name} must be a whole number of at least {least}, not {value!r}")
+    return value
+
+
+def _flag(name, value):
+    if not isinstance(value, bool):
+        raise PrimError(f"{name} must be True or False, not {value!r}")
+    return value
+
+
+class _Shapes:
+    """Rectangles of a laygo2 design, each named once."""
+
+    def __init__(self, design):
+        self.design = design
+        self.count = 0
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.count += 1
+        self.design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
+                                layer=[layer, "drawing"], name=f"shape{self.count}"))
+
+    def pin(self, metal, net, box, labels):
+        if labels:
+            self.count += 1
+            self.design.append(LaygoPin(xy=np.array([box[:2], box[2:]]), layer=[metal, "pin"], netname=net,
+                                        name=f"pin_{net}_{self.count}"))
+
+
+# MiM capacitor arrays
+#
+# Units stand in a grid on one met3 sheet, their common bottom plate. A unit's met4 top plate reaches by a
+# stub into the channel beside it, where one met4 wire of its group runs up past the sheet to that group's
+# met3 bus. A channel carries at most two wires, one for each neighbouring column.
+
+MIM_CHANNEL = 1800      # capm spacing between columns, for two met4 wires
+MIM_ROW_GAP = 1000      # capm spacing between rows
+MIM_WIRE = 400          # met4 wire width
+MIM_BUS = 500           # met3 bus height
+MIM_TAB = 1000          # sheet below the lowest units, for the bottom plate's pin
+MIM_STUB = 1000         # height of a stub into a channel
+
+
+def _check_capacitor(device, w, l):
+    limits = tech.CAPACITORS.get(device) if isinstance(device, str) else None
+    if limits is None:
+        raise PrimError(f"device: unknown capacitor {device!r}; accepted: {', '.join(sorted(tech.CAPACITORS))}")
+    sizes = []
+    for label, value in (("w", w), ("l", l)):
+        nm = _um_to_nm(label, value)
+        if not limits.min_w <= value <= limits.max_w:
+            raise PrimError(f"{label} = {value} um is outside {limits.min_w} to {limits.max_w} um for {device}")
+        sizes.append(nm)
+    return sizes
+
+
+def _group_names(prefix, groups):
+    if len(groups) == 1:
+        return [prefix]
+    return [f"{prefix}{chr(ord('A') + index)}" for index in range(len(groups))]
+
+
+def mim_array(device, units, centroid=True, groups=None, dummies=True, w=10.0, l=10.0, name=None):
+    """Equal MiM units of w by l um on one bottom plate, joined as one capacitor or as the groups given.
+
+    Ports TOP and BOT, or TOPA, TOPB, ... and BOT for groups. With centroid=True the units of every group
+    share one centroid where the counts allow it; dummies=True adds a ring of units whose plates are both
+    on BOT."""
+    w_nm, l_nm = _check_capacitor(device, w, l)
+    units = _count("units", units)
+    if groups is None:
+        groups = (units,)
+    if (not isinstance(groups, (tuple, list)) or not groups
+            or any(isinstance(count, bool) or not isinstance(count, int) or count < 1 for count in groups)):
+        raise PrimError(f"groups must be positive whole numbers that add up to units, not {groups!r}")
+    if sum(groups) != units:
+        raise PrimError(f"groups {tuple(groups)} add up to {sum(groups)}, not to units = {units}")
+    if len(groups) > 26:
+        raise PrimError(f"groups: at most 26 groups, not {len(groups)}")
+    _flag("centroid", centroid)
+    _flag("dummies", dummies)
+    name = _check_name(name or f"mim_{device}_{units}u_w{w_nm}_l{l_nm}" + ("_d" if dummies else ""))
+
+    grid = centroid_grid(groups, exact=False) if centroid else reading_grid(groups)
+    if dummies:
+        grid = _with_ring(grid)
+    tops = _group_names("TOP", groups)
+    sides = _mim_sides(grid, len(groups))
+
+    circuit = Circuit(name, tops + ["BOT"])
+    numbers = {}
+    for row in grid:
+        for group in row:
+            prefix = "DUM" if group == DUMMY else f"C{tops[group][3:]}"
+            numbers[prefix] = numbers.get(prefix, 0) + 1
+            top = "BOT" if group == DUMMY else tops[group]
+            circuit.capacitor(f"{prefix}{numbers[prefix]}", device, top, "BOT", w, l)
+
+    def build(origin, labels):
+        return _mim_layout(name, grid, sides, tops, w_nm, l_nm, origin, labels)
+
+    build, width, height, pins = _normalised(build)
+    return Primitive(name, circuit, [], width, height, pins, {"ptap": None, "ntap": None},
+                     lambda labels: build(labels)[:2])
+
+
+def _mim_sides(grid, count):
+    """The side, left or right, on which each group's units of each column reach their channel."""
+    sides = []
+    first = 1 if all(row[0] == DUMMY for row in grid) else 0
+    for column in range(len(grid[0])):
+        present = sorted({row[column] for row in grid if row[column] != DUMMY})
+        if len(present) > 2:
+            raise PrimError(f"groups: unit column {column - first + 1} holds units of {len(present)} groups, "
+                            "and a column reaches only two channels; accepted: groups that leave at most two "
+                            "groups in every column of the grid")
+        sides.append({group: ("left", "right")[index] for index, group in enumerate(present)})
+    return sides
+
+
+def _mim_layout(name, grid, sides, tops, w, l, origin, labels):
+    library = grids.Library()
+    design = Design(name=name, libname=grids.LIBRARY)
+    shapes = _Shapes(design)
+    ox, oy = origin
+    rows, columns = len(grid), len(grid[0])
+    pitch_x, pitch_y = w + MIM_CHANNEL, l + MIM_ROW_GAP
+
+    # units on their grid
+    unit = library.add(f"mim_unit_w{w}_l{l}", [[0, 0], [w, l]],
+                       _leaf(f"mim_unit_w{w}_l{l}", lambda drawing: draw.cap_mim_m3_1(drawing, w, l, plate=False)))
+    places = grids.placement(f"mim_{w}_{l}", pitch_x, pitch_y, ox % pitch_x, oy % pitch_y)
+    for row in range(rows):
+        for column in range(columns):
+            instance = unit.generate(name=f"u{row}_{column}")
+            design.place(instance, places, mn=[ox // pitch_x + column, oy // pitch_y + row])
+    probe = draw.Drawing("probe")
+    met4 = draw.cap_mim_m3_1(probe, w, l, plate=False)
+    inset_left, inset_right = met4.left, w - met4.right
+    inset_bottom, inset_top = met4.bottom, l - met4.top
+
+    def unit_x(column):
+        return ox + column * pitch_x
+
+    def unit_y(row):
+        return oy + row * pitch_y
+
+    # the bottom plate
+    grow = tech.rule("capm.3")
+    right, top = unit_x(columns - 1) + w, unit_y(rows - 1) + l
+    shapes.rect("met3", ox - grow, oy - grow - MIM_TAB, right + grow, top + grow)
+    bottom_pin = (ox - grow, oy - grow - MIM_TAB, right + grow, oy - grow)
+
+    # dummies: top plate down to the sheet in the gap above, or below in the top row
+    via = library.add("via3_mim", [[0, 0], [0, 0]], _leaf("via3_mim", _via3_cell))
+    half = MIM_WIRE // 2
+    for row in range(rows):
+        for column in range(columns):
+            if grid[row][column] != DUMMY:
+                continue
+            x = unit_x(column) + w // 2
+            if row < rows - 1:
+                y = unit_y(row) + l + MIM_ROW_GAP // 2
+                shapes.rect("met4", x - half, unit_y(row) + l - inset_top - MIM_WIRE, x + half, y + half)
+            else:
+                y = unit_y(row) - MIM_ROW_GAP // 2
+                shapes.rect("met4", x - half, y - half, x + half, unit_y(row) + inset_bottom + MIM_WIRE)
+            _place(design, via, f"dummy_via_{row}_{column}", x, y)
+
+    # stubs and channel wires
+    space = tech.rule("m4.5b")
+    wires = {}
+    for column in range(columns):
+        for row in range(rows):
+            group = grid[row][column]
+            if group == DUMMY:
+                continue
+            side = sides[column][group]
+            y = unit_y(row) + l // 2
+            if side == "left":
+                inner = unit_x(column) + inset_left
+                wire = inner - space - MIM_WIRE
+                shapes.rect("met4", wire, y - MIM_STUB // 2, inner + MIM_WIRE, y + MIM_STUB // 2)
+            else:
+                inner = unit_x(column) + w - inset_right
+                wire = inner + space
+                shapes.rect("met4", inner - MIM_WIRE, y - MIM_STUB // 2, wire + MIM_WIRE, y + MIM_STUB // 2)
+            low = wires.get((wire, group), y - MIM_STUB // 2)
+            wires[(wire, group)] = min(low, y - MIM_STUB // 2)
+
+    # buses above the sheet, clear of the capm by the spacing that Magic holds
+    bus_y = [top + tech.rule("capm.11") + index * (MIM_BUS + tech.rule("m3.2")) for index in range(len(tops))]
+    spans = {}
+    for (wire, group), low in sorted(wires.items()):
+        centre = wire + half
+        y = bus_y[group] + MIM_BUS // 2
+        shapes.rect("met4", wire, low, wire + MIM_WIRE, y + half)
+        _place(design, via, f"bus_via_{wire}_{group}", centre, y)
+        spans.setdefault(group, []).append(centre)
+    pins = [PinBox("BOT", "met3", bottom_pin)]
+    for group, net in enumerate(tops):
+        xs = spans[group]
+        box = (min(xs) - MIM_BUS // 2, bus_y[group], max(xs) + MIM_BUS // 2, bus_y[group] + MIM_BUS)
+        shapes.rect("met3", *box)
+        pins.append(PinBox(net, "met3", box))
+    for pin in pins:
+        shapes.pin(pin.metal, pin.net, pin.box, labels)
+    return design, library, pins
+
+
+def _via3_cell(drawing):
+    size = tech.rule("via3.1")
+    drawing.square(tech.VIA3, 0, 0, size)
+    landing = size // 2 + 100
+    drawing.around(tech.MET3, 0, 0, landing, landing)
+    drawing.around(tech.MET4, 0, 0, landing, landing)
+
+
+# resistor arrays
+#
+# Segments stand side by side, their heads joined on met1, with a substrate tap below them.
+
+CONNECTIONS = ("series", "parallel")
+RES_LENGTH = 10.0       # default segment length, um
+
+
+def _check_resistor(device, length):
+    limits = tech.RESISTORS.get(device) if isinstance(device, str) else None
+    if limits is None:
+        raise PrimError(f"device: unknown resistor {device!r}; accepted: {', '.join(sorted(tech.RESISTORS))}")
+    nm = _um_to_nm("length", length)
+    if length < limits.min_l:
+        raise PrimError(f"length = {length} um is under the {limits.min_l} um minimum of {device}")
+    return limits, nm
+
+
+def res_array(device, segments, length=None, connect="series", dummies=True, name=None):
+    """segments equal resistor segments of length um side by side, in series (a serpentine) or in
+    parallel; ports R0 and R1, the two ends, and B, the substrate below.
+
+    With dummies=True a shorted dummy segment stands at each end, tied to the end terminal beside it."""
+    length = RES_LENGTH if length is None else length
+    limits, length_nm = _check_resistor(device, length)
+    segments = _count("segments", segments)
+    if connect not in CONNECTIONS:
+        raise PrimError(f"connect: unknown connection {connect!r}; accepted: {', '.join(CONNECTIONS)}")
+    _flag("dummies", dummies)
+    name = _check_name(name or f"res_{device}_{segments}s_l{length_nm}_{connect}" + ("_d" if dummies else ""))
+
+    # each segment's nets at its lower and upper heads
+    ends = []
+    for index in range(segments):
+        if connect == "parallel":
+            ends.append(("R0", "R1"))
+            continue
+        below = "R0" if index == 0 else f"N{index}"
+        above = "R1" if index == segments - 1 else f"N{index + 1}"
+        ends.append((below, above) if index % 2 == 0 else (above, below))
+    columns = list(ends)
+    if dummies:
+        right = "R1" if connect == "series" else "R0"
+        columns = [("R0", "R0")] + columns + [(right, right)]
+
+    circuit = Circuit(name, ["R0", "R1", "B"])
+    count = 0
+    for index, (low, high) in enumerate(columns):
+        dummy = dummies and index in (0, len(columns) - 1)
+        if dummy:
+            count += 1
+            circuit.resistor(f"DUM{count}", device, low, high, "B", length)
+        else:
+            circuit.resistor(f"R{index + (0 if dummies else 1)}", device, low, high, "B", length)
+    width_nm = round(limits.w * 1000)
+
+    def build(origin, labels):
+        return _res_layout(name, columns, dummies, width_nm, length_nm, origin, labels)
+
+    build, width, height, pins = _normalised(build)
+    return Primitive(name, circuit, [], width, height, pins, {"ptap": "B", "ntap": None},
+                     lambda labels: build(labels)[:2])
+
+
+def _res_layout(name, columns, dummies, w, length, origin, labels):
+    library = grids.Library()
+    design = Design(name=name, libname=grids.LIBRARY)
+    shapes = _Shapes(design)
+    ox, oy = origin
+    pitch = w + tech.rule("poly.9")
+    head = tech.rule("rpm.head")
+
+    # segments on their grid, one implant sheet over them
+    segment = library.add(f"res_segment_w{w}_l{length}", [[0, 0], [w, length]],
+                          _leaf(f"res_segment_w{w}_l{length}",
+                                lambda drawing: draw.res_xhigh_po(drawing, w, length, implants=False)))
+    places = grids.placement(f"res_{w}", pitch, tech.GRID_NM, ox % pitch, 0)
+    for index in range(len(columns)):
+        design.place(segment.generate(name=f"s{index}"), places, mn=[ox // pitch + index, oy // tech.GRID_NM])
+    probe = draw.Drawing("probe")
+    lower, upper = draw.res_xhigh_po(probe, w, length, implants=False)
+    right = ox + (len(columns) - 1) * pitch + w
+    sheet = draw.Drawing("sheet")
+    draw.res_implants(sheet, ox, oy - head, right, oy + length + head)
+    tap_y = oy - head - tech.rule("poly.9") - RING_TAP // 2
+    for layer, box in sheet.shapes:
+        # the psdm reaches down over the tap's own, which would stand too close below it
+        bottom = tap_y if layer == tech.PSDM else box.bottom
+        shapes.rect({tech.URPM: "urpm", tech.PSDM: "psdm", tech.NPC: "npc"}[layer], box.left, bottom,
+                    box.right, box.top)
+
+    def heads(index):
+        x = ox + index * pitch
+        return [(x + box.left, oy + box.bottom, x + box.right, oy + box.top) for box in (lower, upper)]
+
+    # straps between neighbouring heads on one net, and a dummy's heads joined over its body
+    for index, nets in enumerate(columns):
+        for end in (0, 1):
+            if index + 1 < len(columns) and columns[index + 1][end] == nets[end]:
+                here, there = heads(index)[end], heads(index + 1)[end]
+                shapes.rect("met1", here[0], here[1], there[2], here[3])
+        if nets[0] == nets[1]:
+            low, high = heads(index)
+            shapes.rect("met1", low[0], low[1], low[2], high[3])
+
+    # the substrate tap below, clear of the heads by the resistor's spacing to diffusion
+    left_edge, right_edge = ox - tech.rule("rpm.3"), right + tech.rule("rpm.3")
+    strip = library.add(f"ptap_strip_{right_edge - left_edge}", [[0, 0], [right_edge - left_edge, 0]],
+                        _tap_drawer("ptap", right_edge - left_edge))
+    _place(design, strip, "body_tap", left_edge, tap_y)
+
+    # pins on the end heads and the tap
+    first = 1 if dummies else 0
+    last = len(columns) - (2 if dummies else 1)
+    r0 = heads(first)[0]
+    r1 = heads(last)[1 if columns[last][1] == "R1" else 0]
+    pins = [PinBox("R0", "met1", r0), PinBox("R1", "met1", r1),
+            PinBox("B", "met1", (left_edge, tap_y - RING_TAP // 2, right_edge, tap_y + RING_TAP // 2))]
+    for pin in pins:
+        shapes.pin(pin.metal, pin.net, pin.box, labels)
+    return design, library, pins
+
+
+# pnp arrays
+#
+# Units share their collector rings. Each unit's emitter and base go up on met1 to met2 tracks over the
+# collector ring above its row, and the tracks of a net meet in a met1 connector beside the array.
+
+PNP_TRACK_PITCH = 500
+
+
+def pnp_array(device, ratio=(1, 8), centroid=True, dummies=True, name=None):
+    """Two groups of vertical pnp units in ratio, with common collector and base; ports EA and EB, the
+    emitters of the two groups, B and C.
+
+    With centroid=True both groups' centroids lie at the centre of their grid (1 + 8 in a 3 by 3 grid with
+    the single unit at the centre); dummies=True adds a ring of units with the emitter tied to the base."""
+    limits = tech.BIPOLARS.get(device) if isinstance(device, str) else None
+    if limits is None:
+        raise PrimError(f"device: unknown bipolar {device!r}; accepted: {', '.join(sorted(tech.BIPOLARS))}")
+    if (not isinstance(ratio, (tuple, list)) or len(ratio) != 2
+            or any(isinstance(value, bool) or not isinstance(value, int) or value < 1 for value in ratio)):
+        raise PrimError(f"ratio must be two positive whole numbers, not {ratio!r}")
+    _flag("centroid", centroid)
+    _flag("dummies", dummies)
+    name = _check_name(name or f"pnp_{device}_{ratio[0]}x{ratio[1]}" + ("_d" if dummies else ""))
+    if centroid:
+        try:
+            grid = centroid_grid(ratio, exact=True)
+        except PrimError as error:
+            raise PrimError(f"ratio: {error}; accepted: for example (1, 8), (2, 7) or (4, 4)") from None
+    else:
+        grid = reading_grid(ratio)
+    if dummies:
+        grid = _with_ring(grid)
+
+    emitters = ["EA", "EB"]
+    circuit = Circuit(name, emitters + ["B", "C"])
+    numbers = {}
+    for row in grid:
+        for group in row:
+            prefix = "DUM" if group == DUMMY else f"Q{emitters[group][1]}"
+            numbers[prefix] = numbers.get(prefix, 0) + 1
+            emitter = "B" if group == DUMMY else emitters[group]
+            circuit.bipolar(f"{prefix}{numbers[prefix]}", device, "C", "B", emitter)
+    emitter_nm = round(limits.emitter * 1000)
+
+    def build(origin, labels):
+        return _pnp_layout(name, grid, emitters, emitter_nm, origin, labels)
+
+    build, width, height, pins = _normalised(build)
+    return Primitive(name, circuit, [], width, height, pins, {"ptap": "C", "ntap": None},
+                     lambda labels: build(labels)[:2])
+
+
+def _pnp_unit(emitter, dummy):
+    plan = draw.PnpPlan(emitter)
+
+    def cell(drawing):
+        draw.pnp_05v5(drawing, emitter)
+        mcon(drawing, -plan.base_middle, 0)
+        if dummy:
+            half = tech.rule("licon.1") // 2
+            drawing.rect(tech.LI, -plan.base_middle, -half, 0, half)
+    return _leaf(f"pnp_{emitter}" + ("_dummy" if dummy else ""), cell)
+
+
+def _pnp_layout(name, grid, emitters, emitter, origin, labels):
+    library = grids.Library()
+    design = Design(name=name, libname=grids.LIBRARY)
+    shapes = _Shapes(design)
+    wiring = _Wiring()
+    ox, oy = origin
+    plan = draw.PnpPlan(emitter)
+    pitch = plan.pitch
+    rows, columns = len(grid), len(grid[0])
+
+    # units, centred on their grid points
+    places = grids.placement(f"pnp_{emitter}", pitch, pitch, ox % pitch, oy % pitch)
+    for row in range(rows):
+        for column in range(columns):
+            dummy = grid[row][column] == DUMMY
+            unit = library.add(f"pnp_{emitter}" + ("_dummy" if dummy else ""), [[0, 0], [0, 0]],
+                               _pnp_unit(emitter, dummy))
+            design.place(unit.generate(name=f"q{row}_{column}"), places,
+                         mn=[ox // pitch + column, oy // pitch + row])
+
+    # tracks over the collector ring above each row: the base, then the emitters of the row
+    nets = {}
+    for row in range(rows):
+        present = ["B"] + [emitters[group] for group in (0, 1) if group in grid[row]]
+        middle = oy + row * pitch + pitch // 2
+        for index, net in enumerate(present):
+            y = middle + draw.snap((2 * index - (len(present) - 1)) * PNP_TRACK_PITCH // 2)
+            nets.setdefault(net, []).append(y)
+        for column in range(columns):
+            x, y = ox + column * pitch, oy + row * pitch
+            group = grid[row][column]
+            track = nets["B"][-1]
+            wiring.wire_v(x - plan.base_middle, y, track)
+            wiring.via(x - plan.base_middle, track)
+            if group != DUMMY:
+                track = nets[emitters[group]][-1]
+                wiring.wire_v(x, y, track)
+                wiring.via(x, track)
+
+    # connectors beside the array, and the tracks across to them
+    edge = plan.collector_outer + tech.rule("nsd.5a") + 5
+    left, right = ox - edge, ox + (columns - 1) * pitch + edge
+    sides = {"B": left - CONNECTOR_PITCH, "EA": left - 2 * CONNECTOR_PITCH, "EB": right + CONNECTOR_PITCH}
+    for net, values in nets.items():
+        x = sides[net]
+        wiring.wire_v(x, min(values), max(values))
+        for y in values:
+            wiring.via(x, y)
+    x_min, x_max = min(sides.values()), max(sides.values())
+    for net, values in nets.items():
+        for y in values:
+            wiring.wire_h(y, x_min, x_max, net)
+    _route(design, library, wiring)
+
+    # collector tie along the lowest collector ring
+    tie_y = oy - plan.collector_middle
+    tie = library.add(f"pnp_collector_tie_{right - left}", [[0, 0], [right - left, 0]],
+                      _leaf(f"pnp_collector_tie_{right - left}", lambda drawing: _collector_tie(drawing, right - left)))
+    _place(design, tie, "collector_tie", left, tie_y)
+
+    # pins on the first track of each net and on the collector tie
+    pins = []
+    for net in emitters + ["B"]:
+        y = min(nets[net])
+        pins.append(PinBox(net, "met2", (x_min, y - TRACK // 2, x_max, y + TRACK // 2)))
+    pins.append(PinBox("C", "met1", (left, tie_y - RING_TAP // 2, right, tie_y + RING_TAP // 2)))
+    for pin in pins:
+        shapes.pin(pin.metal, pin.net, pin.box, labels)
+    return design, library, pins
+
+
+def _collector_tie(drawing, length):
+    """li, mcons and met1 along a collector ring from x = 0 to length, centred on y = 0."""
+    half = tech.rule("licon.1") // 2
+    drawing.rect(tech.LI, 0, -half, length, half)
+    _contact_line(drawing, tech.MCON, tech.rule("ct.1"), tech.rule("ct.2"), 0, length, 0, "x")
+    drawing.rect(tech.MET1, 0, -RING_TAP // 2, length, RING_TAP // 2)

@@ -160,3 +160,96 @@ def test_bad_primitive_call_writes_nothing(tmp_path, arguments, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert sorted(path.name for path in tmp_path.rglob("*")) == before
+
+
+# capacitor, resistor and pnp arrays
+@pytest.mark.parametrize("arguments, name, generator", [
+    (["mim", "cap_mim_m3_1", "--units", "4", "--groups", "2,2", "--w", "3", "--l", "4"], "mim_2x2",
+     "kutsel mim cap_mim_m3_1 --units 4 --groups 2,2 --w 3 --l 4"),
+    (["mim", "cap_mim_m3_1", "--units", "3", "--no-centroid", "--no-dummies"], "mim_3",
+     "kutsel mim cap_mim_m3_1 --units 3 --w 10 --l 10 --no-centroid --no-dummies"),
+    (["res", "res_xhigh_po_0p69", "--segments", "3", "--length", "2", "--connect", "parallel"], "res_3p",
+     "kutsel res res_xhigh_po_0p69 --segments 3 --length 2 --connect parallel"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "2:7", "--no-centroid"], "pnp_2x7",
+     "kutsel pnp pnp_05v5_W0p68L0p68 --ratio 2:7 --no-centroid"),
+])
+def test_array_command_writes_gds_spice_png(tmp_path, arguments, name, generator):
+    print(" ".join(["kutsel", *arguments, "-o", f"build/{name}.gds"]))
+    result = kutsel(*arguments, "-o", f"build/{name}.gds", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    for suffix in ("gds", "spice", "png"):
+        assert (tmp_path / f"build/{name}.{suffix}").stat().st_size > 0
+        assert f"wrote build/{name}.{suffix}" in result.stdout
+    first = (tmp_path / f"build/{name}.spice").read_text().splitlines()[0]
+    assert first == f"* {name}, written by {generator} from the circuit model of kutsel"
+
+
+# the commands of the Makefile that draw the committed sign-off fixtures
+@pytest.mark.parametrize("name, arguments", [
+    ("mim_8", "mim cap_mim_m3_1 --units 8"),
+    ("mim_5p", "mim cap_mim_m3_1 --units 16 --w 12.35 --l 12.35 --no-dummies"),
+    ("res_6", "res res_xhigh_po_0p35 --segments 6"),
+    ("res_2meg", "res res_xhigh_po_0p35 --segments 16 --length 16.975"),
+    ("pnp_1x8", "pnp pnp_05v5_W0p68L0p68 --ratio 1:8"),
+])
+def test_committed_array_views_rebuilt(tmp_path, name, arguments):
+    print(f"kutsel {arguments} -o {name}.gds")
+    result = kutsel(*arguments.split(), "-o", f"{name}.gds", cwd=tmp_path)
+    assert result.returncode == 0, result.stderr
+    committed = (Path(__file__).resolve().parents[1] / "views" / f"{name}.spice").read_text()
+    assert committed.startswith(f"* {name}, written by kutsel {arguments.split()[0]} ")
+    assert (tmp_path / f"{name}.spice").read_text() == committed
+
+
+def test_res_two_runs_identical(tmp_path):
+    assert_two_runs_identical(tmp_path, "r", "res", "res_xhigh_po_2p85", "--segments", "2", "--length", "1.5")
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["mim", "nokit", "--units", "4"], "device: unknown capacitor 'nokit'; accepted: cap_mim_m3_1"),
+    (["res", "nokit", "--segments", "2"], "device: unknown resistor 'nokit'; accepted: res_xhigh_po_0p35, "),
+    (["pnp", "nokit"], "device: unknown bipolar 'nokit'; accepted: pnp_05v5_W0p68L0p68, pnp_05v5_W3p40L3p40"),
+    (["mim", "cap_mim_m3_1", "--units", "0"], "units must be a whole number of at least 1, not 0"),
+    (["mim", "cap_mim_m3_1", "--units", "four"], "--units must be a whole number of at least 1, not 'four'"),
+    (["mim", "cap_mim_m3_1"], "the following arguments are required: --units"),
+    (["mim", "cap_mim_m3_1", "--units", "4", "--w", "40"], "w = 40.0 um is outside 2.0 to 30.0 um for cap_mim_m3_1"),
+    (["mim", "cap_mim_m3_1", "--units", "4", "--l", "1.5"], "l = 1.5 um is outside 2.0 to 30.0 um"),
+    (["mim", "cap_mim_m3_1", "--units", "4", "--w", "wide"], "--w must be a number in um, not 'wide'"),
+    (["mim", "cap_mim_m3_1", "--units", "8", "--groups", "4,3"], "groups (4, 3) add up to 7, not to units = 8"),
+    (["mim", "cap_mim_m3_1", "--units", "8", "--groups", "4:4"], "--groups must be whole numbers as A,B,..."),
+    (["mim", "cap_mim_m3_1", "--units", "8", "--groups", "4,,4"], "--groups must be whole numbers"),
+    (["mim", "cap_mim_m3_1", "--units", "8", "--groups", ""], "--groups must be whole numbers"),
+    (["mim", "cap_mim_m3_1", "--units", "8", "--groups", "8,0"], "groups must be positive whole numbers"),
+    (["mim", "cap_mim_m3_1", "--units", "9", "--groups", "3,3,3"], "groups: unit column 1 holds units of 3 groups"),
+    (["res", "res_xhigh_po_0p35", "--segments", "0"], "segments must be a whole number of at least 1, not 0"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2.5"], "--segments must be a whole number of at least 1"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "--length", "0.5"],
+     "length = 0.5 um is under the 0.51 um minimum of res_xhigh_po_0p35"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "--length", "2.002"], "length = 2.002 um is off the 5 nm grid"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "--connect", "ladder"],
+     "connect: unknown connection 'ladder'; accepted: series, parallel"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "--length", "nan"], "length"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "--length", "inf"], "length"),
+    (["mim", "cap_mim_m3_1", "--units", "4", "--w", "nan"], "w"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "1:3"], "ratio: no grid of 4 cells holds the centroids of (1, 3)"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "1:1"], "accepted: for example (1, 8), (2, 7) or (4, 4)"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "0:8"], "ratio must be two positive whole numbers"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "1-8"], "--ratio must be two positive whole numbers as A:B"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "1:8:1"], "--ratio must be two positive whole numbers as A:B"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--ratio", "one:eight"], "--ratio must be two positive whole numbers"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "--centroid"], "unrecognized arguments: --centroid"),
+    (["pnp", "pnp_05v5_W0p68L0p68", "-o", "out/pnp-1.gds"], "must be named after the top cell"),
+    (["mim", "cap_mim_m3_1", "--units", "4", "-o", "out/1mim.gds"], "must be named after the top cell"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "-o", "out/res.x.gds"], "must be named after the top cell"),
+    (["res", "res_xhigh_po_0p35", "--segments", "2", "-o", "out/res.oas"], "must end in .gds"),
+])
+def test_array_bad_option_writes_nothing(tmp_path, arguments, message):
+    if "-o" not in arguments:
+        arguments = arguments + ["-o", "out/x.gds"]
+    print(" ".join(["kutsel", *arguments]))
+    before = sorted(path.name for path in tmp_path.rglob("*"))
+    result = kutsel(*arguments, cwd=tmp_path)
+    assert result.returncode == 2, result.stderr
+    assert message in result.stderr
+    assert "error: " in result.stderr and "Traceback" not in result.stderr
+    assert sorted(path.name for path in tmp_path.rglob("*")) == before

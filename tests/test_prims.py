@@ -1,6 +1,7 @@
-"""Primitive tests: pair, mirror and guard_ring."""
+"""Primitive tests: pair, mirror, guard_ring and the device arrays."""
 
 import hashlib
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -302,10 +303,10 @@ def test_committed_fixture_views_name_their_generator():
         assert f".subckt {name} " in text
 
 
-@pytest.mark.skipif(shutil.which("signoff") is None, reason="signoff is not installed")
 def test_rings_of_the_other_type_pass_drc_and_lvs(tmp_path):
     """The fixtures hold rings of the body's type; rings of the other type and a ring round a ring are
     signed off here in a scratch project."""
+    assert shutil.which("signoff") is not None, "signoff is not on PATH"
     cells = {
         "pair_n_ntap": prims.guard_ring(prims.pair("nfet_01v8", 0.84, 0.15, name="pair_n_core"), "ntap",
                                         name="pair_n_ntap"),
@@ -330,3 +331,334 @@ def test_rings_of_the_other_type_pass_drc_and_lvs(tmp_path):
     print(result.stdout)
     assert result.stdout.splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
     assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
+
+
+# common-centroid grids
+def group_centroids(grid):
+    cells = {}
+    for row, groups in enumerate(grid):
+        for column, group in enumerate(groups):
+            cells.setdefault(group, []).append((row, column))
+    return {group: (centroid([row for row, _ in places]), centroid([column for _, column in places]))
+            for group, places in cells.items()}
+
+
+def group_counts(grid):
+    counts = {}
+    for row in grid:
+        for group in row:
+            counts[group] = counts.get(group, 0) + 1
+    return counts
+
+
+def test_single_unit_of_1_to_8_sits_at_the_centre():
+    assert prims.centroid_grid((1, 8), exact=True) == [[1, 1, 1], [1, 0, 1], [1, 1, 1]]
+
+
+@pytest.mark.parametrize("counts", [(1, 8), (4, 4), (2, 7), (2, 2, 4), (8,), (3, 6), (1, 24)])
+def test_every_group_centroid_at_the_grid_centre(counts):
+    grid = prims.centroid_grid(counts, exact=True)
+    rows, columns = len(grid), len(grid[0])
+    print(f"centroid_grid{counts}: {rows} x {columns}")
+    assert all(len(row) == columns for row in grid)
+    assert rows * columns == sum(counts)
+    assert group_counts(grid) == dict(enumerate(counts))
+    for group, place in group_centroids(grid).items():
+        assert place == ((rows - 1) / 2, (columns - 1) / 2), group
+
+
+def test_1_to_7_has_no_exact_grid():
+    grid = prims.centroid_grid((1, 7), exact=False)
+    assert (len(grid), len(grid[0])) == (2, 4)
+    assert group_counts(grid) == {0: 1, 1: 7}
+    with pytest.raises(prims.PrimError, match=r"no grid of 8 cells holds the centroids of \(1, 7\) together"):
+        prims.centroid_grid((1, 7), exact=True)
+
+
+def test_reading_grid_fills_group_after_group_from_the_bottom():
+    assert prims.reading_grid((2, 7)) == [[0, 0, 1], [1, 1, 1], [1, 1, 1]]
+    assert prims.reading_grid((3, 3, 3)) == [[0, 0, 0], [1, 1, 1], [2, 2, 2]]
+    assert prims.reading_grid((4, 4)) == [[0, 0, 0, 0], [1, 1, 1, 1]]
+    assert prims.reading_grid((5,)) == [[0, 0, 0, 0, 0]]
+
+
+# MiM capacitor arrays
+def devices_named(circuit, prefix):
+    return [device for device in circuit.devices if device.name.rstrip("0123456789") == prefix]
+
+
+def test_mim_array_of_8_with_its_dummy_ring():
+    array = prims.mim_array("cap_mim_m3_1", 8)
+    circuit = array.circuit
+    assert circuit.ports == ["TOP", "BOT"]
+    assert len(circuit.devices) == 24
+    units, dummies = devices_named(circuit, "C"), devices_named(circuit, "DUM")
+    assert len(units) == 8 and len(dummies) == 16
+    assert {(device.top, device.bottom) for device in units} == {("TOP", "BOT")}
+    assert {(device.top, device.bottom) for device in dummies} == {("BOT", "BOT")}
+    assert array.ties == {"ptap": None, "ntap": None}
+    assert "XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 w=10 l=10" in array.netlist("test").splitlines()
+
+
+def test_mim_array_groups_have_a_top_port_each():
+    array = prims.mim_array("cap_mim_m3_1", 8, groups=(4, 4), w=4.5, l=3.0)
+    circuit = array.circuit
+    assert circuit.ports == ["TOPA", "TOPB", "BOT"]
+    for prefix, top in (("CA", "TOPA"), ("CB", "TOPB")):
+        group = devices_named(circuit, prefix)
+        assert len(group) == 4 and {(device.top, device.bottom) for device in group} == {(top, "BOT")}
+    assert len(devices_named(circuit, "DUM")) == 16
+    lines = array.netlist("test").splitlines()
+    assert "XCA1 TOPA BOT sky130_fd_pr__cap_mim_m3_1 w=4.5 l=3" in lines
+
+
+def test_mim_array_without_dummies():
+    circuit = prims.mim_array("cap_mim_m3_1", 8, groups=(1, 7), dummies=False, w=3.0, l=5.0).circuit
+    assert [device.name for device in circuit.devices if device.name.startswith("DUM")] == []
+    assert len(devices_named(circuit, "CA")) == 1 and len(devices_named(circuit, "CB")) == 7
+
+
+# resistor arrays
+def test_series_segments_chain_r0_to_r1():
+    array = prims.res_array("res_xhigh_po_0p35", 6)
+    circuit = array.circuit
+    assert circuit.ports == ["R0", "R1", "B"]
+    active = devices_named(circuit, "R")
+    assert [device.name for device in active] == [f"R{index}" for index in range(1, 7)]
+
+    # walk the serpentine from R0, one segment at a time
+    node = "R0"
+    for index, device in enumerate(active):
+        assert node in (device.a, device.b), device.name
+        node = device.b if device.a == node else device.a
+        if index < len(active) - 1:
+            assert node not in circuit.ports, device.name
+    assert node == "R1"
+
+    dummies = devices_named(circuit, "DUM")
+    assert [(device.a, device.b) for device in dummies] == [("R0", "R0"), ("R1", "R1")]
+    assert {device.body for device in circuit.devices} == {"B"}
+    assert array.ties == {"ptap": "B", "ntap": None}
+
+
+def test_parallel_segments_all_span_r0_to_r1():
+    circuit = prims.res_array("res_xhigh_po_1p41", 3, length=2.5, connect="parallel").circuit
+    assert {(device.a, device.b) for device in devices_named(circuit, "R")} == {("R0", "R1")}
+    assert len(devices_named(circuit, "R")) == 3
+    assert [(device.a, device.b) for device in devices_named(circuit, "DUM")] == [("R0", "R0"), ("R0", "R0")]
+
+
+def test_resistor_array_without_dummies():
+    circuit = prims.res_array("res_xhigh_po_0p35", 4, dummies=False).circuit
+    assert [device.name for device in circuit.devices] == ["R1", "R2", "R3", "R4"]
+
+
+@pytest.mark.parametrize("device, width", [("res_xhigh_po_0p35", "0.35"), ("res_xhigh_po_1p41", "1.41"),
+                                           ("res_xhigh_po_5p73", "5.73")])
+def test_resistor_lines_carry_the_model_width_and_length(device, width):
+    netlist = prims.res_array(device, 2, length=16.975, dummies=False).netlist("test")
+    assert f"XR1 R0 N1 B sky130_fd_pr__{device} w={width} l=16.975" in netlist.splitlines()
+
+
+# pnp arrays
+def test_pnp_1_to_8_with_dummies():
+    array = prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(1, 8))
+    circuit = array.circuit
+    assert circuit.ports == ["EA", "EB", "B", "C"]
+    for prefix, count, emitter in (("QA", 1, "EA"), ("QB", 8, "EB"), ("DUM", 16, "B")):
+        group = devices_named(circuit, prefix)
+        assert len(group) == count, prefix
+        assert {(device.collector, device.base, device.emitter) for device in group} == {("C", "B", emitter)}
+    assert array.ties == {"ptap": "C", "ntap": None}
+
+    # a pnp line carries the model and no size
+    lines = array.netlist("test").splitlines()
+    assert "XQA1 C B EA sky130_fd_pr__pnp_05v5_W0p68L0p68" in lines
+    assert not any(" w=" in line or " l=" in line for line in lines)
+
+
+def test_pnp_without_centroid_or_dummies():
+    circuit = prims.pnp_array("pnp_05v5_W3p40L3p40", ratio=(2, 7), centroid=False, dummies=False).circuit
+    assert len(devices_named(circuit, "QA")) == 2 and len(devices_named(circuit, "QB")) == 7
+    assert not devices_named(circuit, "DUM")
+
+
+# drawings of the arrays
+def boxes(region):
+    return sorted((polygon.bbox().width(), polygon.bbox().height()) for polygon in region.each())
+
+
+@pytest.mark.parametrize("device, width", [("res_xhigh_po_0p35", 350), ("res_xhigh_po_0p69", 690),
+                                           ("res_xhigh_po_1p41", 1410), ("res_xhigh_po_2p85", 2850),
+                                           ("res_xhigh_po_5p73", 5730)])
+def test_resistor_body_is_the_device_width_and_segment_length(device, width):
+    drawing = prims.res_array(device, 3, length=2.5).layout()
+    assert boxes(layer_region(drawing, tech.POLYRES)) == [(width, 2500)] * 5
+    assert {size[0] for size in boxes(layer_region(drawing, tech.POLY))} == {width}
+    assert layer_region(drawing, tech.POLY).count() == 5
+
+
+@pytest.mark.parametrize("dummies, count", [(True, 24), (False, 8)])
+def test_capm_of_every_unit_is_w_by_l(dummies, count):
+    drawing = prims.mim_array("cap_mim_m3_1", 8, groups=(4, 4), dummies=dummies, w=4.5, l=3.0).layout()
+    assert boxes(layer_region(drawing, tech.CAPM)) == [(4500, 3000)] * count
+
+
+@pytest.mark.parametrize("device, area", [("pnp_05v5_W0p68L0p68", 0.4624), ("pnp_05v5_W3p40L3p40", 11.56)])
+def test_pnp_emitters_and_markers(device, area):
+    drawing = prims.pnp_array(device, ratio=(1, 8)).layout()
+    emitters = layer_region(drawing, tech.DIFF)
+    assert emitters.count() == 25
+    assert {polygon.area() for polygon in emitters.each()} == {round(area / tech.DBU_UM ** 2)}
+    wells, markers = layer_region(drawing, tech.NWELL), layer_region(drawing, tech.PNPID)
+    assert wells.count() == 25 and markers.count() == 25
+    assert (wells - markers).is_empty()
+    for polygon in emitters.each():
+        assert not wells.interacting(db.Region(polygon)).is_empty()
+
+
+METALS = {"met1": tech.MET1, "met2": tech.MET2, "met3": tech.MET3, "met4": tech.MET4}
+
+
+def pin_labels(drawing):
+    found = {}
+    for metal, layer in tech.LABELS.items():
+        index = drawing.layout.layer(layer.number, layer.datatype)
+        for shape in drawing.cell.shapes(index).each():
+            if shape.is_text():
+                found.setdefault(shape.text_string, []).append((metal, shape.text_pos.x, shape.text_pos.y))
+    return found
+
+
+ARRAYS = {
+    "mim": lambda: prims.mim_array("cap_mim_m3_1", 8),
+    "mim_groups": lambda: prims.mim_array("cap_mim_m3_1", 8, groups=(2, 2, 4), w=4.0, l=4.0),
+    "res_series": lambda: prims.res_array("res_xhigh_po_0p35", 5, dummies=False),
+    "res_parallel": lambda: prims.res_array("res_xhigh_po_1p41", 3, connect="parallel"),
+    "pnp": lambda: prims.pnp_array("pnp_05v5_W0p68L0p68"),
+    "pnp_large": lambda: prims.pnp_array("pnp_05v5_W3p40L3p40", ratio=(4, 4), dummies=False),
+}
+
+
+@pytest.mark.parametrize("kind", sorted(ARRAYS))
+def test_array_pins_on_metal_at_its_ports(kind):
+    array = ARRAYS[kind]()
+    drawing = array.layout()
+    labels = pin_labels(drawing)
+    assert sorted(pin.net for pin in array.pins) == sorted(array.circuit.ports)
+    for pin in array.pins:
+        box = db.Region(db.Box(*pin.box))
+        shape = layer_region(drawing, tech.PINS[pin.metal], recursive=False)
+        assert (box - shape).is_empty(), pin.net
+        assert (box - layer_region(drawing, METALS[pin.metal])).is_empty(), pin.net
+        centre = db.Box(*pin.box).center()
+        assert labels[pin.net] == [(pin.metal, centre.x, centre.y)], pin.net
+    assert drawing.bbox() == db.Box(0, 0, array.width, array.height)
+
+
+@pytest.mark.parametrize("kind", sorted(ARRAYS))
+def test_array_written_twice_is_identical(tmp_path, kind):
+    first, second = ARRAYS[kind](), ARRAYS[kind]()
+    written = [cell.write(tmp_path / folder / f"{cell.name}.gds") for cell, folder in ((first, "a"), (second, "b"))]
+    assert [path.suffix for path in written[0]] == [".gds", ".spice", ".png"]
+    assert written[0][0].read_bytes() == written[1][0].read_bytes()
+    assert written[0][1].read_text() == written[1][1].read_text()
+
+
+# bad calls of the arrays
+@pytest.mark.parametrize("call, message", [
+    (lambda: prims.mim_array("nokit", 8), "device: unknown capacitor 'nokit'; accepted: cap_mim_m3_1"),
+    (lambda: prims.res_array("nokit", 4),
+     "device: unknown resistor 'nokit'; accepted: res_xhigh_po_0p35, res_xhigh_po_0p69, res_xhigh_po_1p41, "
+     "res_xhigh_po_2p85, res_xhigh_po_5p73"),
+    (lambda: prims.pnp_array("nokit"),
+     "device: unknown bipolar 'nokit'; accepted: pnp_05v5_W0p68L0p68, pnp_05v5_W3p40L3p40"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 0), "units must be a whole number of at least 1, not 0"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4.0), "units must be a whole number of at least 1, not 4.0"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 0), "segments must be a whole number of at least 1, not 0"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", True), "segments must be a whole number of at least 1"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, length=0.5),
+     "length = 0.5 um is under the 0.51 um minimum of res_xhigh_po_0p35"),
+    (lambda: prims.res_array("res_xhigh_po_2p85", 2, length=2.002), "length = 2.002 um is off the 5 nm grid"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, length="long"), "length must be a number in um"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, w=1.5), "w = 1.5 um is outside 2.0 to 30.0 um for cap_mim_m3_1"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, w=31), "w = 31 um is outside 2.0 to 30.0 um"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, l=30.5), "l = 30.5 um is outside 2.0 to 30.0 um"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, w=10.002), "w = 10.002 um is off the 5 nm grid"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 8, groups=(4, 3)), "groups (4, 3) add up to 7, not to units = 8"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 8, groups=(8, 0)), "groups must be positive whole numbers"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 8, groups="4,4"), "groups must be positive whole numbers"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 9, groups=(3, 3, 3)), "groups: unit column 1 holds units of 3 groups"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, connect="ladder"),
+     "connect: unknown connection 'ladder'; accepted: series, parallel"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(1, 3)),
+     "ratio: no grid of 4 cells holds the centroids of (1, 3) together"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(1, 1)),
+     "ratio: no grid of 2 cells holds the centroids of (1, 1) together"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(1, 3)), "accepted: for example (1, 8), (2, 7) or (4, 4)"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(0, 8)), "ratio must be two positive whole numbers"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, dummies="yes"), "dummies must be True or False, not 'yes'"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, dummies=1), "dummies must be True or False, not 1"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", dummies=None), "dummies must be True or False, not None"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, centroid="no"), "centroid must be True or False, not 'no'"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", centroid=0), "centroid must be True or False, not 0"),
+    (lambda: prims.pnp_array("pnp_05v5_W0p68L0p68", name="pnp-1"), "name must be letters"),
+])
+def test_bad_array_call_names_the_argument(call, message):
+    with pytest.raises(prims.PrimError, match=re.escape(message)):
+        call()
+
+
+def test_three_groups_in_a_column_without_centroid():
+    # the reading order puts three groups in each column, so centroid=False is no way out here
+    with pytest.raises(prims.PrimError, match="holds units of 3 groups") as refusal:
+        prims.mim_array("cap_mim_m3_1", 9, groups=(3, 3, 3), centroid=False)
+    assert "centroid=False" not in str(refusal.value)
+
+
+@pytest.mark.parametrize("call, argument", [
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, length=float("nan")), "length"),
+    (lambda: prims.res_array("res_xhigh_po_0p35", 2, length=float("inf")), "length"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, w=float("nan")), "w"),
+    (lambda: prims.mim_array("cap_mim_m3_1", 4, l=float("inf")), "l"),
+])
+def test_size_that_is_not_finite_is_refused(call, argument):
+    with pytest.raises(prims.PrimError, match=rf"^{argument}\b"):
+        call()
+
+
+# sign-off of the array variants that the fixtures leave out
+def test_array_variants_pass_drc_and_lvs(tmp_path):
+    assert shutil.which("signoff") is not None, "signoff is not on PATH"
+    cells = {
+        "res_0p69": prims.res_array("res_xhigh_po_0p69", 2, length=2.0, name="res_0p69"),
+        "res_1p41": prims.res_array("res_xhigh_po_1p41", 3, length=2.0, name="res_1p41"),
+        "res_2p85": prims.res_array("res_xhigh_po_2p85", 2, length=2.5, name="res_2p85"),
+        "res_5p73": prims.res_array("res_xhigh_po_5p73", 2, length=3.0, name="res_5p73"),
+        "res_parallel": prims.res_array("res_xhigh_po_0p35", 3, length=2.0, connect="parallel",
+                                        name="res_parallel"),
+        "res_bare": prims.res_array("res_xhigh_po_0p35", 3, length=2.0, dummies=False, name="res_bare"),
+        "mim_4x4": prims.mim_array("cap_mim_m3_1", 8, groups=(4, 4), w=4.0, l=4.0, name="mim_4x4"),
+        "mim_1x7": prims.mim_array("cap_mim_m3_1", 8, groups=(1, 7), dummies=False, w=3.0, l=5.0,
+                                   name="mim_1x7"),
+        "pnp_large_4x4": prims.pnp_array("pnp_05v5_W3p40L3p40", ratio=(4, 4), dummies=False,
+                                         name="pnp_large_4x4"),
+        "pnp_2x7_rows": prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(2, 7), centroid=False,
+                                        name="pnp_2x7_rows"),
+    }
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/puf.limits.toml", tmp_path / "signoff/puf.limits.toml")
+    lines = ['include = "signoff/puf.limits.toml"', 'name = "arrays"', "[library]",
+             f"cells = [{', '.join(repr(name) for name in cells)}]".replace("'", '"'),
+             'layout = "build/{cell}.gds"', 'schematic = "build/{cell}.spice"']
+    for name, cell in cells.items():
+        cell.write(tmp_path / "build" / f"{name}.gds", "test_prims")
+        lines += ["[[cell]]", f'name = "{name}"', f'ports = "{" ".join(cell.circuit.ports)}"']
+    (tmp_path / "signoff/arrays.toml").write_text("\n".join(lines) + "\n")
+    print(f"signoff run signoff/arrays.toml --only drc,lvs in a scratch project, {len(cells)} cells")
+    result = subprocess.run(["signoff", "run", "signoff/arrays.toml", "--only", "drc,lvs"], cwd=tmp_path,
+                            capture_output=True, text=True, timeout=600)
+    print(result.stdout)
+    assert result.stdout.splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
+    assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
+    assert f"{len(cells)} of {len(cells)} items passed" in result.stdout

@@ -1,6 +1,6 @@
 # kutsel
 
-kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8`, the fingerprint bench, the fingerprint study across many chips (`make fingerprint`) and the primitives `pair`, `mirror` and `guard_ring` are built so far.
+kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8`, the fingerprint bench, the fingerprint study across many chips (`make fingerprint`) and the primitives `pair`, `mirror`, `mim_array`, `res_array`, `pnp_array` and `guard_ring` are built so far.
 
 ## Getting started
 
@@ -50,7 +50,7 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.circuit` | circuit model (ports, kit devices with sizes, instances) and SPICE writer |
 | `kutsel.draw` | klayout.db shapes in nm, contacts and vias with their landing pads, `mosfet` (an `nfet_01v8` or `pfet_01v8` with fingers, implant and well) and `tap` (a ptap or ntap with its contacts, implant and well) |
 | `kutsel.grids` | the laygo2 set-up for SKY130: placement grids, met1/met2 and met2/met3 routing grids with their via templates, `Library`, which wraps the project's own drawings as laygo2 templates, and `to_layout`, which translates a laygo2 design into a klayout.db cell |
-| `kutsel.prims` | `tap_row`, a row of n-well and substrate ties with VDDA and VSS rails that abuts a row of bitcells; `pair`, `mirror` and `guard_ring`, the matched devices and rings of the analog blocks |
+| `kutsel.prims` | `tap_row`, a row of n-well and substrate ties with VDDA and VSS rails that abuts a row of bitcells; `pair`, `mirror`, `mim_array`, `res_array`, `pnp_array` and `guard_ring`, the matched devices, passive and bipolar arrays and rings of the analog blocks |
 | `kutsel.cells` | the bitcell `puf6t` and its dummy `puf6t_dummy` |
 | `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
 | `kutsel.export` | GDS (without timestamps), SPICE and PNG preview of a drawn cell, all three or none |
@@ -113,6 +113,9 @@ The 8x8 array is 27.7 um by 39.8 um (1102.5 um2, from `signoff run signoff/puf.t
 kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated -o build/pair_n.gds
 kutsel pair pfet_01v8 --w 0.84 --l 0.15 --fingers 4 --style common_centroid --ring ntap -o build/pair_p_cc_ntap.gds
 kutsel mirror nfet_01v8 --w 0.84 --l 0.5 --ratio 1:4 --ring ptap -o build/mirror_n_1x4_ptap.gds
+kutsel mim cap_mim_m3_1 --units 8 -o build/mim_8.gds
+kutsel res res_xhigh_po_0p35 --segments 6 -o build/res_6.gds
+kutsel pnp pnp_05v5_W0p68L0p68 --ratio 1:8 -o build/pnp_1x8.gds
 ```
 
 From Python:
@@ -123,17 +126,19 @@ from kutsel import prims
 p = prims.pair("nfet_01v8", w=0.84, l=0.15, style="interdigitated", dummies=True)
 g = prims.guard_ring(p, kind="ptap")
 g.write(f"build/{g.name}.gds")
+c = prims.mim_array("cap_mim_m3_1", units=8, centroid=True)
+r = prims.res_array("res_xhigh_po_0p35", segments=6)
 ```
 
-`prims.pair` draws two matched devices A and B with joined sources (ports DA, DB, GA, GB, S, B), interdigitated in one row (ABBA repeated) or in two crossed rows with a common centroid. `prims.mirror` draws a diode-connected reference and an output of `ratio` units with their centroids together (ports REF, OUT, S, B). Both hold their own body tap and put a dummy finger at each end unless told not to. `prims.guard_ring` encloses any primitive or block in a closed ptap or ntap ring, contacted all round on li1 and met1. A ring of the body's type ties the body and takes its net, and a ring of the other type adds a port of its own. Every call returns one object that holds the circuit and the layout, writes `NAME.gds`, `NAME.spice` and `NAME.png` (`write`), and gives a laygo2 template for a larger design (`template`). A bad argument stops the call with a message that names it and the accepted values, and nothing is written.
+`prims.pair` draws two matched devices A and B with joined sources (ports DA, DB, GA, GB, S, B), interdigitated in one row (ABBA repeated) or in two crossed rows with a common centroid. `prims.mirror` draws a diode-connected reference and an output of `ratio` units with their centroids together (ports REF, OUT, S, B). Both hold their own body tap and put a dummy finger at each end unless told not to. `prims.guard_ring` encloses any primitive or block in a closed ptap or ntap ring, contacted all round on li1 and met1. A ring of the body's type ties the body and takes its net, and a ring of the other type adds a port of its own. Every call returns one object that holds the circuit and the layout, writes `NAME.gds`, `NAME.spice` and `NAME.png` (`write`), and gives a laygo2 template for a larger design (`template`). `prims.mim_array` places equal `cap_mim_m3_1` units on one met3 bottom plate and joins them as one capacitor or as groups with a common centroid (ports TOP or TOPA, TOPB, ..., and BOT), inside a ring of dummy units. `prims.res_array` places equal `res_xhigh_po` segments side by side in series or in parallel, with a shorted dummy at each end and a substrate tap (ports R0, R1, B). `prims.pnp_array` places two groups of `pnp_05v5` units (1 + 8 by default) with their centroids at the grid's centre, inside a ring of dummies (ports EA, EB, B, C). A bad argument stops the call with a message that names it and the accepted values, and nothing is written.
 
 Each finger is a laygo2 instance of the project's own one-finger drawing, placed on a grid of the finger pitch, and the met1 and met2 wiring is drawn on a laygo2 routing grid. The layout, the arguments, the ports and a preview of each fixture are in `doc/prims.rst`.
 
-`make` builds four sign-off fixtures: `pair_n` (the pair above), `pair_n_ptap` (the same inside a ptap ring), `pair_p_cc_ntap` and `mirror_n_1x4_ptap`. Each is signed off with DRC, LVS and extraction, and its SPICE is committed under `views/`. `make prims-pictures` copies their previews into `doc/`.
+`make` builds nine sign-off fixtures: `pair_n` (the pair above), `pair_n_ptap` (the same inside a ptap ring), `pair_p_cc_ntap`, `mirror_n_1x4_ptap`, `mim_8`, `res_6` and `pnp_1x8` (the calls above), and `mim_5p` and `res_2meg`, the 5 pF capacitor and 2 Mohm resistor that the ramp gate plans. Each is signed off with DRC, LVS and extraction, and its SPICE is committed under `views/`. `make prims-pictures` copies their previews into `doc/`.
 
 ## Sign-off and checks
 
-`signoff/puf.toml` includes `signoff/puf.limits.toml`, an unchanged copy of the locked specification, and lists the cells, benches and committed views. `views/puf6t.spice` is written by `kutsel cell puf6t`, `views/puf8x8.spice` by `kutsel array puf6t --rows 8 --cols 8`, and each fixture's view under `views/` by the `kutsel pair` or `kutsel mirror` command that its first line names. Each must equal the one just built.
+`signoff/puf.toml` includes `signoff/puf.limits.toml`, an unchanged copy of the locked specification, and lists the cells, benches and committed views. `views/puf6t.spice` is written by `kutsel cell puf6t`, `views/puf8x8.spice` by `kutsel array puf6t --rows 8 --cols 8`, and each fixture's view under `views/` by the `kutsel pair`, `mirror`, `mim`, `res` or `pnp` command that its first line names. Each must equal the one just built.
 
 | Bench or check | File | What it measures |
 |---|---|---|
@@ -144,6 +149,7 @@ Each finger is a laygo2 instance of the project's own one-finger drawing, placed
 | fingerprint | `benches/fingerprint.py` | `hw_pct`, `hd_inter_pct` and `hd_intra_pct` of two extracted `puf8x8` chips, each powered up twice |
 | second fingerprint method | `checks/fingerprint_states.py` | the same three figures recomputed in Python from the exported power-up states of every fingerprint run, which must equal what the bench printed |
 | matching | `checks/matching.py` | finger count, W and L, gate centroids in x and y from the GDS, and the drain and source areas and perimeters from the extracted netlist of the primitives' fixtures, against its own table of each fixture's pattern |
+| passive values | `checks/passives.py` | the resistance of `res_6` and `res_2meg`, the capacitance of `mim_8` and `mim_5p` and the difference of VEB of `pnp_1x8` from their extracted netlists, against a hand calculation from the kit's model and its own table of each fixture (count, w and l of every unit), and against one ngspice run of all five, failing beyond 2 % (5 % for the pnp) |
 | noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
