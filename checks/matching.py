@@ -14,7 +14,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import tech  # noqa: E402
+from kutsel import spice, tech  # noqa: E402
 
 CENTROID_LIMIT_NM = tech.GRID_NM
 # Drawn sizes lie on the grid, so two widths that differ at all differ by at
@@ -137,63 +137,26 @@ def parse_number(path, number, device, text):
 
 
 def read_netlist(path, cell_name):
-    if not path.is_file():
-        raise InputError(f"{path}: no such netlist")
-    text = path.read_text()
+    try:
+        _, elements = spice.subcircuit(path, cell_name)
+    except spice.NetlistError as error:
+        raise InputError(str(error)) from None
 
-    # Join continuation lines
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        else:
-            lines.append((number, line))
-
-    # Read every line, so that nothing unread can pass
-    subcircuits = {}
-    current = None
-    for number, line in lines:
-        fields = line.split()
-        if not fields or line.startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(fields) < 2:
-                raise InputError(f"{path}:{number}: cannot read {line!r}")
-            current = {"name": fields[1], "ports": [port.upper() for port in fields[2:]], "devices": []}
-            if fields[1].lower() in subcircuits:
-                raise InputError(f"{path}:{number}: subcircuit {fields[1]} is defined twice")
-            subcircuits[fields[1].lower()] = current
-        elif keyword == ".ends":
-            if current is None:
-                raise InputError(f"{path}:{number}: .ends without .subckt")
-            current = None
-        elif keyword == ".end" and current is None:
-            break
-        elif current is None:
-            raise InputError(f"{path}:{number}: cannot read {line!r} outside a subcircuit")
-        elif keyword.startswith("x"):
-            current["devices"].append(read_device(path, number, fields))
-        elif keyword[0] in "cr":
-            if len(fields) != 4:
-                raise InputError(f"{path}:{number}: {fields[0]} has {len(fields)} fields, needs 4")
-            if VALUE.fullmatch(fields[3]) is None:
-                raise InputError(f"{path}:{number}: {fields[0]}: cannot read {fields[3]!r}")
-        else:
-            raise InputError(f"{path}:{number}: cannot read {line!r}")
-    if current is not None:
-        raise InputError(f"{path}: subcircuit {current['name']} has no .ends")
-    if cell_name.lower() not in subcircuits:
-        raise InputError(f"{path}: no subcircuit {cell_name}")
-    subcircuit = subcircuits[cell_name.lower()]
+    devices = []
+    for number, fields in elements:
+        if fields[0][0] in "xX":
+            devices.append(read_device(path, number, fields))
+        elif len(fields) != 4:
+            raise InputError(f"{path}:{number}: {fields[0]} has {len(fields)} fields, needs 4")
+        elif VALUE.fullmatch(fields[3]) is None:
+            raise InputError(f"{path}:{number}: {fields[0]}: cannot read {fields[3]!r}")
 
     seen = set()
-    for device in subcircuit["devices"]:
+    for device in devices:
         if device.name.lower() in seen:
             raise InputError(f"{path}: device {device.name} appears twice")
         seen.add(device.name.lower())
-    return subcircuit["devices"]
+    return devices
 
 
 def read_device(path, number, fields):

@@ -261,55 +261,20 @@ def read_element(path, number, fields):
 
 
 def read_netlist(path, cell_name):
-    if not path.is_file():
-        raise InputError(f"{path}: no such netlist")
-    text = path.read_text()
+    try:
+        ports, elements = spice.subcircuit(path, cell_name)
+    except spice.NetlistError as error:
+        raise InputError(str(error)) from None
 
-    # Join continuation lines
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+    netlist = Netlist(ports, [], [], [])
+    for number, fields in elements:
+        kind = fields[0][0].lower()
+        if kind == "x":
+            netlist.devices.append(read_device(path, number, fields))
+        elif kind == "c":
+            netlist.capacitors.append(read_element(path, number, fields))
         else:
-            lines.append((number, line))
-
-    # Read every line, so that nothing unread can pass
-    subcircuits = {}
-    current = None
-    for number, line in lines:
-        fields = line.split()
-        if not fields or line.startswith("*"):
-            continue
-        keyword = fields[0].lower()
-        if keyword == ".subckt":
-            if current is not None or len(fields) < 2:
-                raise InputError(f"{path}:{number}: cannot read {line!r}")
-            if fields[1].lower() in subcircuits:
-                raise InputError(f"{path}:{number}: subcircuit {fields[1]} is defined twice")
-            current = Netlist(tuple(port.upper() for port in fields[2:]), [], [], [])
-            subcircuits[fields[1].lower()] = current
-        elif keyword == ".ends":
-            if current is None:
-                raise InputError(f"{path}:{number}: .ends without .subckt")
-            current = None
-        elif keyword == ".end" and current is None:
-            break
-        elif current is None:
-            raise InputError(f"{path}:{number}: cannot read {line!r} outside a subcircuit")
-        elif keyword.startswith("x"):
-            current.devices.append(read_device(path, number, fields))
-        elif keyword.startswith("c"):
-            current.capacitors.append(read_element(path, number, fields))
-        elif keyword.startswith("r"):
-            current.resistors.append(read_element(path, number, fields))
-        else:
-            raise InputError(f"{path}:{number}: cannot read {line!r}")
-    if current is not None:
-        raise InputError(f"{path}: a subcircuit has no .ends")
-    if cell_name.lower() not in subcircuits:
-        raise InputError(f"{path}: no subcircuit {cell_name}")
-    netlist = subcircuits[cell_name.lower()]
+            netlist.resistors.append(read_element(path, number, fields))
 
     seen = set()
     for item in netlist.devices + netlist.capacitors + netlist.resistors:

@@ -963,6 +963,17 @@ def _with_ring(grid):
     return [[DUMMY] * columns] + [[DUMMY] + list(row) + [DUMMY] for row in grid] + [[DUMMY] * columns]
 
 
+def _grid_devices(grid, prefix):
+    """The device name and group of every cell of a grid, row by row from the bottom: DUM1, DUM2, ... for
+    the dummies, and prefix(group) with a count of its own for the rest."""
+    numbers = {}
+    for row in grid:
+        for group in row:
+            label = "DUM" if group == DUMMY else prefix(group)
+            numbers[label] = numbers.get(label, 0) + 1
+            yield f"{label}{numbers[label]}", group
+
+
 def _count(name, value, least=1):
     if isinstance(value, bool) or not isinstance(value, int) or value < least:
         raise PrimError(f"{name} must be a whole number of at least {least}, not {value!r}")
@@ -1055,13 +1066,8 @@ def mim_array(device, units, centroid=True, groups=None, dummies=True, w=10.0, l
     sides = _mim_sides(grid, len(groups))
 
     circuit = Circuit(name, tops + ["BOT"])
-    numbers = {}
-    for row in grid:
-        for group in row:
-            prefix = "DUM" if group == DUMMY else f"C{tops[group][3:]}"
-            numbers[prefix] = numbers.get(prefix, 0) + 1
-            top = "BOT" if group == DUMMY else tops[group]
-            circuit.capacitor(f"{prefix}{numbers[prefix]}", device, top, "BOT", w, l)
+    for unit, group in _grid_devices(grid, lambda group: f"C{tops[group][3:]}"):
+        circuit.capacitor(unit, device, "BOT" if group == DUMMY else tops[group], "BOT", w, l)
 
     def build(origin, labels):
         return _mim_layout(name, grid, sides, tops, w_nm, l_nm, origin, labels)
@@ -1341,13 +1347,8 @@ def pnp_array(device, ratio=(1, 8), centroid=True, dummies=True, name=None):
 
     emitters = ["EA", "EB"]
     circuit = Circuit(name, emitters + ["B", "C"])
-    numbers = {}
-    for row in grid:
-        for group in row:
-            prefix = "DUM" if group == DUMMY else f"Q{emitters[group][1]}"
-            numbers[prefix] = numbers.get(prefix, 0) + 1
-            emitter = "B" if group == DUMMY else emitters[group]
-            circuit.bipolar(f"{prefix}{numbers[prefix]}", device, "C", "B", emitter)
+    for unit, group in _grid_devices(grid, lambda group: f"Q{emitters[group][1]}"):
+        circuit.bipolar(unit, device, "C", "B", "B" if group == DUMMY else emitters[group])
     emitter_nm = round(limits.emitter * 1000)
 
     def build(origin, labels):

@@ -30,6 +30,60 @@ FAULTS = re.compile(r"^\s*(error\b|.*\berror:|.*\bfailed!|.*no such vector|.*sin
                     re.I | re.M)
 
 
+class NetlistError(ValueError):
+    pass
+
+
+def subcircuit(path, cell_name):
+    """Read one subcircuit of a netlist file: its ports and the fields of every element line in it, with
+    continuation lines joined, as (ports, [(line number, fields)]).
+
+    Every line must be a comment, the bounds of a subcircuit or an element inside one, or the file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    lines = []
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+
+    found = {}
+    current = None
+    for number, line in lines:
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            if current is not None or len(fields) < 2:
+                raise NetlistError(f"{path}:{number}: cannot read {line!r}")
+            if fields[1].lower() in found:
+                raise NetlistError(f"{path}:{number}: subcircuit {fields[1]} is defined twice")
+            current = (fields[1], tuple(port.upper() for port in fields[2:]), [])
+            found[fields[1].lower()] = current
+        elif keyword == ".ends":
+            if current is None:
+                raise NetlistError(f"{path}:{number}: .ends without .subckt")
+            current = None
+        elif keyword == ".end" and current is None:
+            break
+        elif current is None:
+            raise NetlistError(f"{path}:{number}: cannot read {line!r} outside a subcircuit")
+        elif keyword[0] in "xcr":
+            current[2].append((number, fields))
+        else:
+            raise NetlistError(f"{path}:{number}: cannot read {line!r}")
+    if current is not None:
+        raise NetlistError(f"{path}: subcircuit {current[0]} has no .ends")
+    if cell_name.lower() not in found:
+        raise NetlistError(f"{path}: no subcircuit {cell_name}")
+    _, ports, elements = found[cell_name.lower()]
+    return ports, elements
+
+
 class SpiceError(RuntimeError):
     pass
 

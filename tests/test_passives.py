@@ -322,7 +322,7 @@ def test_garbled_netlist(capsys, monkeypatch, tmp_path, case, message):
     (lambda text: edit(text, "X1", "l", "10 m=2"), "device X1: unknown parameter 'm=2'"),
     (lambda text: edit(text, "X1", "l", "1.0.3"), "device X1: cannot read '1.0.3'"),
     (lambda text: text.replace("Cw7 R0 R1 7.559e-17", "Cw7 R0 R1"), "Cw7 has 3 fields"),
-    (lambda text: text.replace(".ends res_6", ""), "a subcircuit has no .ends"),
+    (lambda text: text.replace(".ends res_6", ""), "subcircuit res_6 has no .ends"),
     (lambda text: text.replace("X4 net_1_03_12_815", "X2 net_1_03_12_815"), "X2 appears twice"),
     (lambda text: text.replace("X7 net_4_35_12_815 net_3_52_0_815 B sky130_fd_pr__res_xhigh_po_0p35 l=10",
                                "X7 net_4_35_12_815 B sky130_fd_pr__cap_mim_m3_1 l=10 w=10"),

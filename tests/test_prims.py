@@ -303,6 +303,22 @@ def test_committed_fixture_views_name_their_generator():
         assert f".subckt {name} " in text
 
 
+def scratch_signoff(tmp_path, name, cells):
+    """Write the cells into a scratch project and run signoff's DRC and LVS on them there."""
+    (tmp_path / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff/puf.limits.toml", tmp_path / "signoff/puf.limits.toml")
+    lines = ['include = "signoff/puf.limits.toml"', f'name = "{name}"', "[library]",
+             f"cells = [{', '.join(repr(cell) for cell in cells)}]".replace("'", '"'),
+             'layout = "build/{cell}.gds"', 'schematic = "build/{cell}.spice"']
+    for cell_name, cell in cells.items():
+        cell.write(tmp_path / "build" / f"{cell_name}.gds", "test_prims")
+        lines += ["[[cell]]", f'name = "{cell_name}"', f'ports = "{" ".join(cell.circuit.ports)}"']
+    (tmp_path / f"signoff/{name}.toml").write_text("\n".join(lines) + "\n")
+    print(f"signoff run signoff/{name}.toml --only drc,lvs in a scratch project, {len(cells)} cells")
+    return subprocess.run(["signoff", "run", f"signoff/{name}.toml", "--only", "drc,lvs"], cwd=tmp_path,
+                          capture_output=True, text=True, timeout=600)
+
+
 def test_rings_of_the_other_type_pass_drc_and_lvs(tmp_path):
     """The fixtures hold rings of the body's type; rings of the other type and a ring round a ring are
     signed off here in a scratch project."""
@@ -316,18 +332,7 @@ def test_rings_of_the_other_type_pass_drc_and_lvs(tmp_path):
             prims.guard_ring(prims.mirror("pfet_01v8", 0.42, 0.15, ratio=(1, 3), name="mirror_p_core"), "ntap"),
             "ptap", name="mirror_p_both"),
     }
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff/puf.limits.toml", tmp_path / "signoff/puf.limits.toml")
-    lines = ['include = "signoff/puf.limits.toml"', 'name = "rings"', "[library]",
-             f"cells = [{', '.join(repr(name) for name in cells)}]".replace("'", '"'),
-             'layout = "build/{cell}.gds"', 'schematic = "build/{cell}.spice"']
-    for name, cell in cells.items():
-        cell.write(tmp_path / "build" / f"{name}.gds", "test_prims")
-        lines += ["[[cell]]", f'name = "{name}"', f'ports = "{" ".join(cell.circuit.ports)}"']
-    (tmp_path / "signoff/rings.toml").write_text("\n".join(lines) + "\n")
-    print("signoff run signoff/rings.toml --only drc,lvs in a scratch project")
-    result = subprocess.run(["signoff", "run", "signoff/rings.toml", "--only", "drc,lvs"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
+    result = scratch_signoff(tmp_path, "rings", cells)
     print(result.stdout)
     assert result.stdout.splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
     assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
@@ -646,18 +651,7 @@ def test_array_variants_pass_drc_and_lvs(tmp_path):
         "pnp_2x7_rows": prims.pnp_array("pnp_05v5_W0p68L0p68", ratio=(2, 7), centroid=False,
                                         name="pnp_2x7_rows"),
     }
-    (tmp_path / "signoff").mkdir()
-    shutil.copy(ROOT / "signoff/puf.limits.toml", tmp_path / "signoff/puf.limits.toml")
-    lines = ['include = "signoff/puf.limits.toml"', 'name = "arrays"', "[library]",
-             f"cells = [{', '.join(repr(name) for name in cells)}]".replace("'", '"'),
-             'layout = "build/{cell}.gds"', 'schematic = "build/{cell}.spice"']
-    for name, cell in cells.items():
-        cell.write(tmp_path / "build" / f"{name}.gds", "test_prims")
-        lines += ["[[cell]]", f'name = "{name}"', f'ports = "{" ".join(cell.circuit.ports)}"']
-    (tmp_path / "signoff/arrays.toml").write_text("\n".join(lines) + "\n")
-    print(f"signoff run signoff/arrays.toml --only drc,lvs in a scratch project, {len(cells)} cells")
-    result = subprocess.run(["signoff", "run", "signoff/arrays.toml", "--only", "drc,lvs"], cwd=tmp_path,
-                            capture_output=True, text=True, timeout=600)
+    result = scratch_signoff(tmp_path, "arrays", cells)
     print(result.stdout)
     assert result.stdout.splitlines()[-1].startswith("SIGNOFF PARTIAL"), result.stdout + result.stderr
     assert "PASS  drc" in result.stdout and "PASS  lvs" in result.stdout
