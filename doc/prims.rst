@@ -166,7 +166,7 @@ With ``groups`` the units form separate capacitors that share BOT. With ``centro
    * - BOT
      - common bottom plate, the met3 sheet
 
-In the kit's model as this project simulates it (the combined library, tt) a unit holds Ca (w + dw)(l + dw), with Ca = 2.0 fF/um2 and dw = 0.15 um, which is an area term Ca w l, a perimeter term Ca dw (w + l) and a corner term Ca dw^2. A 10 by 10 um unit holds 206.05 fF by this formula and in ngspice, and one of 12.35 um 312.50 fF. Magic's extraction adds a coupling between TOP and BOT where met4 lies over the met3 sheet, about 5 % of the array's capacitance, because it counts the met4 over each capm as well as the capm itself.
+In the kit's model as this project simulates it (the combined library, tt) a unit holds Ca (w + dw)(l + dw), with Ca = 2.0 fF/um2 and dw = 0.15 um, which is an area term Ca w l, a perimeter term Ca dw (w + l) and a corner term Ca dw^2. A 10 by 10 um unit holds 206.05 fF by this formula and in the ngspice run of ``tests/test_passives.py``, and one of 12.35 um 312.50 fF. Magic's extraction adds a coupling between TOP and BOT where met4 lies over the met3 sheet, 5.2 to 6.4 % of the fixtures' capacitance, because it counts the met4 over each capm as well as the capm itself.
 
 .. figure:: prims_mim_8.png
 
@@ -205,7 +205,7 @@ The segments of ``res_xhigh_po`` stand side by side, 0.48 um apart, each a poly 
    * - B
      - the substrate below, on the ptap strip
 
-The kit's generator accepts 0.5 um, but Magic extracts the body 80 nm short at each end and its width rule then reads a 0.5 um body as narrower than 0.35 um, so the shortest segment is 0.51 um. In the combined library a segment holds 2 rhead + 2000 ohm (l - 0.0592) / w_eff, with w_eff = w - 0.056 - 0.0672 max(0.69 - w, 0) and rhead = 188.2 / (w_eff + 1.41), which is 2581.6 ohm per drawn square at 0.35 um. A segment of 0.35 by 10 um holds 73546.6 ohm by this formula and 73546.4 ohm in ngspice, and one of 16.975 um 124993.8 ohm.
+The kit's generator accepts 0.5 um, but Magic extracts the body 80 nm short at each end and its width rule then reads a 0.5 um body as narrower than 0.35 um, so the shortest segment is 0.51 um. In the combined library a segment holds 2 rhead + 2000 ohm (l - 0.0592) / w_eff, with w_eff = w - 0.056 - 0.0672 max(0.69 - w, 0) and rhead = 188.2 / (w_eff + 1.41), which is 2581.6 ohm per drawn square at 0.35 um. A segment of 0.35 by 10 um holds 73546.6 ohm by this formula and 73546.4 ohm in the ngspice run of ``tests/test_passives.py``, and one of 16.975 um 124993.8 ohm.
 
 .. figure:: prims_res_6.png
 

@@ -1,14 +1,35 @@
 """kutsel command tests."""
 
+import contextlib
 import hashlib
+import io
 import subprocess
 import sys
+import traceback
 from pathlib import Path
 
 import pytest
 
+from kutsel import cli
+
 
 def kutsel(*arguments, cwd):
+    """Run the command in this process, which saves the start of a new interpreter for every case.
+
+    An exception that escapes main is printed as a traceback with exit status 1, as the command would."""
+    output, errors = io.StringIO(), io.StringIO()
+    with contextlib.chdir(cwd), contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
+        try:
+            code = cli.main([str(argument) for argument in arguments])
+        except SystemExit as exit:
+            code = exit.code
+        except Exception:
+            traceback.print_exc()
+            code = 1
+    return subprocess.CompletedProcess(["kutsel", *arguments], code, output.getvalue(), errors.getvalue())
+
+
+def kutsel_process(*arguments, cwd):
     return subprocess.run([sys.executable, "-m", "kutsel.cli", *arguments], cwd=cwd,
                           capture_output=True, text=True, timeout=120)
 
@@ -18,7 +39,8 @@ def digest(path):
 
 
 def test_cell_writes_gds_spice_png(tmp_path):
-    result = kutsel("cell", "puf6t", "-o", "out/puf6t.gds", cwd=tmp_path)
+    # through the module's entry point, as the Makefile runs it
+    result = kutsel_process("cell", "puf6t", "-o", "out/puf6t.gds", cwd=tmp_path)
     assert result.returncode == 0, result.stderr
     for suffix in ("gds", "spice", "png"):
         assert (tmp_path / f"out/puf6t.{suffix}").stat().st_size > 0
