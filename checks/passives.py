@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Values of the capacitor and resistor arrays
+# Values of the capacitor, resistor and pnp arrays
 
 import argparse
 import math
