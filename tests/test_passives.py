@@ -147,14 +147,18 @@ def test_scale_letters(tmp_path):
     assert plain[1] - plain[0] == pytest.approx(1.0309e-13 + 2.87031e-15)
 
 
-# Hand value of the devices just inside and just past 2 % of the design, with the sizes as in the table
-@pytest.mark.parametrize("cell", ["res_6", "mim_8"])
-@pytest.mark.parametrize("factor, shown, verdict", [
+# factors just inside and just past the 2 % limit, with the deviation that the check prints
+AROUND_THE_LIMIT = [
     (1.0199, "+1.990 %", "PASS"),
     (1.0201, "+2.010 %", "FAIL"),
     (0.9801, "-1.990 %", "PASS"),
     (0.9799, "-2.010 %", "FAIL"),
-])
+]
+
+
+# Hand value of the devices just inside and just past 2 % of the design, with the sizes as in the table
+@pytest.mark.parametrize("cell", ["res_6", "mim_8"])
+@pytest.mark.parametrize("factor, shown, verdict", AROUND_THE_LIMIT)
 def test_devices_against_design(tmp_path, cell, factor, shown, verdict):
     write_cases(tmp_path, {cell: (cell, None)})
     found = passives.read_cell(cell, tmp_path / "netlists")
@@ -208,12 +212,7 @@ def test_missing_unit_fails(capsys, monkeypatch, tmp_path):
 
 # Simulated value just inside and just past 2 % of the hand value
 @pytest.mark.parametrize("cell", ["res_6", "mim_8"])
-@pytest.mark.parametrize("factor, shown, verdict", [
-    (1.0199, "+1.990 %", "PASS"),
-    (1.0201, "+2.010 %", "FAIL"),
-    (0.9801, "-1.990 %", "PASS"),
-    (0.9799, "-2.010 %", "FAIL"),
-])
+@pytest.mark.parametrize("factor, shown, verdict", AROUND_THE_LIMIT)
 def test_simulated_against_hand(capsys, monkeypatch, tmp_path, cell, factor, shown, verdict):
     monkeypatch.setattr(passives, "simulate", stub({cell: factor}))
     write_cases(tmp_path, {cell: (cell, None)})
