@@ -14,6 +14,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from checks.verdict import finish  # noqa: E402
 from kutsel import spice, tech  # noqa: E402
 
 CENTROID_LIMIT_NM = tech.GRID_NM
@@ -510,16 +511,7 @@ def main(argv=None):
         if bad:
             failed.append(f"{name} ({', '.join(bad)})")
 
-    if broken:
-        print(f"matching: FAIL: cannot judge {', '.join(broken)}", flush=True)
-    if failed:
-        print(f"matching: FAIL: {'; '.join(failed)}", flush=True)
-    if broken:
-        return 2
-    if failed:
-        return 1
-    print(f"matching: PASS: {len(arguments.cells)} cell{'s' if len(arguments.cells) != 1 else ''}", flush=True)
-    return 0
+    return finish("matching", len(arguments.cells), broken, failed)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from checks.verdict import finish  # noqa: E402
 from kutsel import spice  # noqa: E402
 
 LIMIT_PCT = 2.0
@@ -578,16 +579,7 @@ def main(argv=None):
         if not passed:
             failed.append(name)
 
-    if broken:
-        print(f"passives: FAIL: cannot judge {', '.join(broken)}", flush=True)
-    if failed:
-        print(f"passives: FAIL: {', '.join(failed)}", flush=True)
-    if broken:
-        return 2
-    if failed:
-        return 1
-    print(f"passives: PASS: {len(cells)} cell{'s' if len(cells) != 1 else ''}", flush=True)
-    return 0
+    return finish("passives", len(cells), broken, failed)
 
 
 if __name__ == "__main__":
