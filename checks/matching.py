@@ -167,18 +167,11 @@ def read_device(path, number, fields):
         raise InputError(f"{path}:{number}: device {name} needs four nets and a model, "
                          f"found {' '.join(positional)!r}")
     drain, gate, source, bulk, model = positional
-    values = {}
-    for field in fields[6:]:
-        key, _, text = field.partition("=")
-        key = key.lower()
-        if key not in DEVICE_PARAMETERS:
-            raise InputError(f"{path}:{number}: device {name}: unknown parameter {field!r}")
-        if key in values:
-            raise InputError(f"{path}:{number}: device {name}: {key} is given twice")
-        values[key] = parse_number(path, number, name, text)
-    missing = [key for key in DEVICE_PARAMETERS if key not in values]
-    if missing:
-        raise InputError(f"{path}:{number}: device {name} has no {', '.join(missing)}")
+    try:
+        texts = spice.parameters(f"{path}:{number}: device {name}", fields[6:], DEVICE_PARAMETERS)
+    except spice.NetlistError as error:
+        raise InputError(str(error)) from None
+    values = {key: parse_number(path, number, name, text) for key, text in texts.items()}
     if values["w"] <= 0 or values["l"] <= 0 or min(values.values()) < 0:
         raise InputError(f"{path}:{number}: device {name} has a negative or zero size")
     return Device(name, drain.upper(), gate.upper(), source.upper(), bulk.upper(), model, values)

@@ -230,23 +230,18 @@ def read_device(path, number, fields):
         raise InputError(f"{path}:{number}: device {name} is a {kind}, which needs {count} nets, "
                          f"found {len(positional) - 1}")
 
+    try:
+        texts = spice.parameters(f"{path}:{number}: device {name}", fields[len(positional) + 1:], keys)
+    except spice.NetlistError as error:
+        raise InputError(str(error)) from None
     values = {}
-    for field in fields[len(positional) + 1:]:
-        key, _, text = field.partition("=")
-        key = key.lower()
-        if key not in keys:
-            raise InputError(f"{path}:{number}: device {name}: unknown parameter {field!r}")
-        if key in values:
-            raise InputError(f"{path}:{number}: device {name}: {key} is given twice")
+    for key, text in texts.items():
         value = parse_value(text)
         if value is None:
             raise InputError(f"{path}:{number}: device {name}: cannot read {text!r}")
         if value <= 0:
             raise InputError(f"{path}:{number}: device {name} has a negative or zero {key}")
         values[key] = value
-    missing = [key for key in keys if key not in values]
-    if missing:
-        raise InputError(f"{path}:{number}: device {name} has no {', '.join(missing)}")
     return Device(name, kind, model, tuple(net.upper() for net in positional[:-1]), values)
 
 

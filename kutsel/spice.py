@@ -84,6 +84,25 @@ def subcircuit(path, cell_name):
     return ports, elements
 
 
+def parameters(where, fields, keys):
+    """The key=value fields of an element line as texts by lower-case key, each key of keys given once.
+
+    where names the element in messages. An unknown, repeated or missing key raises NetlistError."""
+    texts = {}
+    for field in fields:
+        key, _, text = field.partition("=")
+        key = key.lower()
+        if key not in keys:
+            raise NetlistError(f"{where}: unknown parameter {field!r}")
+        if key in texts:
+            raise NetlistError(f"{where}: {key} is given twice")
+        texts[key] = text
+    missing = [key for key in keys if key not in texts]
+    if missing:
+        raise NetlistError(f"{where} has no {', '.join(missing)}")
+    return texts
+
+
 class SpiceError(RuntimeError):
     pass
 
