@@ -10,24 +10,25 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import fingerprint, noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise, states  # noqa: E402
 
 CELL = "puf8x8"
 ROWS = COLS = 8
-CHIPS = fingerprint.CHIPS
-POWER_UPS = fingerprint.POWER_UPS
+CHIPS = states.CHIPS
+POWER_UPS = states.POWER_UPS
 RAMP = noise.RAMP
 KIND = "trrandom"
 EXTRACTED = ROOT / "build" / "extracted" / f"{CELL}.spice"
 TABLES = ROOT / "studies" / "noise"
-FIGURES = fingerprint.FIGURES
+FIGURES = states.FIGURES
 # KLU takes about 28 % less CPU than the default solver on this deck, but it
 # rounds each tran differently. The PU1 current that the deck reads lies far below
 # abstol and moved by up to 8e-4 of its value between power-ups at tt, while
 # another mismatch draw moved it by a factor of about 2 in the first samples.
 OPTIONS = "klu"
 CURRENT_AGREE = 1e-2
-AGREE = fingerprint.AGREE
+AGREE = states.AGREE
 
 
 USAGE = """Power up two extracted puf8x8 chips, A and B, twice and print hw_pct, hd_inter_pct and hd_intra_pct.
@@ -52,9 +53,9 @@ def ports():
 def storage(chip):
     """Hierarchical storage nets of one chip in bit order, Q then QB."""
     cells = sorted(((row, col) for row in range(ROWS) for col in range(COLS)),
-                   key=lambda cell: fingerprint.bit_index(*cell, COLS))
-    q = [f"x{chip}.{fingerprint.storage_nets(row, col)[0]}" for row, col in cells]
-    qb = [f"x{chip}.{fingerprint.storage_nets(row, col)[1]}" for row, col in cells]
+                   key=lambda cell: states.bit_index(*cell, COLS))
+    q = [f"x{chip}.{states.storage_nets(row, col)[0]}" for row, col in cells]
+    qb = [f"x{chip}.{states.storage_nets(row, col)[1]}" for row, col in cells]
     return q, qb
 
 
@@ -64,7 +65,7 @@ def pull_up(netlist):
     PU1 is the PMOS from VDDA to q_0_0 gated by qb_0_0. A storage net that the
     netlist lacks would leave its noise source on a new floating node.
     """
-    q, qb = fingerprint.storage_nets(0, 0)
+    q, qb = states.storage_nets(0, 0)
     inside = False
     found = []
     nets = set()
@@ -83,7 +84,7 @@ def pull_up(netlist):
             nets.update((drain, gate, source, body))
             if "pfet" in model and gate == qb and {drain, source} == {q, "VDDA"}:
                 found.append((fields[0].lower(), model.lower()))
-    missing = [net for row in range(ROWS) for col in range(COLS) for net in fingerprint.storage_nets(row, col)
+    missing = [net for row in range(ROWS) for col in range(COLS) for net in states.storage_nets(row, col)
                if net not in nets]
     if missing:
         raise BenchError(f"{netlist}: {len(missing)} storage nets reach no device, the first {missing[0]}")
@@ -152,7 +153,7 @@ def deck(title, includes, vdd, table, current, power_ups=POWER_UPS, kind=KIND, o
             lines += [
                 f"let d{chip} = q{chip} - qb{chip}",
                 f"let b{chip} = d{chip} gt 0",
-                f"let o{chip} = abs(d{chip}) lt {fingerprint.UNRESOLVED:g} * fvdda",
+                f"let o{chip} = abs(d{chip}) lt {states.UNRESOLVED:g} * fvdda",
             ]
         lines.append("let open = " + " + ".join(f"mean(o{chip}) * {bits}" for chip in chips))
         lines.append(f"echo unresolved_{index} = $&open")
@@ -288,7 +289,7 @@ def evaluate(log, folder, power_ups=POWER_UPS):
     """Read the deck's figures and recompute them from the exported states; return the figures."""
     found = spice.figures(log)
     resolved(found, power_ups)
-    second, by_chip = fingerprint.recompute(folder, CHIPS, ROWS * COLS, power_ups)
+    second, by_chip = states.recompute(folder, CHIPS, ROWS * COLS, power_ups)
     figures = agreed(found, second)
     figures.update(run_figures(found, power_ups))
     return figures, by_chip
@@ -342,7 +343,7 @@ def main(argv=None):
         lines, held = form(table, netlist, text)
         (folder / "form.txt").write_text(lines)
         figures["form_held"] = int(held)
-    except (BenchError, spice.SpiceError, fingerprint.FingerprintError, noise.TableError, KeyError,
+    except (BenchError, spice.SpiceError, states.FingerprintError, noise.TableError, KeyError,
             ValueError) as error:
         print(f"fingerprint: {error}", file=sys.stderr)
         return 1

@@ -8,10 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import fingerprint, spice  # noqa: E402
-from kutsel.fingerprint import FIGURES  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import states  # noqa: E402
+from kutsel.fingerprint.states import FIGURES  # noqa: E402
 
-AGREE = fingerprint.AGREE
+AGREE = states.AGREE
 
 
 class CheckError(RuntimeError):
@@ -94,9 +95,9 @@ def main(argv=None):
     for folder in folders:
         try:
             bench = printed(folder)
-            again, _ = fingerprint.recompute(folder)
+            again, _ = states.recompute(folder)
             form(folder)
-        except (CheckError, fingerprint.FingerprintError) as error:
+        except (CheckError, states.FingerprintError) as error:
             print(f"FAIL {folder.name}: {error}")
             failed += 1
             continue

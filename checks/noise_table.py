@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 CELL = ROOT / "build" / "puf6t.spice"
 # VDDA of the low check point of each corner, where the kit's own density lies above 2 q (I_PD + I_PU).

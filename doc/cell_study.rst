@@ -160,7 +160,7 @@ In the first run the low point sat at 0.45 V at every corner, and the ff table f
 Noise sources
 ~~~~~~~~~~~~~
 
-``kutsel.noise.source_lines`` writes, for each node of a list, a unit Gaussian voltage ``trrandom(2 NT TD 1 0)`` and a behavioural current source into the node whose gain is sqrt(S(VDDA) / (2 NT)), piecewise linear in the present VDDA. A held sequence of variance S / (2 NT) has the one-sided density S at low frequency. At tt and full supply with NT = 4 ns the amplitude is sqrt(2.710e-24 / 8e-9) = 18.4 nA rms. The gain is gated off until half a step, because ngspice takes u(0) as 0.5 and a second ``tran`` starts ``trrandom`` on the last value of the run before, which would otherwise enter the operating point. The cell study and the fingerprint bench call the same function.
+``kutsel.fingerprint.noise.source_lines`` writes, for each node of a list, a unit Gaussian voltage ``trrandom(2 NT TD 1 0)`` and a behavioural current source into the node whose gain is sqrt(S(VDDA) / (2 NT)), piecewise linear in the present VDDA. A held sequence of variance S / (2 NT) has the one-sided density S at low frequency. At tt and full supply with NT = 4 ns the amplitude is sqrt(2.710e-24 / 8e-9) = 18.4 nA rms. The gain is gated off until half a step, because ngspice takes u(0) as 0.5 and a second ``tran`` starts ``trrandom`` on the last value of the run before, which would otherwise enter the operating point. The cell study and the fingerprint bench call the same function.
 
 .. list-table:: Sources at tt, PMOS offset 0, noise from 0 V, NT = 4 ns, first run with the kit's densities
    :header-rows: 1

@@ -58,7 +58,7 @@ Findings of the design review
      - The report prints the value that ideal cells give at the same chip count beside the figure.
        The datasheet figure uses at least 1000 chips.
      - A test of the estimator on synthetic p = 0.5 data.
-     - Exists. ``kutsel.population`` gives the plain estimate and the ideal value at the same chip count, and ``make fingerprint`` prints both; ``tests/test_population.py`` holds the estimator on 6400 fair cells of 20 chips (within three sigma of 0.775), a fully biased cell (0), unequal biases and counts either side of N/2 in both orders, and garbled input. The figure of 1000 chips is in the fingerprint report, Across many chips.
+     - Exists. ``kutsel.fingerprint.population`` gives the plain estimate and the ideal value at the same chip count, and ``make fingerprint`` prints both; ``tests/test_population.py`` holds the estimator on 6400 fair cells of 20 chips (within three sigma of 0.775), a fully biased cell (0), unequal biases and counts either side of N/2 in both orders, and garbled input. The figure of 1000 chips is in the fingerprint report, Across many chips.
    * - 6
      - With PWR_EN tied high while VDD rises in 100 ns, the gate starts at ground and VDDA is at 1.04 V when VDD settles.
        READY stays low until 16 us.
@@ -189,13 +189,13 @@ Findings of the design review
      - high
      - A step test fixes tmax at each corner's NT, and the reference is held to the same test against tmax 2 ns at ff.
      - The step test at tt, ss and ff and for the reference at ff, and a unit test of the bit comparison with one bit changed.
-     - Exists. ``kutsel.steps.step_test``, with unit cases for one bit and three bits changed, a failed run on either side, unequal seed lists and missing or garbled input. The step test chose tmax 32 ns at tt, 128 ns at ss and 4 ns at ff. The reference, NT = 4 ns with ngspice's own step, against tmax 2 ns at ff: 0 and 0 of the 2560 bits differ, so the reference holds.
+     - Exists. ``kutsel.fingerprint.steps.step_test``, with unit cases for one bit and three bits changed, a failed run on either side, unequal seed lists and missing or garbled input. The step test chose tmax 32 ns at tt, 128 ns at ss and 4 ns at ff. The reference, NT = 4 ns with ngspice's own step, against tmax 2 ns at ff: 0 and 0 of the 2560 bits differ, so the reference holds.
    * - 24
      - A comparison of 20 seeds and two power-ups passes a doubling or a halving of the flips too often.
      - medium
      - An equivalence test over six power-ups on 20 seeds: the 95 % interval of the flip ratio from a paired bootstrap lies within 0.67 to 1.5, and mean hw and hd_inter within one point.
      - Unit tests at both edges of the band with the ratio above and below 1, and the flip test's table at each corner.
-     - Exists. ``kutsel.steps.flip_test``, with unit cases just inside and just outside each edge of the band with the candidate above and below the reference, and the flip test's table at each corner (see the fingerprint report, Noise step and solver step).
+     - Exists. ``kutsel.fingerprint.steps.flip_test``, with unit cases just inside and just outside each edge of the band with the candidate above and below the reference, and the flip test's table at each corner (see the fingerprint report, Noise step and solver step).
    * - 25
      - The chosen pair is re-timed but not re-compared when the bench changes, and a crossing has no table of its own.
      - medium
@@ -252,7 +252,7 @@ Cases found by reading the plan
      - Noise model of the fingerprint bench
      - During the ramp, scale each source with the density that ``.noise`` gives at the present VDDA.
        Check that the rms noise of a floating node stays at or below sqrt(kT/C).
-     - Exists for the cell study and the fingerprint bench. ``kutsel.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). The tables are raised to 2 q (I_PD + I_PU) where the kit's value lies below it, from near 0 V up to each corner's end voltage, and the study and the bench take the raised tables.
+     - Exists for the cell study and the fingerprint bench. ``kutsel.fingerprint.noise.source_lines`` scales each source with the table at the present VDDA, and ``tests/test_noise.py`` holds a floating node and the unpowered cell within sqrt(kT/C). The tables are raised to 2 q (I_PD + I_PU) where the kit's value lies below it, from near 0 V up to each corner's end voltage, and the study and the bench take the raised tables.
      - None
    * - 4
      - When PWR_EN rises, the gate falls from VDD to its plateau near 1.25 V, and VDDA follows it through the gate-to-VDDA capacitor (about 5 pF against well under 1 pF of array rail).

@@ -170,7 +170,7 @@ The fault is caught at every corner, but at ff and -40 C it biases the cells the
 Second method
 -------------
 
-The deck computes the three figures in ngspice from the final node voltages, and writes each power-up state to ``powerup_1.txt`` and ``powerup_2.txt`` (VDDA, then the final voltage of every Q and QB of each chip). ``checks/fingerprint_states.py`` reads those files, derives the bits in Python with ``kutsel.fingerprint``, recomputes the figures and compares them with what the bench printed. ``make test`` runs it on every fingerprint sample after ``signoff run``, and it also fails a run whose ``form.txt`` is missing, garbled or names another form than its table's. On the run above all 30 samples agree. ``tests/test_fingerprint_bench.py`` holds the check on a recorded tt sample, with a printed figure one bit off in either direction, a garbled, missing or short state file, and a missing log or figure, each of which must fail. ``tests/test_fingerprint.py`` holds the metric code on bit vectors made by hand.
+The deck computes the three figures in ngspice from the final node voltages, and writes each power-up state to ``powerup_1.txt`` and ``powerup_2.txt`` (VDDA, then the final voltage of every Q and QB of each chip). ``checks/fingerprint_states.py`` reads those files, derives the bits in Python with ``kutsel.fingerprint.states``, recomputes the figures and compares them with what the bench printed. ``make test`` runs it on every fingerprint sample after ``signoff run``, and it also fails a run whose ``form.txt`` is missing, garbled or names another form than its table's. On the run above all 30 samples agree. ``tests/test_fingerprint_bench.py`` holds the check on a recorded tt sample, with a printed figure one bit off in either direction, a garbled, missing or short state file, and a missing log or figure, each of which must fail. ``tests/test_fingerprint.py`` holds the metric code on bit vectors made by hand.
 
 Repeatability and spread
 ------------------------
@@ -208,7 +208,7 @@ With the seeded ``trrandom`` sources a second run repeats the first bit for bit.
 Noise step and solver step
 --------------------------
 
-NT and the solver's largest step (tmax) of each corner were chosen by two tests on this bench, as the architecture plans them (Power-up and noise model). The tests are product code in ``kutsel/steps.py`` with their unit tests in ``tests/test_steps.py``. ``studies/bench_steps.py`` (``make study-steps``) runs the bench with ``--mismatch`` on seeds 1 to 20, two chips a seed, each run in its own folder under ``build/steps`` from its own copy of the corner's table, in which only NT and tmax differ. It writes *Noise step and solver step of the fingerprint bench* (``studies/steps/report.md``), which holds every pair tried with its counts. The runs were made with the bench of this change while the bench did not yet write ``form.txt``; the deck it writes is the same text, which was compared for one ff run.
+NT and the solver's largest step (tmax) of each corner were chosen by two tests on this bench, as the architecture plans them (Power-up and noise model). The tests are product code in ``kutsel/fingerprint/steps.py`` with their unit tests in ``tests/test_steps.py``. ``studies/bench_steps.py`` (``make study-steps``) runs the bench with ``--mismatch`` on seeds 1 to 20, two chips a seed, each run in its own folder under ``build/steps`` from its own copy of the corner's table, in which only NT and tmax differ. It writes *Noise step and solver step of the fingerprint bench* (``studies/steps/report.md``), which holds every pair tried with its counts. The runs were made with the bench of this change while the bench did not yet write ``form.txt``; the deck it writes is the same text, which was compared for one ff run.
 
 * The step test holds a tmax against its half at the same NT and seeds. ``trrandom`` gives the same noise whatever the solver's step (``test_trrandom_gives_the_same_noise_whatever_the_solver_step`` in ``tests/test_noise.py`` holds 40 samples of one source equal at tmax 8 ns and 1 ns), so every bit that changes is solver error. It holds when at most 2 of the 2560 bits of 20 seeds differ in each of the first two power-ups. At each NT, tmax is tried from NT down, and the first that holds against its half is taken. Some pairs were run on fewer seeds (3 to 12) and stopped once their count had passed the limit, because a count over 2 can only grow with more seeds; ``studies/bench_steps.py`` runs a pair on seeds 1 to 4 first and on all 20 only where it still holds there.
 * The flip test holds a candidate against the reference, NT = 4 ns with ngspice's own step, on the same 20 seeds with six power-ups each. Flips are the bits of power-ups 2 to 6 that differ from power-up 1. It holds when the 95 % interval of the ratio of total flips, from a paired bootstrap over the seeds (seed 20261225, 10000 draws), lies within 0.67 to 1.5 and the mean hw and the mean hd_inter lie within one point of the reference's. Limits are inclusive, and a failed run on either side fails it.

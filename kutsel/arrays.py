@@ -10,9 +10,6 @@ from kutsel import grids, prims
 from kutsel.circuit import Circuit, Instance
 from kutsel.cells import puf6t
 
-# The bit map is kept with the fingerprint code, which the benches import without laygo2.
-from kutsel.fingerprint import bit_index, storage_nets  # noqa: E402, F401
-
 MAX_SIZE = 16
 
 # edge strip on each side, nm; the VDDA strap lies outside the VSS strap
@@ -34,6 +31,16 @@ TRANSFORMS = {(False, False): "R0", (True, False): "MX", (False, True): "MY", (T
 
 class ArrayError(ValueError):
     pass
+
+
+def bit_index(row, col, cols):
+    """The fingerprint bit of the cell at row, col."""
+    return row * cols + col
+
+
+def storage_nets(row, col):
+    """The storage nets of the cell at row, col in the array's circuit and labels."""
+    return f"q_{row}_{col}", f"qb_{row}_{col}"
 
 
 def check_size(rows, cols):

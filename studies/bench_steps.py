@@ -23,7 +23,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import noise, spice, steps  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise, steps  # noqa: E402
 
 BENCH = ROOT / "benches" / "fingerprint.py"
 NETLIST = ROOT / "build" / "extracted" / "puf8x8.spice"
@@ -372,8 +373,8 @@ def cost_lines(rows, seed):
 def report(corners=CORNERS, work=WORK):
     lines = ["# Noise step and solver step of the fingerprint bench", "",
              "Written by studies/bench_steps.py from the bench runs under build/steps. The tests are those of the "
-             "architecture (Power-up and noise model); kutsel/steps.py holds them. A run is one call of "
-             "benches/fingerprint.py with --mismatch and seed 1 to 20, two chips of puf8x8, from a copy of the "
+             "architecture (Power-up and noise model); kutsel/fingerprint/steps.py holds them. A run is one call "
+             "of benches/fingerprint.py with --mismatch and seed 1 to 20, two chips of puf8x8, from a copy of the "
              "corner's table that differs only in NT and tmax.", ""]
     chosen = {}
     for corner in corners:

@@ -19,7 +19,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "studies"))
 
 import powerup  # noqa: E402
-from kutsel import noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 WORK = ROOT / "build" / "study" / "cell"
 PLOT = ROOT / "doc" / "cell_study_offset.png"

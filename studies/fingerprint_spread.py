@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import fingerprint  # noqa: E402
-from kutsel.fingerprint import BITS, CHIPS, FIGURES, POWER_UPS  # noqa: E402
+from kutsel.fingerprint import states  # noqa: E402
+from kutsel.fingerprint.states import BITS, CHIPS, FIGURES, POWER_UPS  # noqa: E402
 
 
 class SpreadError(RuntimeError):
@@ -22,7 +22,7 @@ def samples(folder):
     runs = sorted(child for child in folder.glob("*") if (child / "powerup_1.txt").is_file())
     if not runs:
         raise SpreadError(f"{folder} holds no run with exported power-up states")
-    return {run.name: fingerprint.recompute(run) for run in runs}
+    return {run.name: states.recompute(run) for run in runs}
 
 
 def compare(first, second):
@@ -53,7 +53,7 @@ def main(argv=None):
     try:
         first, second = samples(args.first), samples(args.second)
         rows, means, changed = compare(first, second)
-    except (SpreadError, fingerprint.FingerprintError) as error:
+    except (SpreadError, states.FingerprintError) as error:
         print(f"fingerprint spread: {error}", file=sys.stderr)
         return 1
     width = max(len(name) for name, _ in rows)

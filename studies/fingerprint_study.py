@@ -38,7 +38,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import fingerprint, noise, population, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise, population, states  # noqa: E402
 from kutsel.scripts import load  # noqa: E402
 
 RESULTS = ROOT / "studies" / "fingerprint"
@@ -207,15 +208,16 @@ def evaluate_chip(log, folder, seed, power_ups, cpu_s):
     found = spice.figures(log)
     bench.resolved(found, power_ups)
     run = bench.run_figures(found, power_ups)
-    states = [fingerprint.read_state(Path(folder) / f"powerup_{index}.txt", ("a",), BITS)["a"]
-              for index in range(1, power_ups + 1)]
-    bench.agreed(found, {"hw_pct": population.hw_pct([states[0]]), "hd_intra_pct": population.hd_intra_pct([states])})
+    responses = [states.read_state(Path(folder) / f"powerup_{index}.txt", ("a",), BITS)["a"]
+                 for index in range(1, power_ups + 1)]
+    bench.agreed(found, {"hw_pct": population.hw_pct([responses[0]]),
+                         "hd_intra_pct": population.hd_intra_pct([responses])})
     held = found.get("imbalance_vdda")
     if held is None or len(held) != 1 or abs(held[0] - IMBALANCE_VDDA) > 1e-6:
         raise StudyError(f"seed {seed}: the imbalance was not read at VDDA = {IMBALANCE_VDDA:g} V: {held}")
     currents = (run["pu1_current_a_1"], run[f"pu1_current_a_{power_ups}"])
     points = tuple(int(run[f"time_points_{index}"]) for index in range(1, power_ups + 1))
-    return Chip(seed, cpu_s, currents, points, states, read_imbalance(Path(folder) / "imbalance.txt"))
+    return Chip(seed, cpu_s, currents, points, responses, read_imbalance(Path(folder) / "imbalance.txt"))
 
 
 def run_chip(corner, seed, power_ups, table, netlist, work, kind=bench.KIND):
@@ -282,7 +284,7 @@ def parse_chip(line, power_ups, where):
         raise StudyError(f"{where}: a number does not parse") from None
     if not all(math.isfinite(value) for value in numbers + imbalance_list):
         raise StudyError(f"{where}: a number is not finite")
-    responses = [fingerprint.parse_bits(text, where) for text in bits.split(",")]
+    responses = [states.parse_bits(text, where) for text in bits.split(",")]
     if len(responses) != power_ups or len(point_list) != power_ups:
         raise StudyError(f"{where}: {len(responses)} responses and {len(point_list)} point counts where the key "
                          f"gives {power_ups} power-ups")
@@ -621,7 +623,7 @@ def main(argv=None):
         (folder / "report.md").write_text(text)
         linked = report_text(figures, key, shown(results), command, {k: f"{name}/{v}" for k, v in images.items()})
         (work / "report.md").write_text(linked)
-    except (StudyError, population.PopulationError, fingerprint.FingerprintError, noise.TableError,
+    except (StudyError, population.PopulationError, states.FingerprintError, noise.TableError,
             bench.BenchError, spice.SpiceError) as error:
         print(f"fingerprint: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,8 @@ sys.path.insert(0, str(ROOT / "checks"))
 
 import powerup  # noqa: E402
 import symmetry  # noqa: E402
-from kutsel import noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 # 100 Mohm on C(Q) gives a time constant of about 22 NT, where the held
 # samples look white; at 10 Mohm (about 2 NT) the rms falls to held_ratio

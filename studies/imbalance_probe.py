@@ -24,8 +24,8 @@ fingerprint deck, and reads static measures of every cell:
 
 Each is compared with the kept power-ups: the share of cells whose first bit
 follows its sign, how well its size sorts the unstable cells first
-(kutsel.population.rank_area), and how many cells must be masked to catch
-90 % of the unstable ones. Writes studies/fingerprint/imbalance_probe_<corner>.md, or
+(kutsel.fingerprint.population.rank_area), and how many cells must be masked
+to catch 90 % of the unstable ones. Writes studies/fingerprint/imbalance_probe_<corner>.md, or
 imbalance_probe_<corner>_from_<first>.md where FIRST is not 1.
 """
 
@@ -40,7 +40,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import population, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import population  # noqa: E402
 from kutsel.scripts import load  # noqa: E402
 
 WORK = ROOT / "build" / "fingerprint" / "imbalance_probe"

@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "checks"))
 
 import noise_table  # noqa: E402
-from kutsel import noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 CELL = ROOT / "build" / "puf6t.spice"
 TABLES = ROOT / "studies" / "noise"

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from kutsel import noise, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 from kutsel.cells import puf6t  # noqa: E402
 
 EXTRACTED = ROOT / "build" / "extracted" / "puf6t.spice"

@@ -8,6 +8,7 @@ import pytest
 from kutsel import arrays, export, grids, prims, tech
 from kutsel.cells import puf6t
 from kutsel.draw import LayoutError
+from kutsel.fingerprint import states
 
 
 def storage_labels(drawing):
@@ -34,6 +35,16 @@ def test_bit_map_at_16_columns():
     assert sorted(bits) == list(range(256))
     assert bits[8] == (0, 8) and bits[16] == (1, 0)
     assert arrays.bit_index(15, 15, 16) == 255
+
+
+def test_bit_map_agrees_with_the_benches():
+    sizes = range(1, arrays.MAX_SIZE + 1)
+    for rows in sizes:
+        for cols in sizes:
+            for row in range(rows):
+                for col in range(cols):
+                    assert arrays.bit_index(row, col, cols) == states.bit_index(row, col, cols)
+                    assert arrays.storage_nets(row, col) == states.storage_nets(row, col)
 
 
 def test_bit_map_follows_the_layout():

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "studies"))
 
 import bench_steps  # noqa: E402
-from kutsel import noise  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 NS = 1e-9
 

@@ -16,7 +16,7 @@ from kutsel.scripts import load  # noqa: E402
 bench = load("fingerprint_bench", ROOT / "benches" / "fingerprint.py")
 states = load("fingerprint_states", ROOT / "checks" / "fingerprint_states.py")
 
-from kutsel import noise  # noqa: E402
+from kutsel.fingerprint import noise  # noqa: E402
 
 
 # the deck

@@ -17,7 +17,8 @@ from kutsel.scripts import load  # noqa: E402
 
 study = load("fingerprint_study", ROOT / "studies" / "fingerprint_study.py")
 
-from kutsel import fingerprint, noise, population, spice  # noqa: E402
+from kutsel import spice  # noqa: E402
+from kutsel.fingerprint import noise, population, states  # noqa: E402
 
 
 # the calls
@@ -151,7 +152,7 @@ def garble(name, old, new):
     garble("powerup_2.txt", "vdda", "vdd"),
 ])
 def test_a_recorded_chip_with_a_garbled_state_fails(tmp_path, change):
-    with pytest.raises((study.StudyError, fingerprint.FingerprintError)):
+    with pytest.raises((study.StudyError, states.FingerprintError)):
         recorded(tmp_path, change)
 
 
@@ -216,7 +217,7 @@ def test_a_garbled_results_file_fails(tmp_path, old, new, message):
     path = tmp_path / "tt.txt"
     study.write_results(path, tt_key(), {seed: some_chip(seed) for seed in (1, 2)})
     rewrite(path, old, new)
-    with pytest.raises((study.StudyError, fingerprint.FingerprintError), match=message):
+    with pytest.raises((study.StudyError, states.FingerprintError), match=message):
         study.read_results(path)
 
 
@@ -340,7 +341,7 @@ def test_kept_tt_results_hold_their_figures_in_a_second_computation():
     figures = study.summary(ordered, int(dict(key)["power_ups"]))
     # the bench's own pairwise figures on the first 100 chips
     head = study.summary(ordered[:100], int(dict(key)["power_ups"]))
-    second = fingerprint.figures({chip.seed: chip.bits for chip in ordered[:100]})
+    second = states.figures({chip.seed: chip.bits for chip in ordered[:100]})
     for name in ("hw_pct", "hd_inter_pct", "hd_intra_pct"):
         assert head[name] == pytest.approx(second[name], abs=1e-9)
     # over every chip: ones counted bit by bit; a bit with k ones among N chips differs in k (N - k) pairs

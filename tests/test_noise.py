@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from kutsel import noise, spice
+from kutsel import spice
+from kutsel.fingerprint import noise
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLE = ROOT / "studies" / "noise" / "tt.tsv"

@@ -6,7 +6,7 @@ from itertools import combinations
 import numpy as np
 import pytest
 
-from kutsel import fingerprint, population
+from kutsel.fingerprint import population, states
 
 
 # min-entropy
@@ -132,7 +132,7 @@ def random_chips(count, power_ups, seed):
 def test_distances_agree_with_the_pairwise_figures():
     chips = random_chips(9, 3, 7)
     first = [responses[0] for responses in chips]
-    second = fingerprint.figures({f"c{index}": responses for index, responses in enumerate(chips)})
+    second = states.figures({f"c{index}": responses for index, responses in enumerate(chips)})
     assert population.hw_pct(first) == pytest.approx(second["hw_pct"])
     assert population.hd_inter_pct(first) == pytest.approx(second["hd_inter_pct"])
     assert population.hd_intra_pct(chips) == pytest.approx(second["hd_intra_pct"])

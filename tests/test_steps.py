@@ -2,8 +2,8 @@
 
 import pytest
 
-from kutsel import steps
-from kutsel.steps import ComparisonError, Failed, Seed
+from kutsel.fingerprint import steps
+from kutsel.fingerprint.steps import ComparisonError, Failed, Seed
 
 SEEDS = range(1, 21)
 

@@ -9,7 +9,7 @@ import math
 import random
 from dataclasses import dataclass
 
-from kutsel import fingerprint
+from kutsel.fingerprint import states
 
 # the step test: bits of the 2560 of 20 seeds that may differ in each power-up
 STEP_LIMIT = 2
@@ -65,8 +65,8 @@ def _responses(outcome, seed, power_ups, side):
             if not isinstance(vector, (list, tuple)):
                 raise ComparisonError(f"{where} chip {chip} power-up {index}: no bits")
             try:
-                fingerprint._check(vector, f"{where} chip {chip} power-up {index}")
-            except fingerprint.FingerprintError as error:
+                states._check(vector, f"{where} chip {chip} power-up {index}")
+            except states.FingerprintError as error:
                 raise ComparisonError(str(error)) from None
             lengths.add(len(vector))
     if len(lengths) != 1:
@@ -131,7 +131,7 @@ def seed_figures(outcome, seed=None, power_ups=FLIP_POWER_UPS):
     responses = _responses(outcome, seed, power_ups, "the")
     flips = sum(sum(a != b for a, b in zip(chip[0], later)) for chip in responses.values()
                 for later in chip[1:power_ups])
-    figures = fingerprint.figures({chip: list(chip_responses[:2]) for chip, chip_responses in responses.items()})
+    figures = states.figures({chip: list(chip_responses[:2]) for chip, chip_responses in responses.items()})
     return Seed(flips, figures["hw_pct"], figures["hd_inter_pct"])
 
 
@@ -218,7 +218,7 @@ def flip_test(candidate, reference, band=FLIP_BAND, points=FIGURE_POINTS, seed=B
     return Verdict(not reasons, tuple(reasons), details)
 
 
-def read_run(folders, power_ups, chips=fingerprint.CHIPS, bits=fingerprint.BITS):
+def read_run(folders, power_ups, chips=states.CHIPS, bits=states.BITS):
     """Read the bits of bench runs, one folder for each seed, into a run.
 
     `folders` maps seed to a run folder. A folder whose bench did not end
@@ -232,8 +232,8 @@ def read_run(folders, power_ups, chips=fingerprint.CHIPS, bits=fingerprint.BITS)
             run[seed] = Failed(reason or f"{folder} holds no figures.txt")
             continue
         try:
-            _, by_chip = fingerprint.recompute(folder, chips, bits, power_ups)
-        except fingerprint.FingerprintError as error:
+            _, by_chip = states.recompute(folder, chips, bits, power_ups)
+        except states.FingerprintError as error:
             run[seed] = Failed(str(error))
             continue
         run[seed] = by_chip

@@ -20,6 +20,8 @@ class FingerprintError(ValueError):
     pass
 
 
+# The benches read the bit map from here without laygo2. kutsel.arrays keeps its own copy, and
+# tests/test_arrays.py holds the two equal.
 def bit_index(row, col, cols):
     """The fingerprint bit of the cell at row, col."""
     return row * cols + col

@@ -1,0 +1,1 @@
+"""Power-up model of the fingerprint macro."""

@@ -54,11 +54,12 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.cells` | the bitcell `puf6t` and its dummy `puf6t_dummy` |
 | `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
 | `kutsel.export` | GDS (without timestamps), SPICE and PNG preview of a drawn cell, all three or none |
-| `kutsel.noise` | noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes |
-| `kutsel.population` | figures across many chips: Hamming weight, inter-chip and intra-chip distance, min-entropy per cell with the value of ideal cells at the same chip count, and the masking of unstable cells by their imbalance |
-| `kutsel.scripts` | `load`, which imports a bench, check or study script by its path, for the studies and tests that reuse one |
-| `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
 | `kutsel.cli` | the `kutsel` command |
+| `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
+| `kutsel.fingerprint` | the power-up model in four modules. `noise` holds the noise density tables and `source_lines`, which writes the scaled power-up noise sources for a list of nodes. `states` reads the power-up states that a bench exports and gives the bits and figures of a run. `population` gives the figures across many chips: Hamming weight, inter-chip and intra-chip distance, min-entropy per cell with the value of ideal cells at the same chip count, and the masking of unstable cells by their imbalance. `steps` holds the step test and the flip test that choose the noise step and solver step of the fingerprint bench. |
+| `kutsel.scripts` | `load`, which imports a bench, check or study script by its path, for the studies and tests that reuse one |
+
+The layout modules are listed in layer order, and each imports only the modules above it. `kutsel.spice` and `kutsel.fingerprint` import no layout module, so a bench can use them without laygo2 or KLayout. The one exception is `Primitive.write` in `kutsel.prims`, which imports `kutsel.export` inside the method, so a primitive placed in a larger design never loads the file output. `tests/test_layers.py` reads the imports of every module and fails on any other import against the order.
 
 Leaf cells are drawn on klayout.db, and blocks are placed and routed on laygo2 grids. The array places its cells, tap rows and vias as laygo2 instances, and routes its edge straps, rail extensions and bitline ends on laygo2 routing grids. Device shapes, contacts and the shapes inside a leaf cell are drawn with `kutsel.draw` on klayout.db, because their rule-driven offsets (enclosures on two sides, implant growth to minimum width) do not lie on any routing track. laygo2 has no KLayout interface, and its own GDS writer drops instance mirroring, so `kutsel.grids.to_layout` translates a laygo2 design into a klayout.db cell, drawing each template's cell once. It lies with the grids because a primitive translates its own design to find its size and the layers that a guard ring must clear.
 
@@ -173,9 +174,9 @@ Each `[[fault]]` of `signoff/puf.toml` is a patch under `tests/faults/` that sig
 
 ## Power-up noise and the cell study
 
-The fingerprint depends on the noise that decides a cell at power-up, so each storage node gets a noise current sized from the kit's own device noise. `studies/noise_sizing.py` holds Q and QB at the cell's trip voltage for VDDA from 0 V to full supply and reads the white floor of the current noise into Q from `.noise`. Below about 0.45 V at tt and 0.6 V at ff the kit's value lies under the shot noise 2 q (I_PD + I_PU) of the cell's own currents, which is a floor for devices in weak inversion, so the table raises each entry up to the corner's end voltage to the greater of the two. It keeps both values and marks the raised entries. It writes one table for each corner to `studies/noise/`. `kutsel.noise.source_lines` turns a table into a Gaussian `trrandom` source on each node whose amplitude follows the present VDDA, so a node that floats before the cell has gain stays within sqrt(kT/C).
+The fingerprint depends on the noise that decides a cell at power-up, so each storage node gets a noise current sized from the kit's own device noise. `studies/noise_sizing.py` holds Q and QB at the cell's trip voltage for VDDA from 0 V to full supply and reads the white floor of the current noise into Q from `.noise`. Below about 0.45 V at tt and 0.6 V at ff the kit's value lies under the shot noise 2 q (I_PD + I_PU) of the cell's own currents, which is a floor for devices in weak inversion, so the table raises each entry up to the corner's end voltage to the greater of the two. It keeps both values and marks the raised entries. It writes one table for each corner to `studies/noise/`. `kutsel.fingerprint.noise.source_lines` turns a table into a Gaussian `trrandom` source on each node whose amplitude follows the present VDDA, so a node that floats before the cell has gain stays within sqrt(kT/C).
 
-Each table also carries the settings of a power-up at its corner, and every deck that powers up the array takes them from there. `kutsel.noise.read_table` refuses a table that lacks any of them or gives a value out of form.
+Each table also carries the settings of a power-up at its corner, and every deck that powers up the array takes them from there. `kutsel.fingerprint.noise.read_table` refuses a table that lacks any of them or gives a value out of form.
 
 | Header line | Meaning | tt | ss | ff |
 |---|---|---|---|---|
@@ -185,7 +186,7 @@ Each table also carries the settings of a power-up at its corner, and every deck
 | `form_netlist_sha256` | SHA-256 of the extracted `puf8x8` on which NT and tmax were chosen | the same at every corner | | |
 | `form_supply` | the supply source of the bench on which they were chosen | `pwl(0 0 1.25e-05 1.8)` | `pwl(0 0 1.25e-05 1.62)` | `pwl(0 0 1.25e-05 1.98)` |
 
-NT and tmax were chosen by the step test and the flip test of `studies/bench_steps.py` on the fingerprint bench itself, against the reference NT = 4 ns with ngspice's own step, on 20 mismatch seeds (see `doc/fingerprint.rst`, Noise step and solver step). The tests are `kutsel.steps.step_test` and `kutsel.steps.flip_test`. The study writes `studies/steps/report.md` with every pair tried; it runs outside CI, keeps each finished run under `build/steps` so a second call runs only what is missing, and its runs took 21.6 CPU-hours in 555 bench runs, 10.5 of them in the 60 references of six power-ups at 4 ns. The bench writes `form.txt` into its run folder with its own netlist digest and supply source beside the table's, and prints `form_held`. A run on another form still gives its figures, and `checks/fingerprint_states.py` fails it, so a new netlist or supply source reruns the tests before it lands.
+NT and tmax were chosen by the step test and the flip test of `studies/bench_steps.py` on the fingerprint bench itself, against the reference NT = 4 ns with ngspice's own step, on 20 mismatch seeds (see `doc/fingerprint.rst`, Noise step and solver step). The tests are `kutsel.fingerprint.steps.step_test` and `kutsel.fingerprint.steps.flip_test`. The study writes `studies/steps/report.md` with every pair tried; it runs outside CI, keeps each finished run under `build/steps` so a second call runs only what is missing, and its runs took 21.6 CPU-hours in 555 bench runs, 10.5 of them in the 60 references of six power-ups at 4 ns. The bench writes `form.txt` into its run folder with its own netlist digest and supply source beside the table's, and prints `form_held`. A run on another form still gives its figures, and `checks/fingerprint_states.py` fails it, so a new netlist or supply source reruns the tests before it lands.
 
 The cell study keeps NT = 4 ns with ngspice's own step, because it is the reference that coarser steps are judged against, and takes only the end voltage from the table.
 
@@ -212,7 +213,7 @@ The bits of every chip and power-up, with each cell's imbalance and each chip's 
 
 CHIPS and POWERUPS need whole numbers of at least 2, JOBS at least 1, NOISE_SCALE a positive number, and CORNER a corner of the specification with a noise table. A bad call stops with a message before anything is built or run. A chip whose run fails is reported by its seed and fails the command, and no report is written over a missing chip; the chips that finished stay kept.
 
-The report, `build/fingerprint/report.md` (with a copy and the plots in `build/fingerprint/<name>/`), gives the Hamming weight, the inter-chip distance over every pair of chips, the intra-chip distance, min-entropy per cell beside the value that ideal cells give at the same chip count, histograms of both distances, a map of each cell's bias across the chips, and the imbalance of every cell against its share of ones over its power-ups. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B) and are in `kutsel.population`. The figures of the runs are in `doc/fingerprint.rst`, Across many chips.
+The report, `build/fingerprint/report.md` (with a copy and the plots in `build/fingerprint/<name>/`), gives the Hamming weight, the inter-chip distance over every pair of chips, the intra-chip distance, min-entropy per cell beside the value that ideal cells give at the same chip count, histograms of both distances, a map of each cell's bias across the chips, and the imbalance of every cell against its share of ones over its power-ups. The definitions follow A Robust Authentication Methodology Using Physically Unclonable Functions in DRAM Arrays (Sections IV.A and IV.B) and are in `kutsel.fingerprint.population`. The figures of the runs are in `doc/fingerprint.rst`, Across many chips.
 
 `studies/imbalance_probe.py` compares other static measures of each cell on the same mismatch draws, on kept chips of one corner, and writes `studies/fingerprint/imbalance_probe_<corner>.md`:
 

@@ -1,6 +1,6 @@
 # Noise step and solver step of the fingerprint bench
 
-Written by studies/bench_steps.py from the bench runs under build/steps. The tests are those of the architecture (Power-up and noise model); kutsel/steps.py holds them. A run is one call of benches/fingerprint.py with --mismatch and seed 1 to 20, two chips of puf8x8, from a copy of the corner's table that differs only in NT and tmax.
+Written by studies/bench_steps.py from the bench runs under build/steps. The tests are those of the architecture (Power-up and noise model); kutsel/fingerprint/steps.py holds them. A run is one call of benches/fingerprint.py with --mismatch and seed 1 to 20, two chips of puf8x8, from a copy of the corner's table that differs only in NT and tmax.
 
 ## tt
 
