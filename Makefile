@@ -7,6 +7,8 @@ CELLS := puf6t
 ARRAYS := puf8x8
 PRIMS := pair_n pair_n_ptap pair_p_cc_ntap mirror_n_1x4_ptap
 PASSIVES := mim_8 mim_5p res_6 res_2meg pnp_1x8
+# blocks whose layout is not drawn yet, as netlists alone
+BLOCKS := rampgate
 BENCHES := snm fingerprint
 CONFIG := signoff/puf.toml
 SHELL := /bin/bash
@@ -30,7 +32,7 @@ FINGERPRINT_ARGS = --chips '$(CHIPS)' --power-ups '$(POWERUPS)' --corner '$(CORN
 export PATH := $(BIN):$(PATH)
 
 .PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
-	check-matching check-passives prims-pictures \
+	check-matching check-passives check-ramp prims-pictures \
 	signoff pending study-cell study-steps fingerprint noise-tables clean
 
 all: layouts
@@ -44,7 +46,8 @@ install: $(BIN)/kutsel
 
 LIBRARY := $(shell find kutsel -name '*.py')
 
-layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds) $(PRIMS:%=build/%.gds) $(PASSIVES:%=build/%.gds)
+layouts: $(CELLS:%=build/%.gds) $(ARRAYS:%=build/%.gds) $(PRIMS:%=build/%.gds) $(PASSIVES:%=build/%.gds) \
+	$(BLOCKS:%=build/%.spice)
 
 # Draw from the sources in this folder with python -m, not the kutsel script,
 # because a copied .venv (as in a fault run) still points at the tree it was
@@ -59,6 +62,11 @@ $(CELLS:%=build/%.gds): build/%.gds: $(LIBRARY) | install
 build/puf8x8.gds: $(LIBRARY) | install
 	@echo "== kutsel array puf6t --rows 8 --cols 8"
 	$(KUTSEL) array puf6t --rows 8 --cols 8 -o $@
+
+# the ramp gate of the macro, at tau = 10 us and C = 5 pF
+build/rampgate.spice: $(LIBRARY) | install
+	@echo "== kutsel block rampgate --tau 10u --cap 5p"
+	$(KUTSEL) block rampgate --tau 10u --cap 5p -o $@
 
 # sign-off fixtures of the primitives
 PRIM_pair_n := pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated
@@ -103,7 +111,7 @@ unit: install extracted
 	@echo "== unit tests"
 	pytest -q -p no:cacheprovider -n 2 tests
 
-checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching check-passives
+checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching check-passives check-ramp
 
 check-symmetry-cell: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
@@ -120,6 +128,10 @@ check-matching: layouts extracted
 check-passives: layouts extracted
 	@echo "== values of the capacitor, resistor and pnp arrays"
 	python checks/passives.py $(PASSIVES)
+
+check-ramp: layouts extracted
+	@echo "== ramp gate with the resistor's temperature coefficient, at the corners, crossings and a 70 ns pulse"
+	python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2
 
 check-noise-tables: layouts
 	@echo "== noise tables against hand calculations"

@@ -4,9 +4,15 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 from kutsel import arrays, export, prims
+from kutsel.blocks import rampgate
 from kutsel.cells import CELLS
+
+# blocks, with the default arguments of their generators
+BLOCKS = {"rampgate": rampgate}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 # bitcells that the array generator tiles
 ARRAY_CELLS = ("puf6t",)
@@ -56,6 +62,12 @@ def _parser():
     pnp.add_argument("--ratio", default="1:8", help="units of the two groups, as A:B")
     pnp.add_argument("--no-centroid", action="store_true", help="fill the grid group after group")
     _array_options(pnp, "leave out the ring of dummy units")
+    block = commands.add_parser("block", help="build a block from the primitives")
+    block.add_argument("name", help=f"block name ({', '.join(sorted(BLOCKS))})")
+    block.add_argument("--tau", default="10u", help="time constant R C of the ramp gate, s (SPICE suffixes allowed)")
+    block.add_argument("--cap", default="5p", help="slew capacitor of the ramp gate, F (SPICE suffixes allowed)")
+    block.add_argument("-o", "--output", required=True,
+                       help="SPICE file to write, named after the block; its layout is not drawn yet")
     return parser
 
 
@@ -239,10 +251,54 @@ def _primitive(options):
     _write(cell.layout(), cell.netlist(generator), path)
 
 
+def _si(name, text):
+    """A number with an optional SPICE suffix, such as 10u or 5p."""
+    found = re.fullmatch(r"\s*([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[fpnumkgt])?\s*", text, re.I)
+    if found is None:
+        raise CommandError(f"--{name} must be a number with an optional SPICE suffix, such as 10u or 5p, "
+                           f"not {text!r}")
+    value = float(found[1]) * SUFFIXES.get((found[2] or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise CommandError(f"--{name} must be finite, not {text!r}")
+    return value
+
+
+def _block(options):
+    module = BLOCKS.get(options.name)
+    if module is None:
+        raise CommandError(f"unknown block {options.name!r}; known blocks: {', '.join(sorted(BLOCKS))}")
+    path = Path(options.output)
+    if path.suffix != ".spice" or path.stem != options.name:
+        raise CommandError(f"output {path} must be {options.name}.spice in some folder; the block has no layout yet")
+    try:
+        export.check_writable(path.with_suffix(".gds"))
+    except export.ExportError as error:
+        raise CommandError(str(error).replace(".gds", ".spice")) from error
+
+    # size the whole block before the file is written
+    tau, cap = _si("tau", options.tau), _si("cap", options.cap)
+    try:
+        block = module.build(tau=tau, cap=cap)
+    except module.RampgateError as error:
+        raise CommandError(str(error)) from error
+    netlist = block.netlist(f"kutsel block {options.name} --tau {options.tau} --cap {options.cap}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        path.write_text(netlist)
+    except OSError as error:
+        raise CommandError(f"cannot write {path}: {error}") from error
+    sizing = block.sizing
+    print(f"{options.name}: C {sizing.capacitance * 1e12:.4g} pF ({rampgate.CAP_UNITS} units of {sizing.unit:g} um), "
+          f"R {sizing.resistance / 1e6:.4g} Mohm ({sizing.segments} segments of {sizing.length:g} um)")
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     options = _parser().parse_args(argv)
     try:
-        if options.command == "cell":
+        if options.command == "block":
+            _block(options)
+        elif options.command == "cell":
             _cell(options)
         elif options.command == "array":
             _array(options)

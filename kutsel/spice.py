@@ -107,12 +107,16 @@ class SpiceError(RuntimeError):
     pass
 
 
+PASSIVES = ("typ", "low", "high")
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     process: str
     vdd: float
     temp: float
+    passives: str = "typ"   # the kit moves its resistor and capacitor corners together: typ, low or high
 
     @property
     def kelvin(self):
@@ -128,7 +132,11 @@ def corners(path=LIMITS):
     found = {}
     for entry in data.get("corner", []):
         try:
-            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+            passives = entry.get("res", "typ")
+            if entry.get("cap", "typ") != passives or passives not in PASSIVES:
+                raise ValueError(f"res and cap must be one of {', '.join(PASSIVES)}, and equal")
+            found[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                                          passives)
         except (KeyError, TypeError, ValueError) as error:
             raise SpiceError(f"{path}: corner {entry!r} is incomplete: {error}") from error
     if not found:
@@ -147,10 +155,55 @@ def kit_library():
     return path
 
 
-def header(title, corner, includes=(), mismatch=False, seed=None):
-    """Start a deck with its title, models, temperature and includes."""
+def section_lines(library, section, passives="typ"):
+    """The cards of one section of the kit's library with whole paths, and with its nominal resistor and
+    capacitor parameters swapped for those of passives, since the kit pairs its passive corners with tt only."""
+    library = Path(library)
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise SpiceError(f"cannot read {library}: {error}") from error
+    found = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.S | re.M | re.I)
+    if found is None:
+        raise SpiceError(f"{library} has no section {section}")
+    lines = []
+    for line in found[1].splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".include" and len(words) == 2:
+            lines.append(f".include {library.parent / words[1].strip(chr(34) + chr(39))}")
+        elif words[0].lower() == ".lib" and len(words) == 3:
+            lines += section_lines(library.parent / words[1].strip(chr(34) + chr(39)), words[2], passives)
+        elif words[0].lower() == ".param":
+            lines.append(line.strip())
+        else:
+            raise SpiceError(f"{library}: cannot read {line.strip()!r} in section {section}")
+    if passives == "typ":
+        return lines
+    if passives not in PASSIVES:
+        raise SpiceError(f"unknown passive corner {passives!r}; known: {', '.join(PASSIVES)}")
+    swaps = {"parameters_res_nom": f"parameters_res_{passives}", "parameters_cap_nom": f"parameters_cap_{passives}",
+             "res_typical__cap_typical": f"res_{passives}__cap_{passives}"}
+    swapped = []
+    for line in lines:
+        for old, new in swaps.items():
+            line = line.replace(old, new)
+        swapped.append(line)
+    if swapped == lines:
+        raise SpiceError(f"{library}: section {section} names no nominal resistor or capacitor parameters to swap")
+    return swapped
+
+
+def header(title, corner, includes=(), mismatch=False, seed=None, passives=False):
+    """Start a deck with its title, models, temperature and includes. With passives, the corner's resistor and
+    capacitor corner replaces the nominal one."""
     section = f"{corner.process}_mm" if mismatch else corner.process
-    lines = [title, f".lib {kit_library()} {section}", f".temp {corner.temp:g}"]
+    if passives and corner.passives != "typ":
+        models = section_lines(kit_library(), section, corner.passives)
+    else:
+        models = [f".lib {kit_library()} {section}"]
+    lines = [title, *models, f".temp {corner.temp:g}"]
     if seed is not None:
         lines.append(f".option seed={int(seed)}")
     lines += [f".include {Path(path).resolve()}" for path in includes]
