@@ -275,3 +275,85 @@ def test_array_bad_option_writes_nothing(tmp_path, arguments, message):
     assert message in result.stderr
     assert "error: " in result.stderr and "Traceback" not in result.stderr
     assert sorted(path.name for path in tmp_path.rglob("*")) == before
+
+
+# ramp gate netlist
+def test_block_writes_netlist(tmp_path):
+    result = kutsel("block", "rampgate", "-o", "build/rampgate.spice", cwd=tmp_path)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+    assert "rampgate: C 5 pF (16 units of 12.35 um), R 2 Mohm (16 segments of 16.98 um)" in result.stdout
+    assert "wrote build/rampgate.spice" in result.stdout
+    assert sorted(path.name for path in (tmp_path / "build").iterdir()) == ["rampgate.spice"]
+    netlist = (tmp_path / "build/rampgate.spice").read_text()
+    assert netlist.startswith("* rampgate_cap, written by kutsel block rampgate --tau 10u --cap 5p from ")
+    assert netlist == (Path(__file__).resolve().parents[1] / "views" / "rampgate.spice").read_text()
+
+
+def without_generator(text):
+    return [line for line in text.splitlines() if ", written by kutsel block rampgate " not in line]
+
+
+@pytest.mark.parametrize("first, second", [
+    (["--tau", "10u"], ["--tau", "1e-5"]),
+    (["--cap", "5p"], ["--cap", "5e-12"]),
+    (["--tau", "2.5U", "--cap", "1P"], ["--tau", "0.0000025", "--cap", "1e-12"]),
+])
+def test_block_suffix_or_plain_number(tmp_path, first, second):
+    texts = []
+    for folder, arguments in (("a", first), ("b", second)):
+        print("kutsel block rampgate", " ".join(arguments))
+        result = kutsel("block", "rampgate", *arguments, "-o", f"{folder}/rampgate.spice", cwd=tmp_path)
+        assert result.returncode == 0, result.stderr
+        texts.append((tmp_path / folder / "rampgate.spice").read_text())
+    assert texts[0] != texts[1]
+    assert without_generator(texts[0]) == without_generator(texts[1])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--tau", "0"], "tau = 0 s is outside 1.452e-07 to 4.005e-05 s"),
+    (["--tau", "40.1u"], "tau = 4.01e-05 s is outside 1.452e-07 to 4.005e-05 s"),
+    (["--tau", "0.14u"], "tau = 1.4e-07 s is outside"),
+    (["--tau", "abc"], "--tau must be a number with an optional SPICE suffix, such as 10u or 5p, not 'abc'"),
+    (["--tau", "10x"], "--tau must be a number with an optional SPICE suffix, such as 10u or 5p, not '10x'"),
+    (["--tau", "nan"], "--tau must be a number with an optional SPICE suffix"),
+    (["--tau=-10u"], "tau = -1e-05 s is outside"),
+    (["--cap", "0"], "cap = 0 F is outside 1.479e-13 to 2.909e-11 F"),
+    (["--cap", "30p"], "cap = 3e-11 F is outside 1.479e-13 to 2.909e-11 F"),
+    (["--cap", "0.1p"], "cap = 1e-13 F is outside"),
+    (["--cap", "five"], "--cap must be a number with an optional SPICE suffix, such as 10u or 5p, not 'five'"),
+    (["--cap", "20p", "--tau", "1m"], "tau = 0.001 s is outside"),
+])
+def test_block_bad_value_writes_nothing(tmp_path, arguments, message):
+    print(" ".join(["kutsel block rampgate", *arguments]))
+    result = kutsel("block", "rampgate", *arguments, "-o", "out/rampgate.spice", cwd=tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, output, message", [
+    ("nokit", "out/nokit.spice", "unknown block 'nokit'; known blocks: rampgate"),
+    ("rampgate", "out/x.spice", "output out/x.spice must be rampgate.spice in some folder"),
+    ("rampgate", "out/rampgate.gds", "output out/rampgate.gds must be rampgate.spice in some folder"),
+    ("rampgate", "out/rampgate.sp", "output out/rampgate.sp must be rampgate.spice in some folder"),
+    ("rampgate", "out/rampgate", "output out/rampgate must be rampgate.spice in some folder"),
+    ("rampgate", "file/rampgate.spice", "output folder file is not a folder"),
+    ("rampgate", "/proc/rampgate.spice", "cannot write /proc/rampgate.spice"),
+    pytest.param("rampgate", "/proc/none/rampgate.spice", "cannot write /proc/none/rampgate.spice",
+                 marks=pytest.mark.xfail(strict=True, reason="kutsel:miss:block_folder_not_made the folder of the "
+                                                             "block's output is made outside the error handling, so "
+                                                             "a folder that cannot be made ends in a traceback")),
+])
+def test_block_bad_output_writes_nothing(tmp_path, name, output, message):
+    (tmp_path / "file").write_text("")
+    print(f"kutsel block {name} -o {output}")
+    result = kutsel("block", name, "-o", output, cwd=tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert "Traceback" not in result.stderr
+    assert [path.name for path in tmp_path.rglob("*")] == ["file"]
+    assert not Path("/proc/rampgate.spice").exists()
