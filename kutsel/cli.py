@@ -282,8 +282,8 @@ def _block(options):
     except module.RampgateError as error:
         raise CommandError(str(error)) from error
     netlist = block.netlist(f"kutsel block {options.name} --tau {options.tau} --cap {options.cap}")
-    path.parent.mkdir(parents=True, exist_ok=True)
     try:
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(netlist)
     except OSError as error:
         raise CommandError(f"cannot write {path}: {error}") from error

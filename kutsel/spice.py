@@ -174,7 +174,7 @@ def section_lines(library, section, passives="typ"):
         if words[0].lower() == ".include" and len(words) == 2:
             lines.append(f".include {library.parent / words[1].strip(chr(34) + chr(39))}")
         elif words[0].lower() == ".lib" and len(words) == 3:
-            lines += section_lines(library.parent / words[1].strip(chr(34) + chr(39)), words[2], passives)
+            lines += section_lines(library.parent / words[1].strip(chr(34) + chr(39)), words[2])
         elif words[0].lower() == ".param":
             lines.append(line.strip())
         else:

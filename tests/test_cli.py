@@ -342,10 +342,7 @@ def test_block_bad_value_writes_nothing(tmp_path, arguments, message):
     ("rampgate", "out/rampgate", "output out/rampgate must be rampgate.spice in some folder"),
     ("rampgate", "file/rampgate.spice", "output folder file is not a folder"),
     ("rampgate", "/proc/rampgate.spice", "cannot write /proc/rampgate.spice"),
-    pytest.param("rampgate", "/proc/none/rampgate.spice", "cannot write /proc/none/rampgate.spice",
-                 marks=pytest.mark.xfail(strict=True, reason="kutsel:miss:block_folder_not_made the folder of the "
-                                                             "block's output is made outside the error handling, so "
-                                                             "a folder that cannot be made ends in a traceback")),
+    ("rampgate", "/proc/none/rampgate.spice", "cannot write /proc/none/rampgate.spice"),
 ])
 def test_block_bad_output_writes_nothing(tmp_path, name, output, message):
     (tmp_path / "file").write_text("")

@@ -114,8 +114,6 @@ def test_non_numbers_refused(name, value):
     assert repr(value) in str(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="kutsel:miss:size_non_number_range the message for a value that is not a "
-                                       "number names the argument but not its accepted range")
 @pytest.mark.parametrize("name, accepted", [
     ("tau", f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s"),
     ("cap", f"{CAP_LOW:.4g} to {CAP_HIGH:.4g} F"),

@@ -154,9 +154,6 @@ def test_missing_library_fails(tmp_path):
         spice.section_lines(tmp_path / "nokit.lib.spice", "tt", "high")
 
 
-@pytest.mark.xfail(strict=True, reason="kutsel:miss:section_lines_nested a section that nests a .lib section "
-                                       "without passive parameters fails at high and low, though the outer "
-                                       "section holds them")
 def test_nested_section_without_passives(tmp_path):
     library = fake_library(tmp_path, SECTION_TT + """
 .lib outer

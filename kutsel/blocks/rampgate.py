@@ -91,9 +91,9 @@ def res_range():
             RES_SEGMENTS[1] * segment_resistance(RES_SEGMENT[1]))
 
 
-def _number(name, value):
+def _number(name, value, accepted):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise RampgateError(f"{name} must be a finite number in SI units, not {value!r}")
+        raise RampgateError(f"{name} must be a number from {accepted}, not {value!r}")
     return float(value)
 
 
@@ -109,16 +109,17 @@ def _unit_side(cap):
 
 def size(tau=TAU, cap=CAP):
     """Size the MiM units for cap and the resistor for tau = R C, and scale the kick and hold with C."""
-    tau, cap = _number("tau", tau), _number("cap", cap)
     low, high = cap_range()
+    cap = _number("cap", cap, f"{low:.4g} to {high:.4g} F")
+    r_low, r_high = res_range()
+    reference = CAP_UNITS * unit_capacitance(_unit_side(cap if low <= cap <= high else CAP))
+    tau = _number("tau", tau, f"{r_low * reference:.4g} to {r_high * reference:.4g} s at cap = {reference:.4g} F")
     if not low <= cap <= high:
         raise RampgateError(f"cap = {cap:.4g} F is outside {low:.4g} to {high:.4g} F, what {CAP_UNITS} "
                             f"{CAP_DEVICE} units of {tech.CAPACITORS[CAP_DEVICE].min_w:g} to "
                             f"{tech.CAPACITORS[CAP_DEVICE].max_w:g} um give")
     unit = _unit_side(cap)
     capacitance = CAP_UNITS * unit_capacitance(unit)
-
-    r_low, r_high = res_range()
     if not r_low * capacitance <= tau <= r_high * capacitance:
         raise RampgateError(f"tau = {tau:.4g} s is outside {r_low * capacitance:.4g} to {r_high * capacitance:.4g} s, "
                             f"what {r_low / 1e3:.4g} kohm to {r_high / 1e6:.4g} Mohm of {RES_DEVICE} give "
