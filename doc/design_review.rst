@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan of the ``puf`` macro was changed for every fault found in it, and this document records each fault with its fix and the test or run that covers it.
-The first table holds the findings of *Design review of the plan*, from its first review, its review of the noise model and budget change, its review of the ramp gate change, its review of the noise step, end voltage and noise floor change and its review of the bench-level noise step test, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
+The first table holds the findings of *Design review of the plan*, from its first review, its review of the noise model and budget change, its review of the ramp gate change, its review of the noise step, end voltage and noise floor change, its review of the bench-level noise step test and its review of the ramp gate issues, and the second holds the cases found by reading the plan and the specification with nothing simulated, each with the rule that its part must follow when you build it.
 
 Findings of the design review
 -----------------------------
@@ -131,14 +131,14 @@ Findings of the design review
      - A low pulse of 80 ns on PWR_EN re-powers the array with hold and kick bypassed, because the replica keeps the latch set while the gate is still near 0.9 V, and READY returns over the old contents.
      - medium
      - The latch clears directly on PWR_EN low, and an internal enable starts a power-up only after a timer has held it low for the minimum off time and the gate is back near VDD.
-     - Crossings cases with 70 ns and half-minimum-off-time pulses at tt, ss and ff, and a ramp bench case.
-     - Not built yet (ramp gate ``rampgate``).
+     - The pulse_tt case of ``make check-ramp``, a 70 ns low pulse on PWR_EN at tt from the ready state. Pulses of 20 ns and half the minimum off time, and the pulses at ss and ff, belong to the mode study of the ramp gate's next issue.
+     - Part built. In ``rampgate`` PWR_EN low clears the internal enable directly, and with it the detector latch, and the enable rises again only once PWR_EN is high, the timer has run out and the gate is back near VDD. In pulse_tt ERASE rose 0.7 ns after PWR_EN fell, ERASE stayed high for 18.56 us and the enable low for 18.55 us against a provisional minimum off time of 10 us, and the second ramp took 12.27 us with VDDA no lower than -3.5 mV. ``python studies/rampgate_figures.py --pulses`` runs the same pulse at the other corners and crossings outside CI, with the enable low for 12.0 to 26.9 us (see the ramp gate guide, Short pulses at each case). The mode study with the array's contents is not run yet.
    * - 16
      - Least-area sizing of the ramp gate lands near C = 2 pF, where the release step at ff and -40 C is 0.31 V, a point that was not simulated.
      - low
      - C stays at 5 pF for the macro and R is sized from tau, another C only with the kick scaled, and the release step is held at or below 0.30 V by an own check at every corner and crossing.
-     - The own check in the ramp gate issue, run at ff -40 C and ff 125 C 1.62 V.
-     - Not built yet (ramp gate ``rampgate``).
+     - ``release_step_v`` of the ramp bench, held at or below 0.30 V by ``make check-ramp`` at each corner and crossing, ff at -40 C and ff at 125 C and 1.62 V included.
+     - Exists. ``kutsel block rampgate`` keeps C at 5 pF for the macro, sizes R from tau and scales the kick with any other C. The greatest step in ``make check-ramp`` is 0.169 V at ff, -40 C with R and C high (ff_rc_high), 0.153 V at ff and 0.079 V at ff, 125 C, 1.62 V.
    * - 17
      - The ff sample misses 33 s, and sampling noise decides whether it does.
        At 800 power-ups the ratio of two variances has a sigma of 7.1 %, so a truly flat step fails one of its two tests about 27 % of the time.
@@ -215,6 +215,14 @@ Findings of the design review
      - Inclusive limits, and a failed run on either side fails the comparison.
      - Unit cases for both totals zero, all ties, exact equality at each limit and one failed run on either side.
      - Exists. The limits are inclusive, and ``tests/test_steps.py`` holds both totals zero (undecided, fails), all seeds tied, a difference of exactly one point in hw and in hd_inter in both directions, and a failed run on either side.
+   * - 32
+     - The own ramp cases overran their line of the CI table.
+       A simplified gate with the extracted array took 33 CPU-s for one power-up to release at tt and 69 s for two power-ups with 10 us off, and with the mode cases the check came to about 13 CPU-minutes in one make target, which ``make -j2`` does not spread.
+     - medium
+     - The check runs its cases two at a time and ends each run shortly after the release it measures.
+       CI runs the corners, the four crossings and one mode case, and the other mode cases form a study outside CI.
+     - ``make check-ramp``, which runs its cases two at a time and stops each run when RST falls, and the own-check stage of CI timed on 2 cores.
+     - Exists for the check. ``make check-ramp`` runs the ramp bench at tt, ss, ff and the four crossings and the 70 ns pulse at tt, two at a time (``--jobs 2``), and each deck stops at the release with ``stop when``. The ramp runs took 9.2 to 26.6 CPU-s and the pulse run 39.9 CPU-s, 159 CPU-s in all, and the check took 98 s wall on 2 cores.
 
 Cases found by reading the plan
 -------------------------------
@@ -261,8 +269,8 @@ Cases found by reading the plan
      - Hold VDDA within 50 mV of ground with a weak NMOS until the switch starts to conduct.
        RST stays asserted until after VDDA has reached VDD, so a pull-down gated by RST alone would draw current through the whole ramp and must be sized or gated with that in mind.
        The ramp bench fails if VDDA goes below -0.1 V.
-     - Not built yet (ramp gate ``rampgate``).
-     - ``puf:spec:ramp``, ``kutsel:cell:rampgate``
+     - Exists on the schematic. The hold nfet HOLD (2/0.15) keeps VDDA at ground from the enable until the detector latch sets and then turns off, so it does not load the ramp. ``vdda_min_v`` of the ramp bench is held at -0.1 V or above by ``make check-ramp`` at each corner, crossing and the pulse case, and it was -4.9 mV at the least (ss, -40 C, R and C high). ``signoff sim signoff/puf.toml ramp`` measured -4.4, -3.9 and -3.8 mV at tt, ss and ff.
+     - ``puf:spec:ramp``, held on the schematic until the layout of ``rampgate`` lands
    * - 5
      - Only WE is sampled on the rising edge of CLK, and ADDR and DIN are not latched.
        If ADDR changes while CLK is high, a second row opens with the write drivers on, so a synchronous user can write two rows in one cycle.

@@ -1,0 +1,555 @@
+#!/usr/bin/env python3
+"""Ramp gate pictures and tables."""
+
+import argparse
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from kutsel import circuit as model, spice, tech  # noqa: E402
+from kutsel.blocks import rampgate  # noqa: E402
+from kutsel.scripts import load  # noqa: E402
+
+ramp = load("ramp_check", ROOT / "checks" / "ramp.py")
+
+GENERATOR = "studies/rampgate_figures.py"
+WORK = ROOT / "build" / "rampgate_figures"
+DOC = ROOT / "doc"
+SCHEMATIC = DOC / "rampgate_schematic.png"
+WAVES = DOC / "rampgate_tt.png"
+STAMP = f"written by {GENERATOR}"
+
+# nodes that the waveform run writes, as (vector, label)
+PROBES = [
+    ("v(pwr_en)", "PWR_EN"),
+    ("v(xgate.en)", "en"),
+    ("v(xgate.arm)", "arm"),
+    ("v(xgate.lat)", "lat"),
+    ("v(xgate.hk)", "hk"),
+    ("v(xgate.kick)", "kick"),
+    ("v(vdda)", "VDDA"),
+    ("v(xgate.gate)", "gate"),
+    ("v(rst)", "RST"),
+]
+
+# nodes that the pulse runs write
+PULSE_PROBES = [("v(pwr_en)", "PWR_EN"), ("v(erase)", "ERASE"), ("v(rst)", "RST"), ("v(xgate.gate)", "gate"),
+                ("v(vdda)", "VDDA")]
+GLITCH_WINDOW = 200e-9
+
+# Each device name is its stem alone or with N or P and an index, as the block's gate helper names them.
+# The first six groups are drawn as devices, the rest as blocks of logic.
+GROUPS = [
+    ("Switch", ["SW"]),
+    ("Slew capacitor", ["C"]),
+    ("Slew resistor", ["R"]),
+    ("Off state", ["UP", "DIS"]),
+    ("Replica and sink", ["REP", "SINK"]),
+    ("Hold and kick", ["HOLD", "KICK"]),
+    ("Enable latch", ["SET", "EN", "ENB"]),
+    ("ERASE driver", ["ER"]),
+    ("Timer", ["TCH", "RT", "TDS", "CT", "TD"]),
+    ("Gate high", ["GH", "GHB"]),
+    ("Arm delay", ["AD", "CA", "ARM"]),
+    ("Detector latch", ["SETD", "LAT", "LATB"]),
+    ("Kick stop", ["KS", "KSB"]),
+    ("Hold and kick gates", ["HK", "KK"]),
+    ("Schmitt trigger", ["SN", "SP", "SNF", "SPF"]),
+    ("RST and READY drivers", ["RS", "RD"]),
+]
+ANALOG = 6
+RAILS = ("VDD", "VSS")
+STEMS = sorted(((stem, group) for group, names in GROUPS for stem in names), key=lambda pair: -len(pair[0]))
+
+
+class FigureError(RuntimeError):
+    pass
+
+
+def stem_of(name):
+    """The stem and group of a device or instance name; a name that fits no group raises FigureError."""
+    for stem, group in STEMS:
+        if re.fullmatch(rf"{stem}(?:[NP]\d*|\d+)?", name):
+            return stem, group
+    raise FigureError(f"{name} belongs to no group of the drawing")
+
+
+def grouped(circuit):
+    found = {group: [] for group, _ in GROUPS}
+    for part in circuit.devices + circuit.instances:
+        found[stem_of(part.name)[1]].append(part)
+    return found
+
+
+def terminals(part):
+    """Nets of a device or instance as (driven, gates)."""
+    if isinstance(part, model.Mosfet):
+        return [part.drain, part.source], [part.gate]
+    return list(part.nets), []
+
+
+def pins(found):
+    """Inputs and outputs of every group: gate nets that the group does not drive, and driven nets used
+    elsewhere or brought out as ports."""
+    driven = {group: set() for group in found}
+    gates = {group: set() for group in found}
+    for group, parts in found.items():
+        for part in parts:
+            nets, inputs = terminals(part)
+            driven[group].update(nets)
+            gates[group].update(inputs)
+    result = {}
+    for group in found:
+        inputs = sorted(gates[group] - driven[group] - set(RAILS))
+        used = set().union(*(driven[other] | gates[other] for other in found if other != group))
+        outputs = sorted(net for net in driven[group] - set(RAILS)
+                         if net in used or net in rampgate.PORTS)
+        result[group] = (inputs, outputs)
+    return result
+
+
+def device_rows(block):
+    """Rows of (group, names, model, size) with equal devices of a group in one row."""
+    found = grouped(block.circuit)
+    parts = {part.name: part for part in block.parts}
+    rows = []
+    for group, members in found.items():
+        same = {}
+        for part in members:
+            if isinstance(part, model.Instance):
+                cell = parts[part.cell].circuit
+                active = [device for device in cell.devices if not device.name.startswith("DUM")]
+                first = active[0]
+                if isinstance(first, model.Capacitor):
+                    text = f"{first.w:g} by {first.l:g}, {len(active)} units in parallel"
+                else:
+                    dummies = len(cell.devices) - len(active)
+                    text = (f"{tech.RESISTORS[first.device].w:g}/{first.l:g}, {len(active)} in series and "
+                            f"{dummies} shorted dummies")
+                rows.append((group, f"{part.name} ({part.cell})", first.device, text))
+                continue
+            same.setdefault((part.device, part.w, part.l), []).append(part.name)
+        for (device, w, l), names in same.items():
+            rows.append((group, ", ".join(names), device, f"{w:g}/{l:g}"))
+    return rows
+
+
+def device_table(block):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 18 40 18 24", "",
+             "   * - Function", "     - Devices", "     - Model", "     - W/L (um)"]
+    previous = None
+    for group, names, device, size in device_rows(block):
+        lines += [f"   * - {group if group != previous else ''}".rstrip(), f"     - {names}", f"     - ``{device}``",
+                  f"     - {size}"]
+        previous = group
+    return "\n".join(lines) + "\n"
+
+
+def mosfet(axis, part, x, y, gate_side, label_side=None):
+    """A MOS symbol with its wire column at x, terminals at y + 1 and y - 1 and the gate lead toward gate_side."""
+    side = -1 if gate_side == "left" else 1
+    channel = x + side * 0.3
+    axis.plot([channel, channel], [y - 0.45, y + 0.45], color="black", linewidth=2.4)
+    for end in (y - 0.35, y + 0.35):
+        axis.plot([channel, x], [end, end], color="black", linewidth=1)
+    axis.plot([x, x], [y + 0.35, y + 1], color="black", linewidth=1)
+    axis.plot([x, x], [y - 0.35, y - 1], color="black", linewidth=1)
+    plate = channel + side * 0.14
+    axis.plot([plate, plate], [y - 0.35, y + 0.35], color="black", linewidth=1)
+    lead = plate
+    if part.device.startswith("pfet"):
+        axis.add_patch(circle(plate + side * 0.09, y, 0.09))
+        lead = plate + side * 0.18
+    end = x + side * 0.95
+    axis.plot([lead, end], [y, y], color="black", linewidth=1)
+    text_side = -side if label_side is None else (-1 if label_side == "left" else 1)
+    axis.text(x + text_side * 0.12, y, f"{part.name}\n{part.w:g}/{part.l:g}", fontsize=8,
+              ha="left" if text_side > 0 else "right", va="center")
+    return end
+
+
+def circle(x, y, radius):
+    from matplotlib.patches import Circle
+
+    return Circle((x, y), radius, fill=False, linewidth=1)
+
+
+def wire(axis, *points):
+    xs, ys = zip(*points)
+    axis.plot(xs, ys, color="black", linewidth=1)
+
+
+def dot(axis, x, y):
+    axis.plot([x], [y], marker="o", markersize=4, color="black")
+
+
+def net_label(axis, x, y, text, side="left"):
+    axis.text(x + (-0.08 if side == "left" else 0.08), y, text, fontsize=8, color="tab:blue",
+              ha="right" if side == "left" else "left", va="center")
+
+
+def resistor(axis, x, top, bottom):
+    middle = (top + bottom) / 2
+    points = [(x, top), (x, middle + 0.8)]
+    for index in range(8):
+        points.append((x + (0.15 if index % 2 == 0 else -0.15), middle + 0.8 - (index + 0.5) * 0.2))
+    points += [(x, middle - 0.8), (x, bottom)]
+    wire(axis, *points)
+
+
+def capacitor(axis, left, right, y):
+    middle = (left + right) / 2
+    wire(axis, (left, y), (middle - 0.07, y))
+    wire(axis, (middle + 0.07, y), (right, y))
+    for plate in (middle - 0.07, middle + 0.07):
+        axis.plot([plate, plate], [y - 0.3, y + 0.3], color="black", linewidth=2)
+
+
+def logic_box(axis, x, y, group, members, inputs, outputs):
+    """A labelled block of logic with its top left corner at (x, y), inputs on the left and outputs on the right."""
+    from matplotlib.patches import Rectangle
+
+    width = 3.0
+    stems = list(dict.fromkeys(stem_of(part.name)[0] for part in members))
+    height = 0.75 + 0.4 * max(len(inputs), len(outputs), 1)
+    axis.add_patch(Rectangle((x, y - height), width, height, fill=False, linewidth=1))
+    axis.text(x + width / 2, y - 0.2, group, fontsize=8, ha="center", va="center", weight="bold")
+    axis.text(x + width / 2, y - 0.47, f"{', '.join(stems)} ({len(members)})", fontsize=6.5, ha="center",
+              va="center", color="dimgray")
+    for index, net in enumerate(inputs):
+        level = y - 0.9 - 0.4 * index
+        wire(axis, (x - 0.2, level), (x, level))
+        net_label(axis, x, level, net, side="right")
+    for index, net in enumerate(outputs):
+        level = y - 0.9 - 0.4 * index
+        wire(axis, (x + width, level), (x + width + 0.2, level))
+        net_label(axis, x + width, level, net)
+
+
+def draw_schematic(block, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    found = grouped(block.circuit)
+    parts = {part.name: part for members in found.values() for part in members}
+    sizing = block.sizing
+    figure, axis = plt.subplots(figsize=(13, 10.5))
+    axis.set_xlim(-1.2, 18.9)
+    axis.set_ylim(-6.6, 10.8)
+    axis.set_aspect("equal")
+    axis.axis("off")
+
+    # draw the rails
+    for level, name in ((10, "VDD"), (0, "VSS")):
+        axis.plot([-0.6, 17.8], [level, level], color="black", linewidth=2)
+        axis.text(-0.7, level, name, fontsize=9, ha="right", va="center", weight="bold")
+
+    # place the replica and sink with det between them
+    rep = parts["REP"]
+    end = mosfet(axis, rep, 1.0, 8, "right", label_side="left")
+    wire(axis, (1.0, 9), (1.0, 10))
+    wire(axis, (1.0, 7), (1.0, 3))
+    sink = parts["SINK"]
+    lead = mosfet(axis, sink, 1.0, 2, "left", label_side="right")
+    net_label(axis, lead, 2, sink.gate)
+    wire(axis, (1.0, 1), (1.0, 0))
+    dot(axis, 1.0, 5)
+    wire(axis, (1.0, 5), (0.2, 5))
+    net_label(axis, 0.2, 5, rep.drain)
+    wire(axis, (end, 8), (end, 5))
+
+    # run the gate node across
+    wire(axis, (end, 5), (11.0, 5))
+    axis.text(5.6, 5.12, "gate", fontsize=9, color="tab:red", ha="center", va="bottom")
+
+    # place the pull-up
+    up = parts["UP"]
+    lead = mosfet(axis, up, 3.2, 8, "right", label_side="left")
+    net_label(axis, lead, 8, up.gate, side="right")
+    wire(axis, (3.2, 9), (3.2, 10))
+    wire(axis, (3.2, 7), (3.2, 5))
+    dot(axis, 3.2, 5)
+
+    # place the slew resistor
+    resistor_part = parts["R"]
+    resistor(axis, 4.6, 5, 0)
+    dot(axis, 4.6, 5)
+    axis.text(4.85, 2.5, f"R ({resistor_part.cell})\n{sizing.segments} x {sizing.length:g} um\n"
+              f"{sizing.resistance / 1e6:.3f} Mohm", fontsize=8, ha="left", va="center")
+
+    # place the kick, one device or a series stack
+    kicks = [part for part in found["Hold and kick"] if part.name.startswith("KICK")]
+    lead = mosfet(axis, kicks[0], 8.4, 2, "left", label_side="right")
+    if len(kicks) > 1:
+        axis.text(8.55, 1.2, f"x {len(kicks)} in series", fontsize=7, ha="left", va="center")
+    net_label(axis, lead, 2, kicks[0].gate)
+    wire(axis, (8.4, 3), (8.4, 5))
+    wire(axis, (8.4, 1), (8.4, 0))
+    dot(axis, 8.4, 5)
+
+    # place the switch and the slew capacitor to VDDA
+    switch = parts["SW"]
+    lead = mosfet(axis, switch, 12.4, 8, "left", label_side="right")
+    wire(axis, (12.4, 9), (12.4, 10))
+    wire(axis, (lead, 8), (11.0, 8), (11.0, 5))
+    dot(axis, 11.0, 5)
+    capacitor(axis, 11.0, 12.4, 5)
+    axis.text(11.7, 4.55, f"C ({parts['C'].cell})\n{rampgate.CAP_UNITS} x {sizing.unit:g} um, "
+              f"{sizing.capacitance * 1e12:.3f} pF", fontsize=8, ha="center", va="top")
+    wire(axis, (12.4, 7), (12.4, 5), (12.4, 3.4))
+    dot(axis, 12.4, 5)
+
+    # place hold and discharge on VDDA
+    wire(axis, (12.4, 3.4), (17.8, 3.4))
+    axis.text(17.9, 3.4, "VDDA\n(array)", fontsize=9, ha="left", va="center", weight="bold")
+    for name, x in (("HOLD", 14.4), ("DIS", 16.9)):
+        device = parts[name]
+        lead = mosfet(axis, device, x, 2, "left", label_side="right")
+        net_label(axis, lead, 2, device.gate)
+        wire(axis, (x, 3), (x, 3.4))
+        wire(axis, (x, 1), (x, 0))
+        dot(axis, x, 3.4)
+    dot(axis, 12.4, 3.4)
+
+    # draw the logic blocks in two rows
+    wiring = pins(found)
+    logic = [group for group, _ in GROUPS[ANALOG:]]
+    for row, names in enumerate((logic[:5], logic[5:])):
+        for column, group in enumerate(names):
+            inputs, outputs = wiring[group]
+            logic_box(axis, column * 3.55, -1.2 - row * 2.9, group, found[group], inputs, outputs)
+    axis.text(-0.6, -0.75, "Logic on VDD and VSS (device stems and count)", fontsize=9, ha="left", va="center",
+              style="italic")
+
+    axis.set_title(f"rampgate, tau {sizing.tau * 1e6:g} us, C {sizing.capacitance * 1e12:.3g} pF: power path and "
+                   f"logic, from rampgate.build().circuit", fontsize=10)
+    figure.text(0.99, 0.01, STAMP, fontsize=7, ha="right", va="bottom", color="dimgray")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"rampgate_figures: wrote {path}")
+
+
+# The check's Case reads its bench from a property, so a subclass points it at a copy of the bench and
+# deck() and run_case() then run the copy unchanged.
+@dataclass(frozen=True)
+class WaveCase(ramp.Case):
+    bench: Path = None
+
+    @property
+    def deck(self):
+        return self.bench
+
+
+def wave_deck(source, folder, probes):
+    """A copy of a bench that also writes the probed nodes at the end of its control section."""
+    lines = source.read_text().splitlines()
+    index = next((number for number, line in enumerate(lines) if line.strip().lower() == ".endc"), None)
+    if index is None:
+        raise FigureError(f"{source} has no .endc")
+    vectors = " ".join(vector for vector, _ in probes)
+    lines[index:index] = ["set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}"]
+    path = folder / f"{source.stem}_waves.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_waves(path, probes):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    names, data = rows[0], [[float(value) for value in row] for row in rows[1:]]
+    columns = list(zip(*data))
+    if len(names) != len(probes) + 1:
+        raise FigureError(f"{path}: {len(names)} columns, needs {len(probes) + 1}")
+    return columns[0], {label: columns[index + 1] for index, (_, label) in enumerate(probes)}
+
+
+def first_crossing(times, values, level, rising=True):
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if rising else (before > level >= after):
+            return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
+    return None
+
+
+def value_at(times, values, time):
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            share = (time - times[index - 1]) / (times[index] - times[index - 1])
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def run_waves(netlist_text, array):
+    folder = WORK / "tt"
+    folder.mkdir(parents=True, exist_ok=True)
+    corner = spice.corners()["tt"]
+    case = WaveCase("tt", corner, bench=wave_deck(ramp.RAMP_DECK, folder, PROBES))
+    print("rampgate_figures: running the ramp bench at tt with its nodes written", flush=True)
+    factor, log, cpu = ramp.run_case(case, netlist_text, array, folder)
+    values, failures = ramp.judge(case, spice.figures(log))
+    print(f"rampgate_figures: tt, R scaled by {factor:.4f}, {cpu:.1f} CPU-s: "
+          + ", ".join(f"{name} {value:.4g}" for name, value in values.items()), flush=True)
+    for failure in failures:
+        print(f"rampgate_figures: note: {failure}", flush=True)
+    times, waves = read_waves(folder / "waves.txt", PROBES)
+    half = corner.vdd / 2
+    marks = {"enable": first_crossing(times, waves["en"], half),
+             "arm": first_crossing(times, waves["arm"], half),
+             "kick off": first_crossing(times, waves["kick"], half, rising=False),
+             "latch": first_crossing(times, waves["lat"], half),
+             "release": first_crossing(times, waves["RST"], half, rising=False)}
+    print("rampgate_figures: " + ", ".join(f"{name} at {value * 1e6:.4f} us" for name, value in marks.items()
+                                           if value is not None), flush=True)
+    if marks["release"] is not None:
+        print(f"rampgate_figures: gate at {value_at(times, waves['gate'], marks['release']):.3f} V and VDDA at "
+              f"{value_at(times, waves['VDDA'], marks['release']):.3f} V at the release", flush=True)
+    return corner, times, waves, values, marks
+
+
+def draw_waves(corner, times, waves, values, marks, path):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    micro = [time * 1e6 for time in times]
+    figure, axes = plt.subplots(2, 2, figsize=(12, 7), sharex="col", gridspec_kw={"width_ratios": [3, 2]})
+    analog = [("VDDA", "tab:blue"), ("gate", "tab:red")]
+    logic = [("PWR_EN", "black"), ("en", "tab:gray"), ("arm", "tab:olive"), ("lat", "tab:green"),
+             ("hk", "tab:purple"), ("kick", "tab:orange"), ("RST", "tab:cyan")]
+    window = (marks["enable"] * 1e6 - 0.2, marks["latch"] * 1e6 + 0.9)
+    for column in range(2):
+        top, bottom = axes[0][column], axes[1][column]
+        for name, color in analog:
+            top.plot(micro, waves[name], color=color, label=name, linewidth=1.2)
+        for offset, (name, color) in enumerate(logic):
+            base = len(logic) - 1 - offset
+            bottom.plot(micro, [value / corner.vdd * 0.8 + base for value in waves[name]], color=color, linewidth=1.1)
+        bottom.set_yticks([len(logic) - 1 - offset + 0.4 for offset in range(len(logic))],
+                          [name for name, _ in logic], fontsize=8)
+        for axis in (top, bottom):
+            axis.grid(True, linewidth=0.3)
+            for name in ("latch", "release"):
+                if marks[name] is not None:
+                    axis.axvline(marks[name] * 1e6, color="dimgray", linewidth=0.6, linestyle="--")
+        top.set_ylabel("V")
+        bottom.set_xlabel("time (us)")
+    axes[0][0].legend(loc="center right", fontsize=8)
+    axes[0][1].set_xlim(*window)
+    axes[0][0].set_title(f"tt, {corner.vdd:g} V, {corner.temp:g} C, to the release of RST: ramp "
+                         f"{values['ramp_us']:.2f} us, release {values['release_after_us']:.2f} us after 90 %",
+                         fontsize=9)
+    axes[0][1].set_title(f"enable to latch: least VDDA {values['vdda_min_v'] * 1e3:.1f} mV, step "
+                         f"{values['release_step_v']:.3f} V", fontsize=9)
+    axes[1][0].set_ylabel("logic, each 0 to VDD")
+    axes[1][0].grid(False, axis="y")
+    axes[1][1].grid(False, axis="y")
+    figure.text(0.99, 0.005, f"{STAMP}, one run of benches/ramp.sp at tt with the resistor scaled as in "
+                f"checks/ramp.py", fontsize=7, ha="right", va="bottom", color="dimgray")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+    print(f"rampgate_figures: wrote {path}")
+
+
+def low_time(times, values, level, start, stop):
+    """Time that values, linear between points, spend under level between start and stop."""
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        ends = [value_at(times, values, left), value_at(times, values, right)]
+        if max(ends) < level:
+            total += right - left
+        elif min(ends) < level:
+            share = (level - min(ends)) / (max(ends) - min(ends))
+            total += share * (right - left)
+    return total
+
+
+def run_pulses(netlist_text, array, jobs):
+    """The own check's pulse deck at each corner and crossing, outside CI, with the time RST spends low just
+    after PWR_EN falls when it was high before."""
+    chosen = [ramp.Case(f"pulse_{case.name}", case.corner, "pulse") for case in ramp.cases() if case.kind == "ramp"]
+
+    def one(case):
+        print(f"rampgate_figures: running {case.name}", flush=True)
+        folder = WORK / case.name
+        folder.mkdir(parents=True, exist_ok=True)
+        copy = WaveCase(case.name, case.corner, "pulse", bench=wave_deck(ramp.PULSE_DECK, folder, PULSE_PROBES))
+        factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
+        values, failures = ramp.judge(copy, spice.figures(log))
+        times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
+        half = case.corner.vdd / 2
+        fall = first_crossing(times, waves["PWR_EN"], half, rising=False)
+        glitch = 0.0
+        if fall is not None and value_at(times, waves["RST"], fall) > half:
+            glitch = low_time(times, waves["RST"], half, fall, fall + GLITCH_WINDOW)
+        values["rst_glitch_ns"] = glitch * 1e9
+        window = [value for time, value in zip(times, waves["gate"]) if fall <= time <= fall + GLITCH_WINDOW]
+        values["gate_min_after_fall_v"] = min(window)
+        return case, factor, values, failures, cpu
+
+    columns = ["ready_before_pulse_us", "erase_delay_ns", "erase_high_us", "enable_low_us", "ramp_us",
+               "release_after_us", "vdda_min_v", "vdda_off_v", "rst_glitch_ns", "gate_min_after_fall_v"]
+    print("| case | r_scale | " + " | ".join(columns) + " | ngspice_cpu_s |")
+    failed = 0
+    with ThreadPoolExecutor(jobs) as pool:
+        for case, factor, values, failures, cpu in pool.map(one, chosen):
+            print(f"| {case.name} | {factor:.4g} | " + " | ".join(f"{values[name]:.4g}" for name in columns)
+                  + f" | {cpu:.4g} |", flush=True)
+            for failure in failures:
+                print(f"rampgate_figures: {failure}", flush=True)
+            failed += bool(failures)
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the ramp gate's schematic and its tt waveforms for "
+                                                 "doc/rampgate.rst, and write its device table.")
+    parser.add_argument("--array", type=Path, default=ROOT / "build" / "extracted" / "puf8x8.spice")
+    parser.add_argument("--pulses", action="store_true",
+                        help="also run the own check's 70 ns pulse deck at every corner and crossing")
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+    if not arguments.array.is_file():
+        print(f"rampgate_figures: {arguments.array} is missing; run make extracted", file=sys.stderr)
+        return 1
+
+    # draw the schematic and write the device table
+    block = rampgate.build()
+    WORK.mkdir(parents=True, exist_ok=True)
+    netlist_text = block.netlist(GENERATOR)
+    (WORK / "rampgate.spice").write_text(netlist_text)
+    draw_schematic(block, SCHEMATIC)
+    table = WORK / "devices.rst"
+    table.write_text(device_table(block))
+    print(f"rampgate_figures: wrote {table}")
+
+    # run the bench at tt and plot it
+    try:
+        corner, times, waves, values, marks = run_waves(netlist_text, arguments.array)
+    except (FigureError, ramp.CheckError, spice.SpiceError, OSError) as error:
+        print(f"rampgate_figures: ERROR: {error}", file=sys.stderr)
+        return 1
+    draw_waves(corner, times, waves, values, marks, WAVES)
+
+    if arguments.pulses:
+        try:
+            return 1 if run_pulses(netlist_text, arguments.array, arguments.jobs) else 0
+        except (FigureError, ramp.CheckError, spice.SpiceError, OSError, ValueError) as error:
+            print(f"rampgate_figures: ERROR: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

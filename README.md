@@ -1,6 +1,6 @@
 # kutsel
 
-kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8`, the fingerprint bench, the fingerprint study across many chips (`make fingerprint`) and the primitives `pair`, `mirror`, `mim_array`, `res_array`, `pnp_array` and `guard_ring` are built so far.
+kutsel is a Python layout library for the SKY130 process (sky130A). It draws devices with klayout.db, writes a GDS layout and a SPICE subcircuit for every cell, and signs each cell off with the project's sign-off tool. Its first block is `puf`, an SRAM power-up fingerprint macro. The bitcell `puf6t`, the array `puf8x8`, the fingerprint bench, the fingerprint study across many chips (`make fingerprint`), the primitives `pair`, `mirror`, `mim_array`, `res_array`, `pnp_array` and `guard_ring`, and the circuit of the ramp gate `rampgate` with its benches on the schematic are built so far.
 
 ## Getting started
 
@@ -53,6 +53,7 @@ export.write_cell(drawing, puf6t.circuit().spice("my script"), "build/puf6t.gds"
 | `kutsel.prims` | `tap_row`, a row of n-well and substrate ties with VDDA and VSS rails that abuts a row of bitcells; `pair`, `mirror`, `mim_array`, `res_array`, `pnp_array` and `guard_ring`, the matched devices, passive and bipolar arrays and rings of the analog blocks |
 | `kutsel.cells` | the bitcell `puf6t` and its dummy `puf6t_dummy` |
 | `kutsel.arrays` | tiling of a bitcell into an array with a dummy ring, tap rows, edge straps and pins |
+| `kutsel.blocks` | `rampgate`, the ramp gate of the array supply, sized from tau and C. `build` returns its circuit with the capacitor, resistor and timer arrays that it places. Its layout is not drawn yet. |
 | `kutsel.export` | GDS (without timestamps), SPICE and PNG preview of a drawn cell, all three or none |
 | `kutsel.cli` | the `kutsel` command |
 | `kutsel.spice` | the specification's corners, deck headers with the kit's models, and ngspice runs in their own folders |
@@ -137,6 +138,14 @@ Each finger is a laygo2 instance of the project's own one-finger drawing, placed
 
 `make` builds nine sign-off fixtures: `pair_n` (the pair above), `pair_n_ptap` (the same inside a ptap ring), `pair_p_cc_ntap`, `mirror_n_1x4_ptap`, `mim_8`, `res_6` and `pnp_1x8` (the calls above), and `mim_5p` and `res_2meg`, the 5 pF capacitor and 2 Mohm resistor that the ramp gate plans. Each is signed off with DRC, LVS and extraction, and its SPICE is committed under `views/`. `make prims-pictures` copies their previews into `doc/`.
 
+## Ramp gate rampgate
+
+```
+kutsel block rampgate --tau 10u --cap 5p -o build/rampgate.spice
+```
+
+This writes the SPICE subcircuit of the ramp gate, which switches VDDA on from VDD in a ramp of about 12 us at tt, holds RST until VDDA has reached VDD, and drives ERASE while it is off. C stays at 5 pF and R is sized for tau. With another `--cap` the kick scales with C. A tau or C outside what the passive arrays can give stops the command with a message that names the range, and nothing is written. The layout is not drawn yet, so the benches run the block on its schematic beside the extracted `puf8x8`. Its operation, devices and figures at every corner are in `doc/rampgate.rst`.
+
 ## Sign-off and checks
 
 `signoff/puf.toml` includes `signoff/puf.limits.toml`, an unchanged copy of the locked specification, and lists the cells, benches and committed views. `views/puf6t.spice` is written by `kutsel cell puf6t`, `views/puf8x8.spice` by `kutsel array puf6t --rows 8 --cols 8`, and each fixture's view under `views/` by the `kutsel pair`, `mirror`, `mim`, `res` or `pnp` command that its first line names. Each must equal the one just built.
@@ -151,6 +160,7 @@ Each finger is a laygo2 instance of the project's own one-finger drawing, placed
 | second fingerprint method | `checks/fingerprint_states.py` | the same three figures recomputed in Python from the exported power-up states of every fingerprint run, which must equal what the bench printed |
 | matching | `checks/matching.py` | finger count, W and L, gate centroids in x and y from the GDS, and the drain and source areas and perimeters from the extracted netlist of the primitives' fixtures, against its own table of each fixture's pattern |
 | passive values | `checks/passives.py` | the resistance of `res_6` and `res_2meg`, the capacitance of `mim_8` and `mim_5p` and the difference of VEB of `pnp_1x8` from their extracted netlists, against a hand calculation from the kit's model and its own table of each fixture (count, w and l of every unit), and against one ngspice run of all five, failing beyond 2 % (5 % for the pnp) |
+| ramp gate | `checks/ramp.py` (`make check-ramp`) | the ramp bench `benches/ramp.sp` at the three corners and four crossings and the 70 ns PWR_EN pulse of `benches/ramp_pulse.sp` at tt, with each `res_xhigh_po` length scaled by the kit's temperature coefficient, which ngspice leaves out, failing a ramp outside 2 to 40 us, a release before VDDA passes 90 %, VDDA below -0.1 V, a release step above 0.30 V, an off time under 10 us or a tt ramp more than 25 % from 0.8 VDD C / I_R |
 | noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
