@@ -6,7 +6,8 @@ kutsel rampgate 70 ns low pulse on PWR_EN from the ready state
 Xgate vdd 0 pwr_en vdda rst ready erase rampgate
 Xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda 0 puf8x8
 Vdd vdd 0 {vdd}
-Ven pwr_en 0 pwl(0 0 1u 0 1.001u {vdd} 30u {vdd} 30.001u 0 30.071u 0 30.072u {vdd})
+.param pulse_at=30u
+Ven pwr_en 0 pwl(0 0 1u 0 1.001u {vdd} {pulse_at} {vdd} {pulse_at+1n} 0 {pulse_at+71n} 0 {pulse_at+72n} {vdd})
 
 .control
 set num_threads=1

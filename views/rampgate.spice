@@ -156,8 +156,10 @@ XSNF VDD released sn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XSP1 sp gate VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSP2 released gate sp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XSPF VSS released sp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XRSN RST released VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XRSP RST released VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XRSN0 rs_0 en VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XRSP0 RST en VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XRSN1 RST released rs_0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
+XRSP1 RST released VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XRDN READY RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XRDP READY RST VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 XC gate VDDA rampgate_cap

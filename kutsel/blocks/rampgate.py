@@ -41,6 +41,7 @@ ARM_CAP = (5.0, 5.0)
 GATE_HIGH = ((0.42, 2.0), (4.0, 0.15))      # nfet, pfet: high threshold on the gate
 SCHMITT = ((0.84, 0.15), (0.42, 0.15), (0.84, 0.15))    # nfet stack, pfet stack, both feedback devices
 DRIVER = ((1.0, 0.15), (2.0, 0.15))
+RESET_DRIVER = ((2.0, 0.15), (2.0, 0.15))
 LOGIC = ((0.42, 0.15), (0.84, 0.15))
 
 # minimum off time, provisional at 10 us
@@ -169,13 +170,13 @@ class _Gates:
         self.nmos(f"{name}N", y, a, "VSS", sizes[0])
         self.pmos(f"{name}P", y, a, "VDD", sizes[1])
 
-    def nand(self, name, inputs, y):
+    def nand(self, name, inputs, y, sizes=LOGIC):
         """The first input drives the device next to VSS."""
         below = "VSS"
         for index, a in enumerate(inputs):
             above = y if index == len(inputs) - 1 else f"{name.lower()}_{index}"
-            self.nmos(f"{name}N{index}", above, a, below)
-            self.pmos(f"{name}P{index}", y, a, "VDD")
+            self.nmos(f"{name}N{index}", above, a, below, sizes[0])
+            self.pmos(f"{name}P{index}", y, a, "VDD", sizes[1])
             below = above
 
     def nor(self, name, inputs, y):
@@ -252,7 +253,7 @@ def build(tau=TAU, cap=CAP):
     gates.nand("ENB", ["PWR_EN", "en"], "enb")
     gates.inverter("ER", "en", "ERASE", DRIVER)
 
-    # Schmitt inverter on the gate, then RST and READY
+    # Schmitt inverter on the gate
     stack_n, stack_p, feedback = SCHMITT
     gates.nmos("SN1", "sn", "gate", "VSS", stack_n)
     gates.nmos("SN2", "released", "gate", "sn", stack_n)
@@ -260,7 +261,8 @@ def build(tau=TAU, cap=CAP):
     gates.pmos("SP1", "sp", "gate", "VDD", stack_p)
     gates.pmos("SP2", "released", "gate", "sp", stack_p)
     gates.pmos("SPF", "VSS", "released", "sp", feedback)
-    gates.inverter("RS", "released", "RST", DRIVER)
+    # RST is asserted as soon as the enable falls, because emptying VDDA drags the gate down through C
+    gates.nand("RS", ["en", "released"], "RST", RESET_DRIVER)
     gates.inverter("RD", "RST", "READY", DRIVER)
 
     return Block(NAME, circuit, [capacitor, resistor, timer], sizing)
