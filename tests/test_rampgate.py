@@ -42,37 +42,27 @@ def default_netlist():
     return rampgate.build().netlist("test_rampgate")
 
 
-# tau at 5 pF
-@pytest.mark.parametrize("factor, inside", [(1 + 1e-6, True), (1 - 1e-6, False)])
-def test_tau_low_end(factor, inside):
-    tau = RES_LOW * FIVE_PF * factor
-    print(f"tau = {tau:.6g} s at 5 pF, least {RES_LOW * FIVE_PF:.6g} s")
+# tau at 5 pF, just inside and just past each end
+@pytest.mark.parametrize("end, factor, inside, sizes", [
+    ("least", 1 + 1e-6, True, (2, 2.0)),
+    ("least", 1 - 1e-6, False, None),
+    ("greatest", 1 - 1e-6, True, (64, 17.0)),
+    ("greatest", 1 + 1e-6, False, None),
+])
+def test_tau_ends(end, factor, inside, sizes):
+    limit = (RES_LOW if end == "least" else RES_HIGH) * FIVE_PF
+    tau = limit * factor
+    print(f"tau = {tau:.6g} s at 5 pF, {end} {limit:.6g} s")
     if inside:
         sizing = rampgate.size(tau, FIVE_PF)
-        assert (sizing.segments, sizing.length) == (2, 2.0)
-    else:
-        with pytest.raises(rampgate.RampgateError) as error:
-            rampgate.size(tau, FIVE_PF)
-        message = str(error.value)
-        print(message)
-        assert message.startswith("tau = ")
-        assert f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s" in message
-
-
-@pytest.mark.parametrize("factor, inside", [(1 - 1e-6, True), (1 + 1e-6, False)])
-def test_tau_high_end(factor, inside):
-    tau = RES_HIGH * FIVE_PF * factor
-    print(f"tau = {tau:.6g} s at 5 pF, greatest {RES_HIGH * FIVE_PF:.6g} s")
-    if inside:
-        sizing = rampgate.size(tau, FIVE_PF)
-        assert (sizing.segments, sizing.length) == (64, 17.0)
-    else:
-        with pytest.raises(rampgate.RampgateError) as error:
-            rampgate.size(tau, FIVE_PF)
-        message = str(error.value)
-        print(message)
-        assert message.startswith("tau = ")
-        assert f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s" in message
+        assert (sizing.segments, sizing.length) == sizes
+        return
+    with pytest.raises(rampgate.RampgateError) as error:
+        rampgate.size(tau, FIVE_PF)
+    message = str(error.value)
+    print(message)
+    assert message.startswith("tau = ")
+    assert f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s" in message
 
 
 # cap at 10 us where the resistor reaches, else at 1 us
