@@ -66,7 +66,7 @@ Findings of the design review
      - PWR_EN must be low while VDD rises, as the port table and the datasheet state, and the sequence is a crossings case.
        A power-on hold from the phase 2 brown-out monitor can lift the requirement later.
      - The crossings case with PWR_EN high while VDD rises.
-     - Not built yet (ramp gate ``rampgate`` and crossings study).
+     - Part built. ``rampgate`` exists on the schematic and requires PWR_EN low while VDD rises (see the ramp gate guide, Power-on). The crossings case with PWR_EN high while VDD rises is not run yet.
    * - 7
      - With CLK idle low in the off or ramp state, a 1 um precharge PFET fights a 1 um clamp.
        Each bitline sits at 0.12 to 0.21 V and VDD supplies 2 to 3.3 mA.
@@ -132,13 +132,13 @@ Findings of the design review
      - medium
      - The latch clears directly on PWR_EN low, and an internal enable starts a power-up only after a timer has held it low for the minimum off time and the gate is back near VDD.
      - The pulse_tt case of ``make check-ramp``, a 70 ns low pulse on PWR_EN at tt from the ready state. Pulses of 20 ns and half the minimum off time, and the pulses at ss and ff, belong to the mode study of the ramp gate's next issue.
-     - Part built. In ``rampgate`` PWR_EN low clears the internal enable directly, and with it the detector latch, and the enable rises again only once PWR_EN is high, the timer has run out and the gate is back near VDD. In pulse_tt ERASE rose 0.7 ns after PWR_EN fell, ERASE stayed high for 18.56 us and the enable low for 18.55 us against a provisional minimum off time of 10 us, and the second ramp took 12.27 us with VDDA no lower than -3.5 mV. ``python studies/rampgate_figures.py --pulses`` runs the same pulse at the other corners and crossings outside CI, with the enable low for 12.0 to 26.9 us (see the ramp gate guide, Short pulses at each case). The mode study with the array's contents is not run yet.
+     - Part built. In ``rampgate`` PWR_EN low clears the internal enable directly, and with it the detector latch, and the enable rises again only once PWR_EN is high, the timer has run out and the gate is back near VDD. RST is a NAND of the enable and the Schmitt output, so it rises with ERASE when PWR_EN falls. In pulse_tt ERASE rose 0.7 ns after PWR_EN fell, ERASE stayed high for 18.56 us and the enable low for 18.55 us against a provisional minimum off time of 10 us, and the second ramp took 12.27 us with VDDA no lower than -3.5 mV. ``python studies/rampgate_figures.py --pulses`` runs the pulse from the ready state at every corner and crossing outside CI, with the enable low for 12.0 to 26.9 us and no glitch on RST or READY, and a pulse during the ramp at ss_cold and ff_rc_high (see the ramp gate guide, Short pulses at each case). The mode study with the array's contents is not run yet.
    * - 16
      - Least-area sizing of the ramp gate lands near C = 2 pF, where the release step at ff and -40 C is 0.31 V, a point that was not simulated.
      - low
      - C stays at 5 pF for the macro and R is sized from tau, another C only with the kick scaled, and the release step is held at or below 0.30 V by an own check at every corner and crossing.
      - ``release_step_v`` of the ramp bench, held at or below 0.30 V by ``make check-ramp`` at each corner and crossing, ff at -40 C and ff at 125 C and 1.62 V included.
-     - Exists. ``kutsel block rampgate`` keeps C at 5 pF for the macro, sizes R from tau and scales the kick with any other C. The greatest step in ``make check-ramp`` is 0.169 V at ff, -40 C with R and C high (ff_rc_high), 0.153 V at ff and 0.079 V at ff, 125 C, 1.62 V.
+     - Exists. ``kutsel block rampgate`` keeps C at 5 pF for the macro, sizes R from tau and scales the kick with any other C. The greatest step in ``make check-ramp`` is 0.186 V at ff, with 0.165 V at ff, -40 C with R and C high (ff_rc_high) and 0.078 V at ff, 125 C, 1.62 V.
    * - 17
      - The ff sample misses 33 s, and sampling noise decides whether it does.
        At 800 power-ups the ratio of two variances has a sigma of 7.1 %, so a truly flat step fails one of its two tests about 27 % of the time.
@@ -222,7 +222,7 @@ Findings of the design review
      - The check runs its cases two at a time and ends each run shortly after the release it measures.
        CI runs the corners, the four crossings and one mode case, and the other mode cases form a study outside CI.
      - ``make check-ramp``, which runs its cases two at a time and stops each run when RST falls, and the own-check stage of CI timed on 2 cores.
-     - Exists for the check. ``make check-ramp`` runs the ramp bench at tt, ss, ff and the four crossings and the 70 ns pulse at tt, two at a time (``--jobs 2``), and each deck stops at the release with ``stop when``. The ramp runs took 9.2 to 26.6 CPU-s and the pulse run 39.9 CPU-s, 159 CPU-s in all, and the check took 98 s wall on 2 cores.
+     - Exists for the check. ``make check-ramp`` runs the ramp bench at tt, ss, ff and the four crossings and the 70 ns pulse at tt, two at a time (``--jobs 2``), and each deck stops at the release with ``stop when``. One run of the check took 98 s wall on 2 cores. In the latest run, with another job on two other cores, the ramp runs took 10.9 to 28.7 CPU-s and the pulse run 56.9 CPU-s, 177 CPU-s in all.
 
 Cases found by reading the plan
 -------------------------------
@@ -269,7 +269,7 @@ Cases found by reading the plan
      - Hold VDDA within 50 mV of ground with a weak NMOS until the switch starts to conduct.
        RST stays asserted until after VDDA has reached VDD, so a pull-down gated by RST alone would draw current through the whole ramp and must be sized or gated with that in mind.
        The ramp bench fails if VDDA goes below -0.1 V.
-     - Exists on the schematic. The hold nfet HOLD (2/0.15) keeps VDDA at ground from the enable until the detector latch sets and then turns off, so it does not load the ramp. ``vdda_min_v`` of the ramp bench is held at -0.1 V or above by ``make check-ramp`` at each corner, crossing and the pulse case, and it was -4.9 mV at the least (ss, -40 C, R and C high). ``signoff sim signoff/puf.toml ramp`` measured -4.4, -3.9 and -3.8 mV at tt, ss and ff.
+     - Exists on the schematic. The hold nfet HOLD (2/0.15) keeps VDDA at ground from the enable until the detector latch sets and then turns off, so it does not load the ramp. ``vdda_min_v`` of the ramp bench is held at -0.1 V or above by ``make check-ramp`` at each corner, crossing and the pulse case, and it was -4.3 mV at the least (ss, 125 C, R and C low). ``signoff sim signoff/puf.toml ramp`` measured -4.2, -4.1 and -3.8 mV at tt, ss and ff.
      - ``puf:spec:ramp``, held on the schematic until the layout of ``rampgate`` lands
    * - 5
      - Only WE is sampled on the rising edge of CLK, and ADDR and DIN are not latched.

@@ -1,7 +1,7 @@
 Ramp gate
 =========
 
-The ramp gate ``rampgate`` switches the array supply VDDA of ``puf`` on from the always-on VDD with a slow ramp, holds the array in reset until the ramp is over, and keeps the array erased while it is off. A ``pfet_01v8`` switch connects VDD to VDDA. A 5 pF MiM capacitor from the switch gate to VDDA and a 2 Mohm ``res_xhigh_po_0p35`` resistor from the gate to VSS set the slope, so VDDA rises at about I_R / C, where I_R is the resistor current at the gate plateau. A replica of the switch detects the moment the switch starts to conduct. Until then a hold device keeps VDDA at ground and a kick device pulls the gate quickly down to its plateau. A Schmitt inverter on the gate releases RST after VDDA has reached VDD. Each power-up is started by an internal enable rather than by PWR_EN itself, and a timer keeps that enable low for a minimum off time after PWR_EN falls.
+The ramp gate ``rampgate`` switches the array supply VDDA of ``puf`` on from the always-on VDD with a slow ramp, holds the array in reset until the ramp is over, and keeps the array erased while it is off. A ``pfet_01v8`` switch connects VDD to VDDA. A 5 pF MiM capacitor from the switch gate to VDDA and a 2 Mohm ``res_xhigh_po_0p35`` resistor from the gate to VSS set the slope, so VDDA rises at about I_R / C, where I_R is the resistor current at the gate plateau. A replica of the switch detects the moment the switch starts to conduct. Until then a hold device keeps VDDA at ground and a kick device pulls the gate quickly down to its plateau. A Schmitt inverter on the gate releases RST after VDDA has reached VDD. Each power-up is started by an internal enable rather than by PWR_EN itself, RST is asserted as soon as that enable falls, and a timer keeps the enable low for a minimum off time after PWR_EN falls.
 
 ``rampgate.build(tau=10e-6, cap=5e-12)`` returns a ``Block`` that holds the circuit, the three passive arrays it places and their sizes. The layout is not drawn yet, so the block is a netlist alone, and its benches run it on the schematic beside the extracted ``puf8x8``.
 
@@ -30,7 +30,7 @@ The ramp gate ``rampgate`` switches the array supply VDDA of ``puf`` on from the
      - switched array supply
    * - RST
      - output
-     - high while the array is held in reset
+     - high while the array is held in reset. It rises as soon as the internal enable falls.
    * - READY
      - output
      - inverse of RST
@@ -46,11 +46,11 @@ Power-up from rest
 
 In the off state the pull-up UP holds the gate at VDD, the discharge device DIS holds VDDA at VSS and the detector latch is cleared. When PWR_EN rises, the internal enable ``en`` rises with it, provided that the timer has run out and the gate is near VDD. ERASE falls, UP and DIS turn off, and HOLD and KICK turn on. HOLD keeps VDDA at ground, so the capacitor cannot drag VDDA below ground while the gate falls. KICK pulls the gate down towards its plateau. A low-threshold inverter on the detector node ``det`` stops the kick as soon as the replica REP starts to conduct.
 
-The replica has the switch's gate and source and four times its width, and it drives ``det`` up against the long sink device SINK. The detector latch then sets, which turns off HOLD, KICK and SINK for the rest of the ramp. None of them loads the ramp, and the detector draws no static current. From there the resistor alone discharges the gate, and VDDA rises at the rate that R and C set. When the gate falls to the threshold of the Schmitt inverter, RST falls and READY rises.
+The replica has the switch's gate and source and four times its width, and it drives ``det`` up against the long sink device SINK. The detector latch then sets, which turns off HOLD, KICK and SINK for the rest of the ramp. None of them loads the ramp, and the detector draws no static current. From there the resistor alone discharges the gate, and VDDA rises at the rate that R and C set. When the gate falls to the threshold of the Schmitt inverter, its output ``released`` rises. RST is a NAND of ``released`` and the enable, so RST falls and READY rises.
 
-The latch is armed only after a delay of about 100 ns from the enable (60 ns at tt in the table below), set by a slow inverter with a 0.42/16 nfet and a 5 by 5 um MOS capacitor, so that the edge of the enable cannot set it. Without the delay, runs with ngspice's default trapezoidal step of up to 20 ns showed the latch jumping to set within a single step of 5 to 8 ns as the enable rose at the end of an off time. Hold and kick were then bypassed, and VDDA dipped to -0.18 V at ss and -0.29 V at ff with R and C high after a 70 ns pulse. A 1 ns step, reltol 1e-4 or gear integration kept the latch clear, and a run of the gate alone with a 1 ns step showed it setting only 0.6 us after the enable. With the delay, the latch stays clear at the default step in all cases of ``make check-ramp``.
+The latch is armed only after a delay of about 100 ns from the enable (64 ns at tt in the table below), set by a slow inverter with a 0.42/16 nfet and a 5 by 5 um MOS capacitor, so that the edge of the enable cannot set it. Without the delay, runs with ngspice's default trapezoidal step of up to 20 ns showed the latch jumping to set within a single step of 5 to 8 ns as the enable rose at the end of an off time. Hold and kick were then bypassed, and VDDA dipped to -0.18 V at ss and -0.29 V at ff with R and C high after a 70 ns pulse. A 1 ns step, reltol 1e-4 or gear integration kept the latch clear, and a run of the gate alone with a 1 ns step showed it setting only 0.6 us after the enable. With the delay, the latch stays clear at the default step in all cases of ``make check-ramp``.
 
-The table gives the events of one power-up at tt, from the waveform run of the figure below.
+The table gives the events of one power-up at tt, from the waveform run of ``studies/rampgate_figures.py`` that draws the figure below.
 
 .. list-table::
    :header-rows: 1
@@ -62,32 +62,32 @@ The table gives the events of one power-up at tt, from the waveform run of the f
    * - internal enable rises
      - 1.001
    * - latch armed
-     - 1.061
+     - 1.065
    * - kick stops
-     - 1.307
+     - 1.303
    * - latch sets, hold and kick off
-     - 1.652
+     - 1.669
    * - VDDA at 10 % of VDD
-     - 2.188
+     - 2.204
    * - VDDA at 90 % of VDD
-     - 14.473
-   * - RST released (gate at 0.555 V)
-     - 24.066
+     - 14.489
+   * - RST released (gate at 0.556 V)
+     - 24.070
 
 .. figure:: rampgate_tt.png
 
-   VDDA, the gate and the logic at tt, from one run of ``benches/ramp.sp`` by ``studies/rampgate_figures.py`` with the resistor lengths scaled as ``make check-ramp`` scales them (R by 0.9951). The right-hand side shows the enable up to the latch. The dashed lines mark the latch and the release. VDDA steps by 0.103 V when the hold lets go.
+   VDDA, the gate and the logic at tt, from one run of ``benches/ramp.sp`` by ``studies/rampgate_figures.py`` with the resistor lengths scaled as ``make check-ramp`` scales them (R by 0.9951). The right-hand side shows the enable up to the latch. The dashed lines mark the latch and the release. VDDA steps by 0.106 V when the hold lets go.
 
 Power-down
 ~~~~~~~~~~
 
-When PWR_EN falls, the enable latch clears at once, without waiting for the detector. ERASE rises within 0.4 to 1.4 ns, UP pulls the gate to VDD, DIS empties VDDA and recharges the capacitor for the next power-up, and the detector latch clears. The timer starts at the same time. Its node ``t`` is held at VDD while the gate is enabled, and it now runs down through the timer resistor (32 ``res_xhigh_po_0p35`` segments of 16.98 um, 4.0 Mohm) into six 10 by 10 um nfet gate capacitors. Its detector inverter raises ``done`` when ``t`` has fallen far enough.
+When PWR_EN falls, the enable latch clears at once, without waiting for the detector. ERASE and RST rise 0.4 to 1.5 ns after PWR_EN falls in the pulse runs at every case (see Short pulses at each case), and READY falls with RST. UP pulls the gate to VDD, DIS empties VDDA and recharges the capacitor for the next power-up, and the detector latch clears. The timer starts at the same time. Its node ``t`` is held at VDD while the gate is enabled, and it now runs down through the timer resistor (32 ``res_xhigh_po_0p35`` segments of 16.98 um, 4.0 Mohm) into six 10 by 10 um nfet gate capacitors. Its detector inverter raises ``done`` when ``t`` has fallen far enough.
 
 The enable can rise again only when PWR_EN is high, ``done`` is high and a high-threshold inverter sees the gate back near VDD. A low pulse on PWR_EN of any length therefore gives a full erase and a full ramp. ERASE stays high for the whole off time, so the periphery erases the array for at least the minimum off time, however short the pulse was. Until the periphery exists, the benches hold the wordlines and bitlines at VSS.
 
 The minimum off time is a provisional 10 us until the remanence bench sizes it from the shortest off time after which a written pattern no longer shows. The timer gave 12.0 to 26.9 us over the corners and crossings (see Short pulses at each case).
 
-Note that a fall of PWR_EN after VDDA has risen but before RST is released lets RST fall for a short time. DIS then empties VDDA to within 10 mV of ground in about 50 ns and drags the gate down through the capacitor, below the threshold of the Schmitt inverter, before UP can pull it back. In the pulse runs at ss_cold and ff_rc_high (both at -40 C with R and C high) RST fell for 23.4 ns and 13.6 ns, starting about 2 ns after ERASE had risen. The periphery must therefore hold its off state on ERASE, whatever READY says.
+RST takes the enable as well as the Schmitt output to cover a fall of PWR_EN late in the ramp, before the release. DIS then empties VDDA to within 10 mV of ground in about 50 ns and drags the gate down through the capacitor, below the threshold of the Schmitt inverter, before UP can pull it back, and the Schmitt output rises for up to a few tens of ns. RST was first an inverter on the Schmitt output alone, and the first pulse runs at ss_cold and ff_rc_high (both at -40 C with R and C high, pulse at 30 us) showed RST falling for 23.4 ns and 13.6 ns, starting about 2 ns after ERASE had risen. With the NAND, RST stays high through the same pulse while the Schmitt output rises for 27.5 and 12.9 ns.
 
 Power-on
 ~~~~~~~~
@@ -140,7 +140,7 @@ No nfet of the block is longer than 16 um. An ``nfet_01v8`` of 0.42/20 made the 
 Devices
 -------
 
-``studies/rampgate_figures.py`` writes this table from the circuit of ``rampgate.build()`` into ``build/rampgate_figures/devices.rst``, with equal devices of a function in one row.
+``studies/rampgate_figures.py`` writes this table from the circuit of ``rampgate.build()`` into ``build/rampgate_figures/devices.rst``, with equal devices of a function in one row. RS is the NAND of ``en`` and ``released`` that drives RST, with RSN0 next to VSS on ``en``.
 
 .. list-table::
    :header-rows: 1
@@ -307,13 +307,17 @@ Devices
      - ``pfet_01v8``
      - 0.84/0.15
    * - RST and READY drivers
-     - RSN, RDN
+     - RSN0, RSN1
      - ``nfet_01v8``
-     - 1/0.15
+     - 2/0.15
    * -
-     - RSP, RDP
+     - RSP0, RSP1, RDP
      - ``pfet_01v8``
      - 2/0.15
+   * -
+     - RDN
+     - ``nfet_01v8``
+     - 1/0.15
 
 Verification
 ------------
@@ -321,7 +325,7 @@ Verification
 Benches
 ~~~~~~~
 
-``benches/ramp.sp`` powers the gate up from rest with the extracted ``puf8x8`` on VDDA and the wordlines and bitlines at VSS. PWR_EN rises at 1 us, and the run stops when RST falls. ``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at 30 us and runs on to the second release.
+``benches/ramp.sp`` powers the gate up from rest with the extracted ``puf8x8`` on VDDA and the wordlines and bitlines at VSS. PWR_EN rises at 1 us, and the run stops when RST falls. ``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at ``pulse_at`` and runs on to the second release. The deck gives ``.param pulse_at=30u``, after the first release at tt (24.07 us) but inside the first ramp at ss_cold and ff_rc_high, so CI runs it at tt alone.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +443,7 @@ Results
      - low
      - 0.795
 
-The rows marked check are from ``make check-ramp``, which ran ``python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2``. The rows marked signoff are from ``signoff sim signoff/puf.toml ramp --corner tt,ss,ff``, on the kit's model without the coefficient. signoff's plain decks print no ngspice CPU time, so the CPU column comes from the check's runs alone.
+The rows marked check are from ``make check-ramp``, which ran ``python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2`` on 2 cores while another job loaded two other cores. The rows marked signoff are from ``signoff sim signoff/puf.toml ramp --corner tt,ss,ff -j 3``, on the kit's model without the coefficient. Both ran on the circuit with RST as a NAND. signoff's plain decks print no ngspice CPU time, so the CPU column comes from the check's runs alone.
 
 .. list-table:: Ramp bench
    :header-rows: 1
@@ -456,97 +460,97 @@ The rows marked check are from ``make check-ramp``, which ran ``python checks/ra
    * - tt
      - check
      - 12.29
-     - 9.592
-     - -4.43
-     - 0.1028
-     - 1.188
+     - 9.581
+     - -4.17
+     - 0.1060
+     - 1.203
      - 1.316
-     - 18.63
+     - 17.79
    * - tt
      - signoff
      - 12.34
-     - 9.633
-     - -4.42
-     - 0.1066
-     - 1.173
+     - 9.648
+     - -4.16
+     - 0.1007
+     - 1.199
      - 1.316
      -
    * - ss
      - check
      - 10.72
-     - 10.18
-     - -4.00
-     - 0.0293
-     - 1.646
+     - 10.19
+     - -4.16
+     - 0.0329
+     - 1.660
      - 1.314
-     - 14.56
+     - 16.27
    * - ss
      - signoff
      - 13.82
-     - 13.50
-     - -3.90
-     - 0.0450
-     - 1.925
+     - 13.51
+     - -4.06
+     - 0.0460
+     - 1.909
      - 1.334
      -
    * - ff
      - check
-     - 11.73
-     - 8.158
+     - 11.70
+     - 8.164
      - -3.79
-     - 0.1527
-     - 0.607
+     - 0.1862
+     - 0.547
      - 1.399
-     - 16.03
+     - 17.00
    * - ff
      - signoff
-     - 10.18
-     - 6.984
+     - 10.15
+     - 6.979
      - -3.83
-     - 0.1535
-     - 0.527
+     - 0.1356
+     - 0.529
      - 1.391
      -
    * - ss_cold
      - check
      - 24.60
-     - 12.13
-     - -4.91
-     - 0.0846
-     - 1.808
+     - 12.24
+     - -4.13
+     - 0.0853
+     - 1.969
      - 0.885
-     - 26.63
+     - 18.18
    * - ff_hot_1v62
      - check
      - 6.414
-     - 6.781
-     - -2.89
-     - 0.0792
+     - 6.807
+     - -1.79
+     - 0.0784
      - 0.644
      - 1.474
-     - 9.20
+     - 11.11
    * - ff_rc_high
      - check
-     - 20.40
-     - 14.55
-     - -3.73
-     - 0.1689
-     - 0.954
+     - 20.41
+     - 14.56
+     - -3.74
+     - 0.1654
+     - 0.835
      - 1.417
-     - 20.92
+     - 28.73
    * - ss_rc_low
      - check
      - 6.484
-     - 5.996
-     - -4.14
-     - 0.0191
-     - 1.109
+     - 6.010
+     - -4.29
+     - 0.0217
+     - 1.133
      - 1.293
-     - 13.27
+     - 10.91
 
-All cases meet their limits. The ramp spans 6.41 to 24.6 us, VDDA never falls below -4.9 mV (ss_cold), and the greatest release step is 0.169 V (ff_rc_high). The check and signoff differ only through the coefficient, which matters most at ss and ff. At ss, 125 C, the check's R is 0.765 times signoff's, and the ramp is 10.72 us against 13.82 us.
+All cases meet their limits. The ramp spans 6.41 to 24.6 us, VDDA never falls below -4.3 mV (ss_rc_low), and the greatest release step is 0.186 V (ff). Before RST took the enable, the same check gave 0.153 V at ff and 0.169 V at ff_rc_high. The check and signoff differ only through the coefficient, which matters most at ss and ff. At ss, 125 C, the check's R is 0.765 times signoff's, and the ramp is 10.72 us against 13.82 us.
 
-The pulse case of ``make check-ramp`` (pulse_tt, R scaled by 0.9951) measured ERASE 0.7 ns after PWR_EN fell, ERASE high for 18.56 us and the enable low for 18.55 us. The second ramp took 12.27 us with the release 9.581 us after 90 %, VDDA stayed at or above -3.47 mV, and the run took 39.88 CPU-s.
+The pulse case of ``make check-ramp`` (pulse_tt, R scaled by 0.9951) measured ERASE 0.74 ns after PWR_EN fell, ERASE high for 18.56 us and the enable low for 18.55 us. The second ramp took 12.27 us with the release 9.598 us after 90 %, VDDA stayed at or above -3.46 mV, and the run took 56.86 CPU-s.
 
 At tt the check compares the ramp with 0.8 VDD C / I_R, where I_R is the resistor current at the gate plateau, and with C and R summed from the devices of the netlist. The ramp of 12.285 us stands against 10.891 us from C = 5.000 pF, R = 1.9906 Mohm and a plateau of 1.316 V, a ratio of 1.128.
 
@@ -558,98 +562,182 @@ The kit gives the body of ``res_xhigh_po`` a tc1 of -1.47e-3 - 5e-7 rs per K, wh
 Short pulses at each case
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI runs the 70 ns pulse at tt alone. ``python studies/rampgate_figures.py --pulses`` runs the same pulse deck at each corner and crossing, with the resistor scaled as the check scales it, outside CI. The rows below are from that command on 4 cores. The CPU of each run was taken while four ran side by side, so it varies with the load. The RST glitch is the time that RST spends below VDD/2 in the 200 ns after PWR_EN falls, counted only where RST was high before the fall.
+CI runs the 70 ns pulse at tt alone. ``python studies/rampgate_figures.py --pulses`` runs the pulse deck outside CI at each corner and crossing, with the resistor scaled as the check scales it. It makes two kinds of run from a copy of the deck.
 
-.. list-table:: 70 ns pulse on PWR_EN at 30 us
+* From the ready state, the line ``.param pulse_at=30u`` is replaced by 55 us in every case, because the first release comes after 30 us at ss_cold (39.81 us) and ff_rc_high (36.80 us). The deck's own control section runs on to the second release.
+* During the first ramp, at ss_cold and ff_rc_high, the pulse comes at 10 us and at the deck's own 30 us, and the control section is replaced by a plain ``tran 2n`` to 3 us after the pulse, without stops. It measures the ERASE delay and the least gate voltage and VDDA after the fall.
+
+Each run is also judged on RST and READY in the 500 ns after PWR_EN falls. The RST glitch is the time that RST spends below VDD/2 after it has first been above VDD/2 in that window, and the READY glitch is the time that READY spends above VDD/2 after it has first been below. Both must be 0. A run from the ready state must also meet the pulse limits of ``make check-ramp``, and a run during the ramp its limits of ERASE delay and least VDDA. The command exits with status 1 if any run fails.
+
+The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --pulses --jobs 4``, in which all 11 runs passed. Four runs went side by side, so the CPU of each run varies with the load. The RST delay runs from PWR_EN falling to RST rising through VDD/2.
+
+.. list-table:: 70 ns pulse on PWR_EN at 55 us, from the ready state
    :header-rows: 1
 
    * - Case
      - Ready before pulse (us)
      - ERASE delay (ns)
+     - RST delay (ns)
      - ERASE high (us)
      - Enable low (us)
      - Second ramp (us)
      - Release after (us)
      - Least VDDA (mV)
      - RST glitch (ns)
+     - READY glitch (ns)
      - ngspice CPU (s)
    * - tt
-     - 5.935
-     - 0.70
+     - 30.93
+     - 0.74
+     - 0.74
      - 18.56
      - 18.55
      - 12.27
-     - 9.581
-     - -3.47
+     - 9.590
+     - -3.46
      - 0
-     - 53.8
+     - 0
+     - 47.8
    * - ss
-     - 6.455
-     - 1.13
+     - 31.43
+     - 1.23
+     - 1.22
      - 15.60
      - 15.60
      - 10.72
-     - 10.18
-     - -3.57
+     - 10.19
+     - -3.20
      - 0
-     - 38.8
+     - 0
+     - 43.9
    * - ff
-     - 8.504
-     - 0.40
+     - 33.59
+     - 0.44
+     - 0.41
      - 19.54
      - 19.54
      - 11.72
-     - 8.159
+     - 8.170
      - -3.77
      - 0
-     - 55.5
+     - 0
+     - 43.2
    * - ss_cold
-     - -0.003
-     - 1.37
+     - 15.19
+     - 1.46
+     - 1.44
      - 24.18
-     - 24.22
+     - 24.18
      - 24.58
-     - 12.12
-     - -2.79
-     - 23.4
-     - 50.7
+     - 12.24
+     - -2.85
+     - 0
+     - 0
+     - 49.4
    * - ff_hot_1v62
-     - 15.16
-     - 0.64
+     - 40.14
+     - 0.70
+     - 0.71
      - 13.23
      - 13.23
      - 6.414
-     - 6.805
-     - -0.46
+     - 6.804
+     - -0.00
      - 0
-     - 29.9
+     - 0
+     - 39.9
    * - ff_rc_high
-     - -0.002
-     - 0.40
+     - 18.20
+     - 0.44
+     - 0.41
      - 26.90
      - 26.90
      - 20.38
      - 14.54
      - -3.72
-     - 13.6
-     - 49.8
-   * - ss_rc_low
-     - 15.41
-     - 1.13
-     - 11.96
-     - 11.96
-     - 6.484
-     - 6.004
-     - -8.81
      - 0
-     - 26.7
+     - 0
+     - 66.9
+   * - ss_rc_low
+     - 40.37
+     - 1.23
+     - 1.22
+     - 11.96
+     - 11.97
+     - 6.484
+     - 6.025
+     - -3.55
+     - 0
+     - 0
+     - 44.8
 
-The enable stayed low for 12.0 to 26.9 us, above the provisional 10 us in all seven cases. At ss_cold and ff_rc_high the first release would come after 30 us, so the pulse falls during the ramp. The deck then reads the glitch on RST as the first release, ``ready_before_pulse_us`` is slightly negative, and the command reports those two cases as failed and exits with status 1. In those two runs the gate fell from 0.81 to 0.19 V (ss_cold) and from 0.91 to 0.40 V (ff_rc_high) as DIS emptied VDDA, which is the glitch described under Power-down.
+RST rose 0.41 to 1.44 ns after PWR_EN fell, together with ERASE, and neither RST nor READY glitched. As DIS emptied VDDA, the gate was dragged down to between -0.21 V (ff) and 0.08 V (ff_hot_1v62) in the 500 ns after the fall. The enable stayed low for 12.0 to 26.9 us, above the provisional 10 us in all seven cases.
+
+.. list-table:: 70 ns pulse on PWR_EN during the first ramp
+   :header-rows: 1
+
+   * - Case
+     - Pulse at (us)
+     - VDDA at the fall (V)
+     - Gate at the fall (V)
+     - ERASE delay (ns)
+     - Schmitt output high (ns)
+     - Least gate (V)
+     - Least VDDA (mV)
+     - RST low (ns)
+     - READY high (ns)
+     - ngspice CPU (s)
+   * - ss_cold
+     - 10
+     - 0.551
+     - 0.908
+     - 1.43
+     - 0
+     - 0.505
+     - -0.13
+     - 0
+     - 0
+     - 8.3
+   * - ss_cold
+     - 30
+     - 1.572
+     - 0.812
+     - 1.44
+     - 27.5
+     - 0.188
+     - 0.00
+     - 0
+     - 0
+     - 25.6
+   * - ff_rc_high
+     - 10
+     - 0.876
+     - 1.434
+     - 0.43
+     - 0
+     - 0.862
+     - -0.08
+     - 0
+     - 0
+     - 10.5
+   * - ff_rc_high
+     - 30
+     - 1.980
+     - 0.905
+     - 0.43
+     - 12.9
+     - 0.396
+     - -0.00
+     - 0
+     - 0
+     - 18.9
+
+The Schmitt output column is the time that ``released`` spent above VDD/2 in the 500 ns after the fall, which RST followed before it took the enable. At 30 us the gate fell from 0.81 to 0.19 V at ss_cold and from 0.91 to 0.40 V at ff_rc_high, and the Schmitt output rose for 27.5 and 12.9 ns while RST stayed high. At 10 us VDDA had risen only to 0.55 V (ss_cold) and 0.88 V (ff_rc_high), the gate stayed above the threshold of the Schmitt inverter and its output did not rise.
 
 Cost
 ~~~~
 
-``make check-ramp`` took 98 s wall on 2 cores. Its ramp runs took 9 to 27 CPU-s each and the pulse run 40 CPU-s, 159 CPU-s in all. Each run ends at the release that it measures.
+One run of ``make check-ramp`` on 2 cores took 98 s wall, before RST took the enable, and the latest run took about the same. In the latest run the ramp runs took 10.9 to 28.7 CPU-s each and the pulse run 56.9 CPU-s, 177 CPU-s in all, while another job loaded two other cores. Each run ends at the release that it measures. The own-check line of the CI budget takes its wall time from CI.
 
 Running it
 ----------
@@ -662,4 +750,4 @@ Running it
 
 ``make`` builds ``build/rampgate.spice`` with the first command, and ``make check-ramp`` builds the netlist and the extracted ``puf8x8`` first where they are missing. The command prints the size it chose, for example ``rampgate: C 5 pF (16 units of 12.35 um), R 2 Mohm (16 segments of 16.98 um)``. The output must be named ``rampgate.spice``, after the block.
 
-The pictures of this guide and the device table are written by ``studies/rampgate_figures.py``, which runs the ramp bench once at tt in ``build/rampgate_figures/``. You can run it on cores of your choice, for example with ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py``, and add ``--pulses`` for the pulse table above.
+The pictures of this guide and the device table are written by ``studies/rampgate_figures.py``, which runs the ramp bench once at tt in ``build/rampgate_figures/``. You can run it on cores of your choice, for example with ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py``, and add ``--pulses`` for the pulse tables above.

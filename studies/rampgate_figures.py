@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,9 +39,24 @@ PROBES = [
 ]
 
 # nodes that the pulse runs write
-PULSE_PROBES = [("v(pwr_en)", "PWR_EN"), ("v(erase)", "ERASE"), ("v(rst)", "RST"), ("v(xgate.gate)", "gate"),
-                ("v(vdda)", "VDDA")]
-GLITCH_WINDOW = 200e-9
+PULSE_PROBES = [("v(pwr_en)", "PWR_EN"), ("v(erase)", "ERASE"), ("v(rst)", "RST"), ("v(ready)", "READY"),
+                ("v(xgate.released)", "released"), ("v(xgate.gate)", "gate"), ("v(vdda)", "VDDA")]
+GLITCH_WINDOW = 500e-9
+
+# The deck's own pulse at 30 us falls inside the first ramp at ss_cold and ff_rc_high, so the runs from the
+# ready state move it to 55 us, after the first release in every case. The runs during the ramp take 10 us and
+# the deck's 30 us, where RST glitched while it followed the Schmitt output alone.
+PULSE_LINE = ".param pulse_at=30u"
+READY_PULSE_AT = 55e-6
+RAMP_PULSE_TIMES = (10e-6, 30e-6)
+RAMP_PULSE_CASES = ("ss_cold", "ff_rc_high")
+RAMP_PULSE_LIMITS = {
+    "erase_delay_ns": ramp.PULSE_LIMITS["erase_delay_ns"],
+    "rst_low_ns": (None, 0.0),
+    "ready_high_ns": (None, 0.0),
+    "vdda_min_v": ramp.PULSE_LIMITS["vdda_min_v"],
+}
+READY_GLITCH_LIMITS = {"rst_glitch_ns": (None, 0.0), "ready_glitch_ns": (None, 0.0)}
 
 # Each device name is its stem alone or with N or P and an index, as the block's gate helper names them.
 # The first six groups are drawn as devices, the rest as blocks of logic.
@@ -69,6 +85,14 @@ STEMS = sorted(((stem, group) for group, names in GROUPS for stem in names), key
 
 class FigureError(RuntimeError):
     pass
+
+
+_OUTPUT = threading.Lock()
+
+
+def say(text):
+    with _OUTPUT:
+        print(f"rampgate_figures: {text}", flush=True)
 
 
 def stem_of(name):
@@ -348,16 +372,51 @@ class WaveCase(ramp.Case):
         return self.bench
 
 
-def wave_deck(source, folder, probes):
-    """A copy of a bench that also writes the probed nodes at the end of its control section."""
-    lines = source.read_text().splitlines()
-    index = next((number for number, line in enumerate(lines) if line.strip().lower() == ".endc"), None)
-    if index is None:
-        raise FigureError(f"{source} has no .endc")
+def line_index(lines, wanted, source):
+    found = [number for number, line in enumerate(lines) if line.strip().lower() == wanted]
+    if len(found) != 1:
+        raise FigureError(f"{source} has {len(found)} lines {wanted!r}, needs 1")
+    return found[0]
+
+
+def with_probes(lines, probes, source):
+    """The deck's lines with the probed nodes written at the end of its control section."""
+    index = line_index(lines, ".endc", source)
     vectors = " ".join(vector for vector, _ in probes)
-    lines[index:index] = ["set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}"]
+    return lines[:index] + ["set wr_singlescale", "set wr_vecnames", f"wrdata waves.txt {vectors}"] + lines[index:]
+
+
+def wave_deck(source, folder, probes):
+    """A copy of a bench that also writes the probed nodes."""
+    lines = with_probes(source.read_text().splitlines(), probes, source)
     path = folder / f"{source.stem}_waves.sp"
     path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def ramp_control(pulse_at):
+    """A control section that runs through a pulse during the ramp, without stops."""
+    return ["set num_threads=1",
+            "let half = @vdd[dc] / 2",
+            f"tran 2n {(pulse_at + 3e-6) * 1e6:g}u 0 20n",
+            "meas tran t_fall when v(pwr_en)=half fall=1",
+            "meas tran t_erase when v(erase)=half rise=1",
+            "meas tran gate_min_v min v(xgate.gate) from=t_fall",
+            "meas tran vdda_min_v min v(vdda) from=t_fall",
+            "let erase_delay_ns = (t_erase - t_fall) * 1e9",
+            "print erase_delay_ns"]
+
+
+def pulse_deck(folder, pulse_at, control=None):
+    """A copy of the pulse bench with the pulse moved to pulse_at and, if given, another control section."""
+    source = ramp.PULSE_DECK
+    lines = source.read_text().splitlines()
+    lines[line_index(lines, PULSE_LINE, source)] = f".param pulse_at={pulse_at * 1e6:g}u"
+    if control is not None:
+        start, end = line_index(lines, ".control", source), line_index(lines, ".endc", source)
+        lines[start + 1:end] = control
+    path = folder / f"{source.stem}_waves.sp"
+    path.write_text("\n".join(with_probes(lines, PULSE_PROBES, source)) + "\n")
     return path
 
 
@@ -370,8 +429,10 @@ def read_waves(path, probes):
     return columns[0], {label: columns[index + 1] for index, (_, label) in enumerate(probes)}
 
 
-def first_crossing(times, values, level, rising=True):
+def first_crossing(times, values, level, rising=True, start=None):
     for index in range(1, len(values)):
+        if start is not None and times[index] < start:
+            continue
         before, after = values[index - 1], values[index]
         if (before < level <= after) if rising else (before > level >= after):
             return times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1])
@@ -404,6 +465,8 @@ def run_waves(netlist_text, array):
              "arm": first_crossing(times, waves["arm"], half),
              "kick off": first_crossing(times, waves["kick"], half, rising=False),
              "latch": first_crossing(times, waves["lat"], half),
+             "VDDA 10 %": first_crossing(times, waves["VDDA"], 0.1 * corner.vdd),
+             "VDDA 90 %": first_crossing(times, waves["VDDA"], 0.9 * corner.vdd),
              "release": first_crossing(times, waves["RST"], half, rising=False)}
     print("rampgate_figures: " + ", ".join(f"{name} at {value * 1e6:.4f} us" for name, value in marks.items()
                                            if value is not None), flush=True)
@@ -466,50 +529,148 @@ def low_time(times, values, level, start, stop):
         left, right = max(times[index - 1], start), min(times[index], stop)
         if right <= left:
             continue
-        ends = [value_at(times, values, left), value_at(times, values, right)]
+        span = times[index] - times[index - 1]
+        slope = (values[index] - values[index - 1]) / span
+        ends = [values[index - 1] + slope * (edge - times[index - 1]) for edge in (left, right)]
         if max(ends) < level:
             total += right - left
         elif min(ends) < level:
-            share = (level - min(ends)) / (max(ends) - min(ends))
-            total += share * (right - left)
+            total += (level - min(ends)) / (max(ends) - min(ends)) * (right - left)
     return total
 
 
-def run_pulses(netlist_text, array, jobs):
-    """The own check's pulse deck at each corner and crossing, outside CI, with the time RST spends low just
-    after PWR_EN falls when it was high before."""
-    chosen = [ramp.Case(f"pulse_{case.name}", case.corner, "pulse") for case in ramp.cases() if case.kind == "ramp"]
+def stray_time(times, values, level, start, stop, high=True):
+    """Time between start and stop that values spend on the wrong side of level after the first point on the
+    right side, or None if no point in the window is on the right side."""
+    signed = [value - level if high else level - value for value in values]
+    first = next((index for index, time in enumerate(times) if start <= time <= stop and signed[index] > 0), None)
+    if first is None:
+        return None
+    return low_time(times, signed, 0.0, times[first], stop)
 
-    def one(case):
-        print(f"rampgate_figures: running {case.name}", flush=True)
-        folder = WORK / case.name
-        folder.mkdir(parents=True, exist_ok=True)
-        copy = WaveCase(case.name, case.corner, "pulse", bench=wave_deck(ramp.PULSE_DECK, folder, PULSE_PROBES))
-        factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
-        values, failures = ramp.judge(copy, spice.figures(log))
-        times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
-        half = case.corner.vdd / 2
-        fall = first_crossing(times, waves["PWR_EN"], half, rising=False)
-        glitch = 0.0
-        if fall is not None and value_at(times, waves["RST"], fall) > half:
-            glitch = low_time(times, waves["RST"], half, fall, fall + GLITCH_WINDOW)
-        values["rst_glitch_ns"] = glitch * 1e9
-        window = [value for time, value in zip(times, waves["gate"]) if fall <= time <= fall + GLITCH_WINDOW]
-        values["gate_min_after_fall_v"] = min(window)
-        return case, factor, values, failures, cpu
 
-    columns = ["ready_before_pulse_us", "erase_delay_ns", "erase_high_us", "enable_low_us", "ramp_us",
-               "release_after_us", "vdda_min_v", "vdda_off_v", "rst_glitch_ns", "gate_min_after_fall_v"]
+def reset_after_fall(case, times, waves):
+    """Delay to RST asserted and the time RST spends low and READY high after they first took their reset
+    levels, in the window after PWR_EN falls."""
+    half = case.corner.vdd / 2
+    fall = first_crossing(times, waves["PWR_EN"], half, rising=False)
+    if fall is None:
+        raise FigureError(f"{case.name}: PWR_EN never falls")
+    stop = fall + GLITCH_WINDOW
+    asserted = first_crossing(times, waves["RST"], half, start=fall)
+    rst = stray_time(times, waves["RST"], half, fall, stop)
+    ready = stray_time(times, waves["READY"], half, fall, stop, high=False)
+    if rst is None or ready is None:
+        raise FigureError(f"{case.name}: RST or READY not at its reset level within {GLITCH_WINDOW * 1e9:g} ns "
+                          f"of PWR_EN falling")
+    released = [-value for value in waves["released"]]
+    return {"rst_delay_ns": 0.0 if value_at(times, waves["RST"], fall) > half else (asserted - fall) * 1e9,
+            "rst_glitch_ns": rst * 1e9,
+            "ready_glitch_ns": ready * 1e9,
+            "released_high_ns": low_time(times, released, -half, fall, stop) * 1e9,
+            "gate_at_fall_v": value_at(times, waves["gate"], fall),
+            "vdda_at_fall_v": value_at(times, waves["VDDA"], fall),
+            "gate_min_after_fall_v": min(value for time, value in zip(times, waves["gate"]) if fall <= time <= stop)}
+
+
+def check_limits(name, values, limits):
+    failures = []
+    for figure, (least, greatest) in limits.items():
+        value = values[figure]
+        if least is not None and value < least:
+            failures.append(f"{name}: {figure} = {value:.4g}, under {least:g}")
+        if greatest is not None and value > greatest:
+            failures.append(f"{name}: {figure} = {value:.4g}, over {greatest:g}")
+    return failures
+
+
+def pulse_from_ready(case, netlist_text, array, pulse_at):
+    folder = WORK / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = WaveCase(case.name, case.corner, "pulse", bench=pulse_deck(folder, pulse_at))
+    factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
+    values, failures = ramp.judge(copy, spice.figures(log))
+    times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
+    values.update(reset_after_fall(case, times, waves))
+    failures += check_limits(case.name, values, READY_GLITCH_LIMITS)
+    return factor, values, failures, cpu
+
+
+def pulse_in_ramp(case, netlist_text, array, pulse_at):
+    folder = WORK / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = WaveCase(case.name, case.corner, "pulse", bench=pulse_deck(folder, pulse_at, ramp_control(pulse_at)))
+    factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
+    figures = spice.figures(log)
+    values = {}
+    for name in ("erase_delay_ns", "gate_min_v", "vdda_min_v"):
+        if len(figures.get(name, [])) != 1:
+            raise FigureError(f"{case.name}: {len(figures.get(name, []))} values of {name} in the log, needs 1")
+        values[name] = figures[name][0]
+    times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
+    after = reset_after_fall(case, times, waves)
+    if after["rst_delay_ns"]:
+        raise FigureError(f"{case.name}: RST was low when PWR_EN fell, so the pulse missed the ramp")
+    values.update(rst_low_ns=after["rst_glitch_ns"], ready_high_ns=after["ready_glitch_ns"],
+                  **{name: after[name] for name in ("released_high_ns", "gate_at_fall_v", "vdda_at_fall_v")})
+    return factor, values, check_limits(case.name, values, RAMP_PULSE_LIMITS), cpu
+
+
+def print_table(title, rows, columns):
+    say(title)
     print("| case | r_scale | " + " | ".join(columns) + " | ngspice_cpu_s |")
-    failed = 0
+    print("|---" * (len(columns) + 3) + "|")
+    for name, factor, values, cpu in rows:
+        print(f"| {name} | {factor:.4g} | " + " | ".join(f"{values[column]:.4g}" for column in columns)
+              + f" | {cpu:.4g} |", flush=True)
+
+
+def run_pulses(netlist_text, array, jobs):
+    """The pulse deck outside CI: from the ready state at each corner and crossing, and during the ramp at the
+    two cases whose first release comes after the deck's own pulse time."""
+    every = {case.name: case for case in ramp.cases() if case.kind == "ramp"}
+    runs = [(f"pulse_{name}", case, pulse_from_ready, READY_PULSE_AT) for name, case in every.items()]
+    runs += [(f"ramp_pulse_{name}_{pulse_at * 1e6:g}u", every[name], pulse_in_ramp, pulse_at)
+             for name in RAMP_PULSE_CASES for pulse_at in RAMP_PULSE_TIMES]
+
+    def one(run):
+        name, case, function, pulse_at = run
+        say(f"running {name}, pulse at {pulse_at * 1e6:g} us")
+        try:
+            factor, values, failures, cpu = function(ramp.Case(name, case.corner, "pulse"), netlist_text, array,
+                                                     pulse_at)
+        except (FigureError, ramp.CheckError, spice.SpiceError, OSError, ValueError) as error:
+            say(f"ERROR: {name}: {error}")
+            return name, function, None
+        say(f"{name} done in {cpu:.1f} CPU-s" + (f", {len(failures)} failed" if failures else ""))
+        return name, function, (factor, values, failures, cpu)
+
     with ThreadPoolExecutor(jobs) as pool:
-        for case, factor, values, failures, cpu in pool.map(one, chosen):
-            print(f"| {case.name} | {factor:.4g} | " + " | ".join(f"{values[name]:.4g}" for name in columns)
-                  + f" | {cpu:.4g} |", flush=True)
-            for failure in failures:
-                print(f"rampgate_figures: {failure}", flush=True)
-            failed += bool(failures)
-    return failed
+        results = list(pool.map(one, runs))
+
+    # print both tables
+    ready = [(name, *result[:2], result[3]) for name, function, result in results
+             if result and function is pulse_from_ready]
+    during = [(name, *result[:2], result[3]) for name, function, result in results
+              if result and function is pulse_in_ramp]
+    print_table(f"70 ns pulse at {READY_PULSE_AT * 1e6:g} us, from the ready state", ready,
+                ["ready_before_pulse_us", "erase_delay_ns", "rst_delay_ns", "erase_high_us", "enable_low_us",
+                 "ramp_us", "release_after_us", "vdda_min_v", "vdda_off_v", "rst_glitch_ns", "ready_glitch_ns",
+                 "gate_min_after_fall_v"])
+    print_table("70 ns pulse during the ramp", during,
+                ["vdda_at_fall_v", "gate_at_fall_v", "erase_delay_ns", "rst_low_ns", "ready_high_ns",
+                 "released_high_ns", "gate_min_v", "vdda_min_v"])
+
+    # judge every run
+    failed = [name for name, _, result in results if result is None]
+    for name, _, result in results:
+        if result and result[2]:
+            for failure in result[2]:
+                say(failure)
+            failed.append(name)
+    say(f"{'FAIL' if failed else 'PASS'}: {len(runs) - len(failed)} of {len(runs)} pulse runs within their limits"
+        + (f", failed: {', '.join(failed)}" if failed else ""))
+    return len(failed)
 
 
 def main(argv=None):
@@ -517,7 +678,8 @@ def main(argv=None):
                                                  "doc/rampgate.rst, and write its device table.")
     parser.add_argument("--array", type=Path, default=ROOT / "build" / "extracted" / "puf8x8.spice")
     parser.add_argument("--pulses", action="store_true",
-                        help="also run the own check's 70 ns pulse deck at every corner and crossing")
+                        help="also run the 70 ns pulse deck from the ready state at every corner and crossing, "
+                             "and during the ramp at ss_cold and ff_rc_high")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
     if not arguments.array.is_file():
@@ -545,7 +707,7 @@ def main(argv=None):
     if arguments.pulses:
         try:
             return 1 if run_pulses(netlist_text, arguments.array, arguments.jobs) else 0
-        except (FigureError, ramp.CheckError, spice.SpiceError, OSError, ValueError) as error:
+        except (FigureError, OSError) as error:
             print(f"rampgate_figures: ERROR: {error}", file=sys.stderr)
             return 1
     return 0
