@@ -42,6 +42,15 @@ def default_netlist():
     return rampgate.build().netlist("test_rampgate")
 
 
+def assert_refused(tau, cap, name, accepted):
+    with pytest.raises(rampgate.RampgateError) as error:
+        rampgate.size(tau, cap)
+    message = str(error.value)
+    print(message)
+    assert message.startswith(f"{name} = ")
+    assert accepted in message
+
+
 # tau at 5 pF, just inside and just past each end
 @pytest.mark.parametrize("end, factor, inside, sizes", [
     ("least", 1 + 1e-6, True, (2, 2.0)),
@@ -57,12 +66,7 @@ def test_tau_ends(end, factor, inside, sizes):
         sizing = rampgate.size(tau, FIVE_PF)
         assert (sizing.segments, sizing.length) == sizes
         return
-    with pytest.raises(rampgate.RampgateError) as error:
-        rampgate.size(tau, FIVE_PF)
-    message = str(error.value)
-    print(message)
-    assert message.startswith("tau = ")
-    assert f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s" in message
+    assert_refused(tau, FIVE_PF, "tau", f"{RES_LOW * FIVE_PF:.4g} to {RES_HIGH * FIVE_PF:.4g} s")
 
 
 # cap at 10 us where the resistor reaches, else at 1 us
@@ -79,12 +83,7 @@ def test_cap_ends(cap, tau, inside, unit):
         assert sizing.unit == unit
         assert sizing.resistance == pytest.approx(tau / sizing.capacitance, rel=1e-3)
     else:
-        with pytest.raises(rampgate.RampgateError) as error:
-            rampgate.size(tau, cap)
-        message = str(error.value)
-        print(message)
-        assert message.startswith("cap = ")
-        assert f"{CAP_LOW:.4g} to {CAP_HIGH:.4g} F" in message
+        assert_refused(tau, cap, "cap", f"{CAP_LOW:.4g} to {CAP_HIGH:.4g} F")
 
 
 def test_ten_us_is_out_of_reach_at_the_least_cap():
