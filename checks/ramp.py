@@ -158,14 +158,19 @@ def judge(case, figures):
         if len(found) != 1:
             raise CheckError(f"{case.name}: {len(found)} values of {name} in the log, needs 1")
         values[name] = found[0]
+    return values, limit_failures(case.name, values, case.limits)
+
+
+def limit_failures(case, values, limits):
+    """A message for every figure of values outside its inclusive (least, greatest) in limits."""
     failures = []
-    for name, (least, greatest) in case.limits.items():
+    for name, (least, greatest) in limits.items():
         value = values[name]
         if least is not None and value < least:
-            failures.append(f"{case.name}: {name} = {value:.4g}, under {least:g}")
+            failures.append(f"{case}: {name} = {value:.4g}, under {least:g}")
         if greatest is not None and value > greatest:
-            failures.append(f"{case.name}: {name} = {value:.4g}, over {greatest:g}")
-    return values, failures
+            failures.append(f"{case}: {name} = {value:.4g}, over {greatest:g}")
+    return failures
 
 
 def worst(results, name, sense):

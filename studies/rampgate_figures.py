@@ -573,17 +573,6 @@ def reset_after_fall(case, times, waves):
             "gate_min_after_fall_v": min(value for time, value in zip(times, waves["gate"]) if fall <= time <= stop)}
 
 
-def check_limits(name, values, limits):
-    failures = []
-    for figure, (least, greatest) in limits.items():
-        value = values[figure]
-        if least is not None and value < least:
-            failures.append(f"{name}: {figure} = {value:.4g}, under {least:g}")
-        if greatest is not None and value > greatest:
-            failures.append(f"{name}: {figure} = {value:.4g}, over {greatest:g}")
-    return failures
-
-
 def pulse_from_ready(case, netlist_text, array, pulse_at):
     folder = WORK / case.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -592,7 +581,7 @@ def pulse_from_ready(case, netlist_text, array, pulse_at):
     values, failures = ramp.judge(copy, spice.figures(log))
     times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
     values.update(reset_after_fall(case, times, waves))
-    failures += check_limits(case.name, values, READY_GLITCH_LIMITS)
+    failures += ramp.limit_failures(case.name, values, READY_GLITCH_LIMITS)
     return factor, values, failures, cpu
 
 
@@ -613,7 +602,7 @@ def pulse_in_ramp(case, netlist_text, array, pulse_at):
         raise FigureError(f"{case.name}: RST was low when PWR_EN fell, so the pulse missed the ramp")
     values.update(rst_low_ns=after["rst_glitch_ns"], ready_high_ns=after["ready_glitch_ns"],
                   **{name: after[name] for name in ("released_high_ns", "gate_at_fall_v", "vdda_at_fall_v")})
-    return factor, values, check_limits(case.name, values, RAMP_PULSE_LIMITS), cpu
+    return factor, values, ramp.limit_failures(case.name, values, RAMP_PULSE_LIMITS), cpu
 
 
 def print_table(title, rows, columns):
