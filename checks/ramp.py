@@ -17,6 +17,8 @@ from kutsel import spice  # noqa: E402
 
 RAMP_DECK = ROOT / "benches" / "ramp.sp"
 PULSE_DECK = ROOT / "benches" / "ramp_pulse.sp"
+PENDING = ROOT / "signoff" / "pending"
+MISS = "kutsel:miss:"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -40,8 +42,13 @@ PULSE_LIMITS = {
     "ramp_us": (2.0, 40.0),
     "release_after_us": (0.0, None),
     "vdda_min_v": (-0.1, None),
+    "enable_rises": (1, 1),
+    "erase_falls": (1, 1),
+    "resets": (1, 1),
+    "releases": (1, 1),
+    "largest_step_ns": (None, 0.5),
 }
-REPORTED = {"ramp": ["dead_time_us", "gate_plateau_v"], "pulse": ["vdda_off_v"]}
+REPORTED = {"ramp": ["dead_time_us", "gate_plateau_v"], "pulse": ["vdda_off_v", "run_out_us"]}
 
 
 class CheckError(Exception):
@@ -62,9 +69,13 @@ class Case:
     def deck(self):
         return RAMP_DECK if self.kind == "ramp" else PULSE_DECK
 
+    def includes(self, netlist, array):
+        """The netlists that the case's deck reads: the pulse deck loads VDDA with a capacitor."""
+        return [netlist, array] if self.kind == "ramp" else [netlist]
+
 
 def cases(limits_path=spice.LIMITS):
-    """The specification's corners, the four crossings and the short pulse at tt."""
+    """The specification's corners, the four crossings and the short pulse at tt and at ff, 1.98 V, 125 C."""
     corners = spice.corners(limits_path)
     found = [Case(name, corner) for name, corner in corners.items()]
     found += [
@@ -73,6 +84,7 @@ def cases(limits_path=spice.LIMITS):
         Case("ff_rc_high", spice.Corner("ff_rc_high", "ff", 1.98, -40.0, "high")),
         Case("ss_rc_low", spice.Corner("ss_rc_low", "ss", 1.62, 125.0, "low")),
         Case("pulse_tt", corners["tt"], "pulse"),
+        Case("pulse_ff_hot_highv", spice.Corner("pulse_ff_hot_highv", "ff", 1.98, 125.0, "low"), "pulse"),
     ]
     return found
 
@@ -146,7 +158,8 @@ def scale_lengths(text, factor):
 def deck(case, netlist, array):
     """The bench's deck with the models of the case, and the netlists to include."""
     body = case.deck.read_text().splitlines()[1:]
-    head = spice.header(f"{case.deck.stem} {case.name}", case.corner, includes=[netlist, array], passives=True)
+    head = spice.header(f"{case.deck.stem} {case.name}", case.corner, includes=case.includes(netlist, array),
+                        passives=True)
     return "\n".join(head + [f".param vdd={case.corner.vdd:g}"] + body) + "\n"
 
 
@@ -180,6 +193,25 @@ def worst(results, name, sense):
         raise CheckError(f"no case has {name}")
     value, case = (min if sense < 0 else max)(found, key=lambda pair: pair[0])
     return case, value
+
+
+def listed_misses(path=PENDING):
+    """The case names of the open items' kutsel:miss: rows; an unreadable file or a row without its reason
+    raises CheckError."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise CheckError(f"cannot read the open items {path}: {error}") from error
+    names = set()
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split(None, 1)
+        if not fields or not fields[0].startswith(MISS) or fields[0] == MISS + "*":
+            continue
+        name = fields[0][len(MISS):]
+        if not re.fullmatch(r"\w+", name) or len(fields) < 2:
+            raise CheckError(f"{path}:{number}: cannot read the row {line.strip()!r}")
+        names.add(name)
+    return names
 
 
 def passive_values(path):
@@ -242,6 +274,8 @@ def main(argv=None):
     parser.add_argument("--cases", help="comma-separated cases to run (default every case)")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "checks" / "ramp")
+    parser.add_argument("--pending", type=Path, default=PENDING,
+                        help="open items whose kutsel:miss:CASE rows name the cases that fail as listed misses")
     arguments = parser.parse_args(argv)
 
     every = {case.name: case for case in cases()}
@@ -254,6 +288,11 @@ def main(argv=None):
         if not path.is_file():
             print(f"ramp: ERROR: {path} is missing", file=sys.stderr, flush=True)
             return finish("ramp", 0, [str(path)], [], "case")
+    try:
+        misses = listed_misses(arguments.pending)
+    except CheckError as error:
+        print(f"ramp: ERROR: {error}", file=sys.stderr, flush=True)
+        return finish("ramp", 0, ["the listed misses"], [], "case")
     netlist_text = arguments.netlist.read_text()
 
     def one(name):
@@ -277,21 +316,27 @@ def main(argv=None):
                 broken.append(name)
                 continue
             results[name] = values
-            failed += failures
+            if name not in misses:
+                failed += failures
+            elif failures:
+                print(f"ramp: listed miss {MISS}{name}: {'; '.join(failures)}", flush=True)
+            else:
+                failed.append(f"{name} passes, so its row {MISS}{name} must leave {arguments.pending.name}")
 
     # table of every case
     columns = ["r_scale", "ramp_us", "release_after_us", "vdda_min_v", "release_step_v", "dead_time_us",
-               "gate_plateau_v", "erase_delay_ns", "erase_high_us", "enable_low_us", "ngspice_cpu_s"]
+               "gate_plateau_v", "erase_delay_ns", "erase_high_us", "enable_low_us", "run_out_us", "enable_rises",
+               "erase_falls", "resets", "releases", "largest_step_ns", "ngspice_cpu_s"]
     print("| case | " + " | ".join(columns) + " |")
     print("|---" * (len(columns) + 1) + "|")
     for name, values in results.items():
         print(f"| {name} | " + " | ".join(f"{values[column]:.4g}" if column in values else "" for column in columns)
               + " |")
 
-    # worst of each limit
+    # worst of each limit, among the cases that give the figure
     for name, sense in (("ramp_us", -1), ("ramp_us", 1), ("release_after_us", -1), ("vdda_min_v", -1),
-                        ("release_step_v", 1)):
-        if results:
+                        ("release_step_v", 1), ("enable_low_us", -1), ("largest_step_ns", 1)):
+        if any(name in values for values in results.values()):
             case, value = worst(results, name, sense)
             print(f"ramp: {'least' if sense < 0 else 'greatest'} {name} = {value:.4g} in {case}")
 

@@ -325,7 +325,12 @@ Verification
 Benches
 ~~~~~~~
 
-``benches/ramp.sp`` powers the gate up from rest with the extracted ``puf8x8`` on VDDA and the wordlines and bitlines at VSS. PWR_EN rises at 1 us, and the run stops when RST falls. ``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at ``pulse_at`` and runs on to the second release. The deck gives ``.param pulse_at=30u``, after the first release at tt (24.07 us) but inside the first ramp at ss_cold and ff_rc_high, so CI runs it at tt alone.
+``benches/ramp.sp`` powers the gate up from rest with the extracted ``puf8x8`` on VDDA and the wordlines and bitlines at VSS. PWR_EN rises at 1 us, and the run stops when RST falls.
+
+``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at ``pulse_at`` and runs on to 10 us after the second release. The deck gives ``.param pulse_at=30u``, after the first release at tt and at ff, 1.98 V, 125 C, but inside the first ramp at ss_cold and ff_rc_high. VDDA is loaded by 0.54 pF, the charge that the extracted ``puf8x8`` draws over a 1 us ramp to 1.8 V at tt, less its leakage, because a step under 0.5 ns costs about ten times as much CPU with the extracted array. The deck runs twice in one ngspice run:
+
+* The first run, at the default step of up to 20 ns, finds the moment that the timer runs out, where ``done`` rises through VDD/10 after the pulse.
+* The second run starts again from rest, with breakpoints 0.8 ns apart from 0.3 us before that moment for 1.8 us. They hold the solver's step under 0.5 ns while the enable sets, where a coarse step can push a stalled set through numerically. The deck measures the largest step from ``done`` rising through VDD/10 to the enable rising through VDD/2, and counts the edges of the enable, ERASE and RST through VDD/2 after the pulse.
 
 .. list-table::
    :header-rows: 1
@@ -350,10 +355,18 @@ Benches
      - from PWR_EN falling to ERASE rising (pulse bench)
    * - ``erase_high_us``, ``enable_low_us``
      - time that ERASE stays high and the internal enable stays low after PWR_EN falls (pulse bench)
+   * - ``run_out_us``
+     - from PWR_EN falling to ``done`` rising through VDD/10 (pulse bench)
+   * - ``enable_rises``, ``erase_falls``
+     - rises of the enable and falls of ERASE through VDD/2 after PWR_EN falls (pulse bench)
+   * - ``resets``, ``releases``
+     - rises and falls of RST through VDD/2 after PWR_EN falls (pulse bench)
+   * - ``largest_step_ns``
+     - largest solver step from ``done`` rising through VDD/10 to the enable rising through VDD/2 (pulse bench)
 
 ``signoff run signoff/puf.toml`` holds the rows ``ramp`` and ``release`` with ``benches/ramp.sp`` at tt, ss and ff, on the schematic of ``rampgate`` beside the extracted ``puf8x8``. Both rows stay open in ``signoff/pending`` until the layout lands and the rows are held after extraction.
 
-``make check-ramp`` runs ``checks/ramp.py``. It runs the ramp bench at the three corners and the four crossings and the pulse bench at tt, two at a time, and fails any figure outside the limits below. ngspice does not apply the temperature coefficient of the kit's ``res_xhigh_po`` body, which is a behavioural resistor, so the check scales the length of each ``res_xhigh_po`` segment of the netlist, the timer's included, by 1 + tc1 dT + tc2 dT^2 (see Temperature coefficient of the resistor). signoff simulates the model as the kit gives it, without the coefficient.
+``make check-ramp`` runs ``checks/ramp.py``. It runs the ramp bench at the three corners and the four crossings and the pulse bench at tt and at ff, 1.98 V, 125 C with R and C low (``pulse_ff_hot_highv``), two at a time, and fails any figure outside the limits below. A case named by a ``kutsel:miss:CASE`` row of ``signoff/pending`` is a listed miss: its failures are printed and do not fail the check, and the check fails if it passes while its row is still there. ngspice does not apply the temperature coefficient of the kit's ``res_xhigh_po`` body, which is a behavioural resistor, so the check scales the length of each ``res_xhigh_po`` segment of the netlist, the timer's included, by 1 + tc1 dT + tc2 dT^2 (see Temperature coefficient of the resistor). signoff simulates the model as the kit gives it, without the coefficient.
 
 .. list-table:: Limits
    :header-rows: 1
@@ -382,11 +395,17 @@ Benches
    * - ``erase_high_us``, ``enable_low_us``
      - at least the minimum off time, 10 us
      - ``make check-ramp``
+   * - ``enable_rises``, ``erase_falls``, ``resets``, ``releases``
+     - exactly 1
+     - ``make check-ramp``
+   * - ``largest_step_ns``
+     - at most 0.5 ns
+     - ``make check-ramp``
    * - ramp at tt against 0.8 VDD C / I_R
      - within 25 %
      - ``make check-ramp``
 
-The pulse case holds its second ramp to the same limits of ``ramp_us``, ``release_after_us`` and ``vdda_min_v`` as the ramp cases.
+The pulse cases hold their second ramp to the same limits of ``ramp_us``, ``release_after_us`` and ``vdda_min_v`` as the ramp cases.
 
 Results
 ~~~~~~~

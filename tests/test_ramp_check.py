@@ -46,6 +46,7 @@ def test_cases_and_their_passives():
         "ff_rc_high": ("ff", 1.98, -40.0, "high", "ramp"),
         "ss_rc_low": ("ss", 1.62, 125.0, "low", "ramp"),
         "pulse_tt": ("tt", 1.8, 27.0, "typ", "pulse"),
+        "pulse_ff_hot_highv": ("ff", 1.98, 125.0, "low", "pulse"),
     }
 
 
@@ -54,7 +55,9 @@ def test_limits():
                                 "vdda_min_v": (-0.1, None), "release_step_v": (None, 0.30)}
     assert ramp.PULSE_LIMITS == {"ready_before_pulse_us": (0.0, None), "erase_delay_ns": (None, 100.0),
                                  "erase_high_us": (10.0, None), "enable_low_us": (10.0, None),
-                                 "ramp_us": (2.0, 40.0), "release_after_us": (0.0, None), "vdda_min_v": (-0.1, None)}
+                                 "ramp_us": (2.0, 40.0), "release_after_us": (0.0, None), "vdda_min_v": (-0.1, None),
+                                 "enable_rises": (1, 1), "erase_falls": (1, 1), "resets": (1, 1), "releases": (1, 1),
+                                 "largest_step_ns": (None, 0.5)}
 
 
 # resistor scaling with temperature
@@ -197,6 +200,16 @@ def test_deck_at_ss(tmp_path):
     assert "Xgate vdd 0 pwr_en vdda rst ready erase rampgate" in lines
 
 
+def test_pulse_deck_loads_vdda_with_a_capacitor(tmp_path):
+    text = ramp.deck(CASE["pulse_ff_hot_highv"], tmp_path / "rampgate.spice", ARRAY)
+    lines = text.splitlines()
+    assert lines[0] == "ramp_pulse pulse_ff_hot_highv"
+    assert ".temp 125" in lines and ".param vdd=1.98" in lines
+    assert f".include {tmp_path / 'rampgate.spice'}" in lines and f".include {ARRAY}" not in lines
+    assert "Cload vdda 0 0.54p" in lines
+    assert "alter @vfine[pulse] = [ 0 1 $fine_at 0.8n 0.8n 0.8n 3.2n 563 ]" in lines
+
+
 # judging the logs
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
 def test_recorded_ramp_log_passes(name):
@@ -210,8 +223,15 @@ def test_recorded_pulse_log_passes():
     values, failures = ramp.judge(CASE["pulse_tt"], read_log("pulse_tt"))
     print(values)
     assert failures == []
-    assert values["erase_delay_ns"] == 0.7
-    assert values["enable_low_us"] == pytest.approx(18.55348)
+    assert values["erase_delay_ns"] == 0.75
+    assert values["enable_low_us"] == pytest.approx(18.55395)
+    assert values["largest_step_ns"] == pytest.approx(0.42535596988)
+
+
+def test_recorded_half_set_log_fails():
+    values, failures = ramp.judge(CASE["pulse_ff_hot_highv"], read_log("pulse_ff_hot_highv_half_set"))
+    print(values, failures)
+    assert failures == ["pulse_ff_hot_highv: largest_step_ns = 8.139, over 0.5"]
 
 
 @pytest.mark.parametrize("name, failure", [
@@ -233,6 +253,16 @@ def test_recorded_pulse_log_passes():
     ("pulse_tt_erase_high_us_under_10", "pulse_tt: erase_high_us = 9.999, under 10"),
     ("pulse_tt_ready_before_pulse_us_at_0", None),
     ("pulse_tt_ready_before_pulse_us_under_0", "pulse_tt: ready_before_pulse_us = -0.001, under 0"),
+    ("pulse_tt_enable_rises_under_1", "pulse_tt: enable_rises = 0, under 1"),
+    ("pulse_tt_enable_rises_over_1", "pulse_tt: enable_rises = 2, over 1"),
+    ("pulse_tt_erase_falls_under_1", "pulse_tt: erase_falls = 0, under 1"),
+    ("pulse_tt_erase_falls_over_1", "pulse_tt: erase_falls = 2, over 1"),
+    ("pulse_tt_resets_under_1", "pulse_tt: resets = 0, under 1"),
+    ("pulse_tt_resets_over_1", "pulse_tt: resets = 2, over 1"),
+    ("pulse_tt_releases_under_1", "pulse_tt: releases = 0, under 1"),
+    ("pulse_tt_releases_over_1", "pulse_tt: releases = 2, over 1"),
+    ("pulse_tt_largest_step_ns_at_limit", None),
+    ("pulse_tt_largest_step_ns_over_limit", "pulse_tt: largest_step_ns = 0.5001, over 0.5"),
 ])
 def test_limit_edges(name, failure):
     case = CASE["pulse_tt" if name.startswith("pulse_tt") else "tt"]
@@ -264,6 +294,16 @@ def test_worst_in_either_order(order):
     assert ramp.worst(results, "ramp_us", 1) == ("b", 5.0)
     assert ramp.worst(results, "vdda_min_v", -1) == ("a", -0.02)
     assert ramp.worst(results, "vdda_min_v", 1) == ("b", -0.01)
+
+
+def test_pulse_copies_are_the_generator_output():
+    generator = load("make_pulse_copies", CASES / "make_pulse_copies.py")
+    for name, (figure, value) in generator.COPIES.items():
+        copy = read_log(name)
+        base = read_log("pulse_tt")
+        assert copy[figure] == [value]
+        assert {key: found for key, found in copy.items() if key != figure} == \
+            {key: found for key, found in base.items() if key != figure}
 
 
 def test_worst_of_the_recorded_logs():
@@ -347,6 +387,67 @@ def test_ramp_against_hand(capsys, monkeypatch, tmp_path, ratio, passed):
     else:
         assert code == 1
         assert f"ramp: FAIL: tt: ramp {ratio * hand:.3g} us is {ratio:.3f} times the hand value" in output
+
+
+# listed misses
+MISS_ROW = "kutsel:miss:pulse_tt  the enable rises twice after the pulse\n"
+
+
+@pytest.mark.parametrize("text, names", [
+    ("", set()),
+    ("# a comment\nkutsel:miss:*   a test case that fails and stays in\n", set()),
+    ("kutsel:cell:puf  not built\n" + MISS_ROW, {"pulse_tt"}),
+    (MISS_ROW + "kutsel:miss:ss_cold  too slow\n", {"pulse_tt", "ss_cold"}),
+])
+def test_listed_misses(tmp_path, text, names):
+    path = tmp_path / "pending"
+    path.write_text(text)
+    assert ramp.listed_misses(path) == names
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "cannot read the open items"),
+    (b"kutsel:miss:pulse_tt \xff\xfe reason\n", "cannot read the open items"),
+    ("kutsel:miss:pulse_tt\n", "pending:1: cannot read the row 'kutsel:miss:pulse_tt'"),
+    ("\nkutsel:miss:pulse-tt  a reason\n", "pending:2: cannot read the row"),
+    ("kutsel:miss:  a reason\n", "pending:1: cannot read the row"),
+])
+def test_listed_misses_unreadable(tmp_path, text, message):
+    path = tmp_path / "pending"
+    if isinstance(text, bytes):
+        path.write_bytes(text)
+    elif text is not None:
+        path.write_text(text)
+    with pytest.raises(ramp.CheckError) as error:
+        ramp.listed_misses(path)
+    print(error.value)
+    assert message in str(error.value)
+
+
+@pytest.mark.parametrize("log, listed, code, line", [
+    ("pulse_tt_enable_rises_over_1", True, 0,
+     "ramp: listed miss kutsel:miss:pulse_tt: pulse_tt: enable_rises = 2, over 1"),
+    ("pulse_tt", True, 1, "ramp: FAIL: pulse_tt passes, so its row kutsel:miss:pulse_tt must leave pending"),
+    ("pulse_tt_enable_rises_over_1", False, 1, "ramp: FAIL: pulse_tt: enable_rises = 2, over 1"),
+    ("pulse_tt", False, 0, "ramp: PASS: 1 case"),
+])
+def test_listed_miss_of_a_case(capsys, monkeypatch, tmp_path, log, listed, code, line):
+    pending = tmp_path / "pending"
+    pending.write_text("kutsel:miss:*  a test case that fails and stays in\n" + (MISS_ROW if listed else ""))
+    monkeypatch.setattr(ramp, "run_case", stub_run((CASES / f"{log}.log").read_text()))
+    found, output, errors = run_check(capsys, "--netlist", NETLIST, "--array", ARRAY, "--cases", "pulse_tt",
+                                      "--jobs", 1, "--pending", pending, "--out", tmp_path / "run")
+    assert found == code
+    assert line in output.splitlines()
+
+
+def test_unreadable_open_items_cannot_be_judged(capsys, monkeypatch, tmp_path):
+    monkeypatch.setattr(ramp, "run_case", stub_run((CASES / "pulse_tt.log").read_text()))
+    code, output, errors = run_check(capsys, "--netlist", NETLIST, "--array", ARRAY, "--cases", "pulse_tt",
+                                     "--pending", tmp_path / "none", "--out", tmp_path / "run")
+    assert code == 2
+    assert "ramp: ERROR: cannot read the open items" in errors
+    assert "ramp: FAIL: cannot judge the listed misses" in output
 
 
 # a slew capacitor a tenth of its size, simulated at tt
