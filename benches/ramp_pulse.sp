@@ -10,8 +10,8 @@ Vdd vdd 0 {vdd}
 .param pulse_at=30u
 Ven pwr_en 0 pwl(0 0 1u 0 1.001u {vdd} {pulse_at} {vdd} {pulse_at+1n} 0 {pulse_at+71n} 0 {pulse_at+72n} {vdd})
 
-* Breakpoints 0.8 ns apart hold the solver's step under 0.5 ns for 1.8 us from 0.3 us before the timer runs
-* out. They start at 1 s here, and the first run below moves them.
+* Breakpoints 0.8 ns apart hold the solver's step under 0.5 ns for 1.8 us from 0.3 us before the enable rises
+* again in the first run. They start at 1 s here, and the first run below moves them.
 Vfine fine 0 pulse(0 1 1 0.8n 0.8n 0.8n 3.2n 563)
 Rfine fine 0 1k
 
@@ -20,16 +20,15 @@ set num_threads=1
 let half = @vdd[dc] / 2
 let tenth = @vdd[dc] / 10
 set half = "$&half"
-set tenth = "$&tenth"
 
-* first run: to the first release, to RST asserted by the pulse, then to the timer running out
+* first run: to the first release, to RST asserted by the pulse, then to the enable rising again
 stop when v(rst) < $half
 tran 2n 200u 0 20n
 delete all
 stop when v(rst) > $half
 resume
 delete all
-stop when v(xgate.done) > $tenth
+stop when v(xgate.en) > $half
 resume
 delete all
 let fine_at = time[length(time) - 1] - 0.3u

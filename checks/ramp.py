@@ -155,11 +155,12 @@ def scale_lengths(text, factor):
     return "\n".join(lines) + "\n", count
 
 
-def deck(case, netlist, array):
-    """The bench's deck with the models of the case, and the netlists to include."""
+def deck(case, netlist, array, seed=None):
+    """The bench's deck with the models of the case, and the netlists to include; with a seed, the models draw
+    device mismatch under it."""
     body = case.deck.read_text().splitlines()[1:]
     head = spice.header(f"{case.deck.stem} {case.name}", case.corner, includes=case.includes(netlist, array),
-                        passives=True)
+                        mismatch=seed is not None, seed=seed, passives=True)
     return "\n".join(head + [f".param vdd={case.corner.vdd:g}"] + body) + "\n"
 
 
@@ -254,7 +255,7 @@ def hand_ramp_us(vdd, capacitance, resistance, plateau):
     return 0.8 * vdd * capacitance / (plateau / resistance) * 1e6
 
 
-def run_case(case, netlist_text, array, folder):
+def run_case(case, netlist_text, array, folder, seed=None):
     coefficients = kit_coefficients(case.corner.passives)
     factor = coefficients.scale(case.corner.temp)
     scaled, _ = scale_lengths(netlist_text, factor)
@@ -262,7 +263,7 @@ def run_case(case, netlist_text, array, folder):
     netlist = folder / "rampgate_scaled.spice"
     netlist.write_text(scaled)
     usage = {}
-    log = spice.run(deck(case, netlist, array), folder, usage=usage)
+    log = spice.run(deck(case, netlist, array, seed), folder, usage=usage)
     return factor, log, usage["cpu_s"]
 
 

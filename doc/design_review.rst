@@ -131,8 +131,8 @@ Findings of the design review
      - A low pulse of 80 ns on PWR_EN re-powers the array with hold and kick bypassed, because the replica keeps the latch set while the gate is still near 0.9 V, and READY returns over the old contents.
      - medium
      - The latch clears directly on PWR_EN low, and an internal enable starts a power-up only after a timer has held it low for the minimum off time and the gate is back near VDD.
-     - The pulse_tt case of ``make check-ramp``, a 70 ns low pulse on PWR_EN at tt from the ready state. Pulses of 20 ns and half the minimum off time, and the pulses at ss and ff, belong to the mode study of the ramp gate's next issue.
-     - Part built. In ``rampgate`` PWR_EN low clears the internal enable directly, and with it the detector latch, and the enable rises again only once PWR_EN is high, the timer has run out and the gate is back near VDD. RST is a NAND of the enable and the Schmitt output, so it rises with ERASE when PWR_EN falls. In pulse_tt ERASE rose 0.7 ns after PWR_EN fell, ERASE stayed high for 18.56 us and the enable low for 18.55 us against a provisional minimum off time of 10 us, and the second ramp took 12.27 us with VDDA no lower than -3.5 mV. ``python studies/rampgate_figures.py --pulses`` runs the pulse from the ready state at every corner and crossing outside CI, with the enable low for 12.0 to 26.9 us and no glitch on RST or READY, and a pulse during the ramp at ss_cold and ff_rc_high (see the ramp gate guide, Short pulses at each case). The mode study with the array's contents is not run yet.
+     - The pulse_tt and pulse_ff_hot_highv cases of ``make check-ramp``, a 70 ns low pulse on PWR_EN from the ready state at tt and at ff, 1.98 V, 125 C. Pulses of 20 ns and half the minimum off time, and the pulses at ss and ff, belong to the mode study of the ramp gate's next issue.
+     - Part built. In ``rampgate`` PWR_EN low clears the internal enable directly, and with it the detector latch, and the enable rises again only once PWR_EN is high, the timer has run out and the gate is back near VDD. RST is a NAND of the enable and the Schmitt output, so it rises with ERASE when PWR_EN falls. In pulse_tt ERASE rose 0.75 ns after PWR_EN fell, ERASE stayed high and the enable low for 20.89 us against a provisional minimum off time of 10 us, and the second ramp took 12.28 us with VDDA no lower than -8.0 mV. ``python studies/rampgate_figures.py --pulses`` runs the pulse from the ready state at every corner and crossing outside CI, with the enable low for 12.8 to 30.6 us and no glitch on RST or READY, and a pulse during the ramp at ss_cold and ff_rc_high (see the ramp gate guide, Short pulses at each case). The mode study with the array's contents is not run yet.
    * - 16
      - Least-area sizing of the ramp gate lands near C = 2 pF, where the release step at ff and -40 C is 0.31 V, a point that was not simulated.
      - low
@@ -220,9 +220,15 @@ Findings of the design review
        A simplified gate with the extracted array took 33 CPU-s for one power-up to release at tt and 69 s for two power-ups with 10 us off, and with the mode cases the check came to about 13 CPU-minutes in one make target, which ``make -j2`` does not spread.
      - medium
      - The check runs its cases two at a time and ends each run shortly after the release it measures.
-       CI runs the corners, the four crossings and one mode case, and the other mode cases form a study outside CI.
+       CI runs the corners, the four crossings and two mode cases, and the other mode cases form a study outside CI.
      - ``make check-ramp``, which runs its cases two at a time and stops each run when RST falls, and the own-check stage of CI timed on 2 cores.
-     - Exists for the check. ``make check-ramp`` runs the ramp bench at tt, ss, ff and the four crossings and the 70 ns pulse at tt, two at a time (``--jobs 2``), and each deck stops at the release with ``stop when``. One run of the check took 98 s wall on 2 cores. In the latest run, with another job on two other cores, the ramp runs took 10.9 to 28.7 CPU-s and the pulse run 56.9 CPU-s, 177 CPU-s in all.
+     - Exists for the check. ``make check-ramp`` runs the ramp bench at tt, ss, ff and the four crossings and the 70 ns pulse at tt and at ff, 1.98 V, 125 C, two at a time (``--jobs 2``). Each ramp deck stops at the release with ``stop when``, and each pulse deck 10 us after its second release. One run of the check took 74 s wall on 2 cores, with other jobs on four other cores; the ramp runs took 7.98 to 17.49 CPU-s and the pulse runs 23.03 and 19.33 CPU-s, 126 CPU-s in all.
+   * - 33
+     - After a PWR_EN pulse at ff, 1.98 V, 125 C the enable stalled half set.
+     - high
+     - A Schmitt inverter raises ``done``; the timer's charger follows the enable through another.
+     - pulse_ff_hot_highv of ``make check-ramp``.
+     - Exists.
 
 Cases found by reading the plan
 -------------------------------

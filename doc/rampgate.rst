@@ -48,7 +48,7 @@ In the off state the pull-up UP holds the gate at VDD, the discharge device DIS 
 
 The replica has the switch's gate and source and four times its width, and it drives ``det`` up against the long sink device SINK. The detector latch then sets, which turns off HOLD, KICK and SINK for the rest of the ramp. None of them loads the ramp, and the detector draws no static current. From there the resistor alone discharges the gate, and VDDA rises at the rate that R and C set. When the gate falls to the threshold of the Schmitt inverter, its output ``released`` rises. RST is a NAND of ``released`` and the enable, so RST falls and READY rises.
 
-The latch is armed only after a delay of about 100 ns from the enable (64 ns at tt in the table below), set by a slow inverter with a 0.42/16 nfet and a 5 by 5 um MOS capacitor, so that the edge of the enable cannot set it. Without the delay, runs with ngspice's default trapezoidal step of up to 20 ns showed the latch jumping to set within a single step of 5 to 8 ns as the enable rose at the end of an off time. Hold and kick were then bypassed, and VDDA dipped to -0.18 V at ss and -0.29 V at ff with R and C high after a 70 ns pulse. A 1 ns step, reltol 1e-4 or gear integration kept the latch clear, and a run of the gate alone with a 1 ns step showed it setting only 0.6 us after the enable. With the delay, the latch stays clear at the default step in all cases of ``make check-ramp``.
+The latch is armed only after a delay of about 100 ns from the enable (61 ns at tt in the table below), set by a slow inverter with a 0.42/16 nfet and a 5 by 5 um MOS capacitor, so that the edge of the enable cannot set it. Without the delay, runs with ngspice's default trapezoidal step of up to 20 ns showed the latch jumping to set within a single step of 5 to 8 ns as the enable rose at the end of an off time. Hold and kick were then bypassed, and VDDA dipped to -0.18 V at ss and -0.29 V at ff with R and C high after a 70 ns pulse. A 1 ns step, reltol 1e-4 or gear integration kept the latch clear, and a run of the gate alone with a 1 ns step showed it setting only 0.6 us after the enable. With the delay, the latch stays clear at the default step in all cases of ``make check-ramp``.
 
 The table gives the events of one power-up at tt, from the waveform run of ``studies/rampgate_figures.py`` that draws the figure below.
 
@@ -62,30 +62,32 @@ The table gives the events of one power-up at tt, from the waveform run of ``stu
    * - internal enable rises
      - 1.001
    * - latch armed
-     - 1.065
+     - 1.062
    * - kick stops
-     - 1.303
+     - 1.294
    * - latch sets, hold and kick off
-     - 1.669
+     - 1.678
    * - VDDA at 10 % of VDD
-     - 2.204
+     - 2.219
    * - VDDA at 90 % of VDD
-     - 14.489
-   * - RST released (gate at 0.556 V)
-     - 24.070
+     - 14.505
+   * - RST released (gate at 0.555 V)
+     - 24.101
 
 .. figure:: rampgate_tt.png
 
-   VDDA, the gate and the logic at tt, from one run of ``benches/ramp.sp`` by ``studies/rampgate_figures.py`` with the resistor lengths scaled as ``make check-ramp`` scales them (R by 0.9951). The right-hand side shows the enable up to the latch. The dashed lines mark the latch and the release. VDDA steps by 0.106 V when the hold lets go.
+   VDDA, the gate and the logic at tt, from one run of ``benches/ramp.sp`` by ``studies/rampgate_figures.py`` with the resistor lengths scaled as ``make check-ramp`` scales them (R by 0.9951). The right-hand side shows the enable up to the latch. The dashed lines mark the latch and the release. VDDA steps by 0.102 V when the hold lets go.
 
 Power-down
 ~~~~~~~~~~
 
-When PWR_EN falls, the enable latch clears at once, without waiting for the detector. ERASE and RST rise 0.4 to 1.5 ns after PWR_EN falls in the pulse runs at every case (see Short pulses at each case), and READY falls with RST. UP pulls the gate to VDD, DIS empties VDDA and recharges the capacitor for the next power-up, and the detector latch clears. The timer starts at the same time. Its node ``t`` is held at VDD while the gate is enabled, and it now runs down through the timer resistor (32 ``res_xhigh_po_0p35`` segments of 16.98 um, 4.0 Mohm) into six 10 by 10 um nfet gate capacitors. Its detector inverter raises ``done`` when ``t`` has fallen far enough.
+When PWR_EN falls, the enable latch clears at once, without waiting for the detector. ERASE and RST rise 0.43 to 1.47 ns after PWR_EN falls in the pulse runs at every case (see Short pulses at each case), and READY falls with RST. UP pulls the gate to VDD, DIS empties VDDA and recharges the capacitor for the next power-up, and the detector latch clears. The timer starts at the same time. Its node ``t`` is held at VDD while the gate is enabled, and it now runs down through the timer resistor (32 ``res_xhigh_po_0p35`` segments of 16.98 um, 4.0 Mohm) into six 10 by 10 um nfet gate capacitors. A Schmitt inverter TS on ``t`` raises ``done`` when ``t`` falls through its lower threshold, and its feedback completes the edge however slowly ``t`` falls.
 
-The enable can rise again only when PWR_EN is high, ``done`` is high and a high-threshold inverter sees the gate back near VDD. A low pulse on PWR_EN of any length therefore gives a full erase and a full ramp. ERASE stays high for the whole off time, so the periphery erases the array for at least the minimum off time, however short the pulse was. Until the periphery exists, the benches hold the wordlines and bitlines at VSS.
+The enable can rise again only when PWR_EN is high, ``done`` is high and a high-threshold inverter sees the gate back near VDD. The timer's charger TCH and its discharge TDS follow the enable through a second Schmitt inverter TG of the same size as TS. Its output ``tcb`` falls only once the enable has passed TG's upper threshold (1.140 V, 0.63 VDD, at tt, where TS switches at 1.140 V rising and 0.553 V falling, as ``test_timer_thresholds_at_tt`` in ``tests/test_rampgate.py`` measures them), and then falls in full. A partly set enable therefore cannot feed ``t``. Once ``done`` has risen, the enable latch sets in full, ``tcb`` falls, TCH charges ``t`` back to VDD and ``done`` falls again, while the latch holds. The set of the enable is regenerative from ``done`` to the latch, and nothing on the way feeds back into ``t``.
 
-The minimum off time is a provisional 10 us until the remanence bench sizes it from the shortest off time after which a written pattern no longer shows. The timer gave 12.0 to 26.9 us over the corners and crossings (see Short pulses at each case).
+A low pulse on PWR_EN therefore gives a full erase and a full ramp however short it is, once it has cleared the enable latch; the benches use 70 ns. ERASE stays high for the whole off time, so the periphery erases the array for at least the minimum off time, however short the pulse was. In the pulse runs at every corner and crossing, with the solver's step under 0.5 ns from the moment the timer ran out until the enable had set, the enable rose once and ERASE fell once after the pulse (see Short pulses at each case). Until the periphery exists, the benches hold the wordlines and bitlines at VSS.
+
+The minimum off time is a provisional 10 us until the remanence bench sizes it from the shortest off time after which a written pattern no longer shows. The timer gave 12.8 to 30.6 us over the corners and crossings (see Short pulses at each case).
 
 RST takes the enable as well as the Schmitt output to cover a fall of PWR_EN late in the ramp, before the release. DIS then empties VDDA to within 10 mV of ground in about 50 ns and drags the gate down through the capacitor, below the threshold of the Schmitt inverter, before UP can pull it back, and the Schmitt output rises for up to a few tens of ns. RST was first an inverter on the Schmitt output alone, and the first pulse runs at ss_cold and ff_rc_high (both at -40 C with R and C high, pulse at 30 us) showed RST falling for 23.4 ns and 13.6 ns, starting about 2 ns after ERASE had risen. With the NAND, RST stays high through the same pulse while the Schmitt output rises for 27.5 and 12.9 ns.
 
@@ -207,25 +209,21 @@ Devices
      - ``res_xhigh_po_0p35``
      - 0.35/16.98, 32 in series and 2 shorted dummies
    * -
+     - TGN1, TGN2, TGNF, TDS, TSN1, TSN2, TSNF
+     - ``nfet_01v8``
+     - 0.42/0.15
+   * -
+     - TGP1, TGP2, TGPF, TSP1, TSP2, TSPF
+     - ``pfet_01v8``
+     - 0.42/0.5
+   * -
      - TCH
      - ``pfet_01v8``
      - 0.84/0.15
    * -
-     - TDS
-     - ``nfet_01v8``
-     - 0.42/0.15
-   * -
      - CT1, CT2, CT3, CT4, CT5, CT6
      - ``nfet_01v8``
      - 10/10
-   * -
-     - TDN
-     - ``nfet_01v8``
-     - 1/0.15
-   * -
-     - TDP
-     - ``pfet_01v8``
-     - 0.42/1
    * - Gate high
      - GHN
      - ``nfet_01v8``
@@ -327,10 +325,10 @@ Benches
 
 ``benches/ramp.sp`` powers the gate up from rest with the extracted ``puf8x8`` on VDDA and the wordlines and bitlines at VSS. PWR_EN rises at 1 us, and the run stops when RST falls.
 
-``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at ``pulse_at`` and runs on to 10 us after the second release. The deck gives ``.param pulse_at=30u``, after the first release at tt and at ff, 1.98 V, 125 C, but inside the first ramp at ss_cold and ff_rc_high. VDDA is loaded by 0.54 pF, the charge that the extracted ``puf8x8`` draws over a 1 us ramp to 1.8 V at tt, less its leakage, because a step under 0.5 ns costs about ten times as much CPU with the extracted array. The deck runs twice in one ngspice run:
+``benches/ramp_pulse.sp`` powers the gate up, lets it reach the ready state, pulls PWR_EN low for 70 ns at ``pulse_at`` and runs on to 10 us after the second release. The deck gives ``.param pulse_at=30u``, after the first release at tt and at ff, 1.98 V, 125 C, but inside the first ramp at ss_cold and ff_rc_high. VDDA is loaded by 0.54 pF, the charge that the extracted ``puf8x8`` draws over a 1 us ramp to 1.8 V at tt, less its leakage, because the pulse run at tt takes about four times as much CPU with the extracted array (see Load of the pulse bench). The deck runs twice in one ngspice run:
 
-* The first run, at the default step of up to 20 ns, finds the moment that the timer runs out, where ``done`` rises through VDD/10 after the pulse.
-* The second run starts again from rest, with breakpoints 0.8 ns apart from 0.3 us before that moment for 1.8 us. They hold the solver's step under 0.5 ns while the enable sets, where a coarse step can push a stalled set through numerically. The deck measures the largest step from ``done`` rising through VDD/10 to the enable rising through VDD/2, and counts the edges of the enable, ERASE and RST through VDD/2 after the pulse.
+* The first run, at the default step of up to 20 ns, finds the moment that the enable rises again after the pulse.
+* The second run starts again from rest, with breakpoints 0.8 ns apart from 0.3 us before that moment for 1.8 us. They hold the solver's step under 0.5 ns from the moment the timer runs out until the enable has set, where a coarse step can push a stalled set through numerically. The deck measures the largest step from ``done`` rising through VDD/10 to the enable rising through VDD/2, and counts the edges of the enable, ERASE and RST through VDD/2 after the pulse.
 
 .. list-table::
    :header-rows: 1
@@ -461,8 +459,14 @@ Results
      - 125
      - low
      - 0.795
+   * - ff_hot_highv (pulse only)
+     - ff
+     - 1.98
+     - 125
+     - low
+     - 0.795
 
-The rows marked check are from ``make check-ramp``, which ran ``python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2`` on 2 cores while another job loaded two other cores. The rows marked signoff are from ``signoff sim signoff/puf.toml ramp --corner tt,ss,ff -j 3``, on the kit's model without the coefficient. Both ran on the circuit with RST as a NAND. signoff's plain decks print no ngspice CPU time, so the CPU column comes from the check's runs alone.
+The rows marked check are from ``make check-ramp``, which ran ``python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2`` on 2 cores while other jobs ran on four other cores. The rows marked signoff are from ``signoff sim signoff/puf.toml ramp --corner tt,ss,ff -j 3``, on the kit's model without the coefficient. Both ran on the circuit of this guide. signoff's plain decks print no ngspice CPU time, so the CPU column comes from the check's runs alone.
 
 .. list-table:: Ramp bench
    :header-rows: 1
@@ -479,97 +483,97 @@ The rows marked check are from ``make check-ramp``, which ran ``python checks/ra
    * - tt
      - check
      - 12.29
-     - 9.581
-     - -4.17
-     - 0.1060
-     - 1.203
+     - 9.597
+     - -3.95
+     - 0.1020
+     - 1.219
      - 1.316
-     - 17.79
+     - 12.46
    * - tt
      - signoff
      - 12.34
-     - 9.648
-     - -4.16
-     - 0.1007
-     - 1.199
+     - 9.642
+     - -3.95
+     - 0.1029
+     - 1.152
      - 1.316
      -
    * - ss
      - check
      - 10.72
      - 10.19
-     - -4.16
-     - 0.0329
-     - 1.660
+     - -4.07
+     - 0.0343
+     - 1.688
      - 1.314
-     - 16.27
+     - 8.12
    * - ss
      - signoff
      - 13.82
-     - 13.51
-     - -4.06
-     - 0.0460
-     - 1.909
+     - 13.52
+     - -3.98
+     - 0.0418
+     - 1.905
      - 1.334
      -
    * - ff
      - check
-     - 11.70
-     - 8.164
-     - -3.79
-     - 0.1862
-     - 0.547
+     - 11.72
+     - 8.168
+     - -3.80
+     - 0.1577
+     - 0.568
      - 1.399
-     - 17.00
+     - 12.71
    * - ff
      - signoff
-     - 10.15
-     - 6.979
-     - -3.83
-     - 0.1356
-     - 0.529
+     - 10.14
+     - 6.995
+     - -3.84
+     - 0.1308
+     - 0.536
      - 1.391
      -
    * - ss_cold
      - check
-     - 24.60
-     - 12.24
-     - -4.13
-     - 0.0853
-     - 1.969
+     - 24.59
+     - 12.25
+     - -4.07
+     - 0.0760
+     - 1.895
      - 0.885
-     - 18.18
+     - 16.02
    * - ff_hot_1v62
      - check
      - 6.414
      - 6.807
-     - -1.79
-     - 0.0784
-     - 0.644
+     - -1.91
+     - 0.0785
+     - 0.645
      - 1.474
-     - 11.11
+     - 7.98
    * - ff_rc_high
      - check
-     - 20.41
-     - 14.56
+     - 20.38
+     - 14.54
      - -3.74
-     - 0.1654
-     - 0.835
+     - 0.1974
+     - 0.933
      - 1.417
-     - 28.73
+     - 17.49
    * - ss_rc_low
      - check
      - 6.484
-     - 6.010
-     - -4.29
-     - 0.0217
-     - 1.133
+     - 6.017
+     - -4.19
+     - 0.0233
+     - 1.159
      - 1.293
-     - 10.91
+     - 8.48
 
-All cases meet their limits. The ramp spans 6.41 to 24.6 us, VDDA never falls below -4.3 mV (ss_rc_low), and the greatest release step is 0.186 V (ff). Before RST took the enable, the same check gave 0.153 V at ff and 0.169 V at ff_rc_high. The check and signoff differ only through the coefficient, which matters most at ss and ff. At ss, 125 C, the check's R is 0.765 times signoff's, and the ramp is 10.72 us against 13.82 us.
+All cases meet their limits. The ramp spans 6.41 to 24.6 us, VDDA never falls below -4.2 mV (ss_rc_low), and the greatest release step is 0.197 V (ff_rc_high). The check and signoff differ only through the coefficient, which matters most at ss and ff. At ss, 125 C, the check's R is 0.765 times signoff's, and the ramp is 10.72 us against 13.82 us.
 
-The pulse case of ``make check-ramp`` (pulse_tt, R scaled by 0.9951) measured ERASE 0.74 ns after PWR_EN fell, ERASE high for 18.56 us and the enable low for 18.55 us. The second ramp took 12.27 us with the release 9.598 us after 90 %, VDDA stayed at or above -3.46 mV, and the run took 56.86 CPU-s.
+The pulse cases of ``make check-ramp`` met their limits in the same run. pulse_tt (R scaled by 0.9951) measured ERASE 0.75 ns after PWR_EN fell and ERASE high and the enable low for 20.89 us. The second ramp took 12.28 us with the release 9.577 us after 90 %, VDDA stayed at or above -7.97 mV, and the run took 23.03 CPU-s. pulse_ff_hot_highv (R scaled by 0.795) measured ERASE 0.56 ns after the fall and the enable low for 15.36 us, a second ramp of 5.987 us and the release 7.858 us after 90 %, with VDDA at or above -0.58 mV, in 19.33 CPU-s. In both the enable rose once, ERASE fell once and RST rose and fell once after the pulse, and the largest step from the timer running out to the enable was 0.41 ns in both.
 
 At tt the check compares the ramp with 0.8 VDD C / I_R, where I_R is the resistor current at the gate plateau, and with C and R summed from the devices of the netlist. The ramp of 12.285 us stands against 10.891 us from C = 5.000 pF, R = 1.9906 Mohm and a plateau of 1.316 V, a ratio of 1.128.
 
@@ -581,24 +585,27 @@ The kit gives the body of ``res_xhigh_po`` a tc1 of -1.47e-3 - 5e-7 rs per K, wh
 Short pulses at each case
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI runs the 70 ns pulse at tt alone. ``python studies/rampgate_figures.py --pulses`` runs the pulse deck outside CI at each corner and crossing, with the resistor scaled as the check scales it. It makes two kinds of run from a copy of the deck.
+CI runs the 70 ns pulse at tt and at ff, 1.98 V, 125 C. ``python studies/rampgate_figures.py --pulses`` runs the pulse deck outside CI at each corner and crossing and at ff, 1.98 V, 125 C, with the resistor scaled as the check scales it. It makes three kinds of run from a copy of the deck.
 
-* From the ready state, the line ``.param pulse_at=30u`` is replaced by 55 us in every case, because the first release comes after 30 us at ss_cold (39.81 us) and ff_rc_high (36.80 us). The deck's own control section runs on to the second release.
+* From the ready state, the line ``.param pulse_at=30u`` is replaced by 55 us in every case, because the first release comes after 30 us at ss_cold (39.75 us) and ff_rc_high (37.00 us). The deck's own control section runs both its runs, with the fine steps, on to 10 us after the second release.
+* Once more from the ready state at ff, 1.98 V, 125 C, with PWR_EN driven through two ``sky130_fd_sc_hd__inv_2`` and RST, READY and ERASE each loaded by two ``sky130_fd_sc_hd__inv_1``.
 * During the first ramp, at ss_cold and ff_rc_high, the pulse comes at 10 us and at the deck's own 30 us, and the control section is replaced by a plain ``tran 2n`` to 3 us after the pulse, without stops. It measures the ERASE delay and the least gate voltage and VDDA after the fall.
 
 Each run is also judged on RST and READY in the 500 ns after PWR_EN falls. The RST glitch is the time that RST spends below VDD/2 after it has first been above VDD/2 in that window, and the READY glitch is the time that READY spends above VDD/2 after it has first been below. Both must be 0. A run from the ready state must also meet the pulse limits of ``make check-ramp``, and a run during the ramp its limits of ERASE delay and least VDDA. The command exits with status 1 if any run fails.
 
-The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --pulses --jobs 4``, in which all 11 runs passed. Four runs went side by side, so the CPU of each run varies with the load. The RST delay runs from PWR_EN falling to RST rising through VDD/2.
+The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --pulses --jobs 4``, in which all 13 runs passed. Four runs went side by side, so the CPU of each run varies with the load. The RST delay runs from PWR_EN falling to RST rising through VDD/2. The largest step is the solver's, from ``done`` rising through VDD/10 to the enable rising through VDD/2.
 
 .. list-table:: 70 ns pulse on PWR_EN at 55 us, from the ready state
    :header-rows: 1
 
    * - Case
-     - Ready before pulse (us)
      - ERASE delay (ns)
      - RST delay (ns)
      - ERASE high (us)
      - Enable low (us)
+     - Enable rises
+     - ERASE falls
+     - Largest step (ns)
      - Second ramp (us)
      - Release after (us)
      - Least VDDA (mV)
@@ -606,91 +613,133 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - READY glitch (ns)
      - ngspice CPU (s)
    * - tt
-     - 30.93
-     - 0.74
-     - 0.74
-     - 18.56
-     - 18.55
-     - 12.27
-     - 9.590
-     - -3.46
+     - 0.75
+     - 0.76
+     - 20.89
+     - 20.89
+     - 1
+     - 1
+     - 0.398
+     - 12.28
+     - 9.597
+     - -7.73
      - 0
      - 0
-     - 47.8
+     - 23.3
    * - ss
-     - 31.43
-     - 1.23
-     - 1.22
-     - 15.60
-     - 15.60
-     - 10.72
-     - 10.19
-     - -3.20
+     - 1.24
+     - 1.27
+     - 16.65
+     - 16.65
+     - 1
+     - 1
+     - 0.425
+     - 10.69
+     - 10.2
+     - -7.16
      - 0
      - 0
-     - 43.9
+     - 20.4
    * - ff
-     - 33.59
      - 0.44
-     - 0.41
-     - 19.54
-     - 19.54
-     - 11.72
-     - 8.170
-     - -3.77
+     - 0.44
+     - 22.21
+     - 22.21
+     - 1
+     - 1
+     - 0.410
+     - 11.68
+     - 8.166
+     - -4.22
      - 0
      - 0
-     - 43.2
+     - 22.8
    * - ss_cold
-     - 15.19
-     - 1.46
-     - 1.44
-     - 24.18
-     - 24.18
+     - 1.47
+     - 1.47
+     - 29.05
+     - 29.05
+     - 1
+     - 1
+     - 0.425
      - 24.58
-     - 12.24
-     - -2.85
+     - 12.25
+     - -5.31
      - 0
      - 0
-     - 49.4
+     - 22.3
    * - ff_hot_1v62
-     - 40.14
-     - 0.70
      - 0.71
-     - 13.23
-     - 13.23
-     - 6.414
-     - 6.804
-     - -0.00
+     - 0.73
+     - 14.44
+     - 14.45
+     - 1
+     - 1
+     - 0.404
+     - 6.141
+     - 6.955
+     - -1.26
      - 0
      - 0
-     - 39.9
+     - 21.7
    * - ff_rc_high
-     - 18.20
      - 0.44
-     - 0.41
-     - 26.90
-     - 26.90
-     - 20.38
-     - 14.54
-     - -3.72
+     - 0.44
+     - 30.55
+     - 30.55
+     - 1
+     - 1
+     - 0.410
+     - 20.36
+     - 14.55
+     - -3.82
      - 0
      - 0
-     - 66.9
+     - 26.2
    * - ss_rc_low
-     - 40.37
-     - 1.23
-     - 1.22
-     - 11.96
-     - 11.97
-     - 6.484
-     - 6.025
-     - -3.55
+     - 1.24
+     - 1.27
+     - 12.79
+     - 12.79
+     - 1
+     - 1
+     - 0.425
+     - 6.466
+     - 6.026
+     - -7.92
      - 0
      - 0
-     - 44.8
+     - 21.4
+   * - ff_hot_highv
+     - 0.56
+     - 0.60
+     - 15.36
+     - 15.36
+     - 1
+     - 1
+     - 0.409
+     - 5.987
+     - 7.877
+     - -0.76
+     - 0
+     - 0
+     - 23.0
+   * - ff_hot_highv, driven
+     - 0.58
+     - 0.63
+     - 15.35
+     - 15.35
+     - 1
+     - 1
+     - 0.410
+     - 5.987
+     - 7.872
+     - -1.22
+     - 0
+     - 0
+     - 24.5
 
-RST rose 0.41 to 1.44 ns after PWR_EN fell, together with ERASE, and neither RST nor READY glitched. As DIS emptied VDDA, the gate was dragged down to between -0.21 V (ff) and 0.08 V (ff_hot_1v62) in the 500 ns after the fall. The enable stayed low for 12.0 to 26.9 us, above the provisional 10 us in all seven cases.
+The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47 ns after PWR_EN fell, together with ERASE, and neither RST nor READY glitched. As DIS emptied VDDA, the gate was dragged down to between -0.22 V (ff) and 0.20 V (ff_hot_highv, driven) in the 500 ns after the fall. The enable stayed low for 12.8 to 30.6 us, above the provisional 10 us in all nine runs. In every run the enable rose once and ERASE fell once after the pulse, RST rose once and fell once, and the timer ran out (``done`` through VDD/10) 1.8 to 52 ns before the enable rose through VDD/2, with the solver's step at most 0.43 ns in between.
 
 .. list-table:: 70 ns pulse on PWR_EN during the first ramp
    :header-rows: 1
@@ -708,55 +757,95 @@ RST rose 0.41 to 1.44 ns after PWR_EN fell, together with ERASE, and neither RST
      - ngspice CPU (s)
    * - ss_cold
      - 10
-     - 0.551
-     - 0.908
-     - 1.43
+     - 0.553
+     - 0.906
+     - 1.46
      - 0
-     - 0.505
-     - -0.13
+     - 0.521
+     - -0.033
      - 0
      - 0
-     - 8.3
+     - 1.71
    * - ss_cold
      - 30
-     - 1.572
-     - 0.812
-     - 1.44
-     - 27.5
-     - 0.188
-     - 0.00
+     - 1.574
+     - 0.810
+     - 1.45
+     - 21.5
+     - 0.181
+     - -0.643
      - 0
      - 0
-     - 25.6
+     - 2.88
    * - ff_rc_high
      - 10
-     - 0.876
-     - 1.434
+     - 0.864
+     - 1.440
      - 0.43
      - 0
-     - 0.862
-     - -0.08
+     - 0.880
+     - -0.057
      - 0
      - 0
-     - 10.5
+     - 1.56
    * - ff_rc_high
      - 30
      - 1.980
-     - 0.905
+     - 0.916
      - 0.43
-     - 12.9
-     - 0.396
-     - -0.00
+     - 10
+     - 0.397
+     - -0.386
      - 0
      - 0
-     - 18.9
+     - 3.06
 
-The Schmitt output column is the time that ``released`` spent above VDD/2 in the 500 ns after the fall, which RST followed before it took the enable. At 30 us the gate fell from 0.81 to 0.19 V at ss_cold and from 0.91 to 0.40 V at ff_rc_high, and the Schmitt output rose for 27.5 and 12.9 ns while RST stayed high. At 10 us VDDA had risen only to 0.55 V (ss_cold) and 0.88 V (ff_rc_high), the gate stayed above the threshold of the Schmitt inverter and its output did not rise.
+The Schmitt output column is the time that ``released`` spent above VDD/2 in the 500 ns after the fall, which RST followed before it took the enable. At 30 us the gate fell from 0.81 to 0.18 V at ss_cold and from 0.92 to 0.40 V at ff_rc_high, and the Schmitt output rose for 21.5 and 10.0 ns while RST stayed high. At 10 us VDDA had risen only to 0.55 V (ss_cold) and 0.86 V (ff_rc_high), the gate stayed above the threshold of the Schmitt inverter and its output did not rise.
+
+Device mismatch after a pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python studies/rampgate_figures.py --mismatch 10`` runs the pulse deck, with its own pulse at 30 us and its fine steps, with the kit's device mismatch under seeds 1 to 10 at ff, 1.98 V, 125 C with R and C low (R scaled by 0.795) and at tt, 1.8 V, 125 C (R scaled by 0.780). Each run must meet the pulse limits of ``make check-ramp``. In one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --mismatch 10 --jobs 4`` all 20 runs passed. In every run the enable rose once and ERASE fell once after the pulse, RST rose and fell once, and the largest step from the timer running out to the enable was 0.35 to 0.41 ns. The enable stayed low for 14.46 to 16.41 us at ff and 15.08 to 16.73 us at tt, and the second ramp took 5.95 to 6.04 us and 7.99 to 8.11 us. Each run took 21.9 to 34.2 CPU-s with four side by side.
+
+Load of the pulse bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The pulse deck loads VDDA with 0.54 pF in place of the extracted ``puf8x8``. ``python studies/rampgate_figures.py --load-check`` measures the charge that the extracted array, with its wordlines and bitlines at VSS, draws over a 1 us ramp of VDDA to 1.8 V at tt, less its leakage over the ramp, and runs the pulse deck at tt with the capacitor and with the extracted array in its place. In one run of ``taskset -c 2,3 .venv/bin/python studies/rampgate_figures.py --load-check --jobs 2`` the charge gave 0.5362 pF, with 3.3 nA of leakage at VDD.
+
+.. list-table:: 70 ns pulse at 30 us at tt, by the load on VDDA
+   :header-rows: 1
+
+   * - Load
+     - ERASE delay (ns)
+     - Enable low (us)
+     - Largest step (ns)
+     - Second ramp (us)
+     - Release after (us)
+     - Least VDDA (mV)
+     - ngspice CPU (s)
+   * - 0.54 pF
+     - 0.75
+     - 20.89
+     - 0.406
+     - 12.28
+     - 9.577
+     - -7.97
+     - 31.6
+   * - extracted ``puf8x8``
+     - 0.75
+     - 20.89
+     - 0.410
+     - 12.27
+     - 9.583
+     - -8.62
+     - 132
+
+The two loads agree within 0.1 % on every time. The capacitor leaves out the array's leakage, which is larger when hot, and the ramp bench, which carries the rows ``ramp`` and ``release``, keeps the extracted array.
 
 Cost
 ~~~~
 
-One run of ``make check-ramp`` on 2 cores took 98 s wall, before RST took the enable, and the latest run took about the same. In the latest run the ramp runs took 10.9 to 28.7 CPU-s each and the pulse run 56.9 CPU-s, 177 CPU-s in all, while another job loaded two other cores. Each run ends at the release that it measures. The own-check line of the CI budget takes its wall time from CI.
+One run of ``taskset -c 2,3 make check-ramp`` took 74 s wall, while other jobs ran on four other cores. Its ramp runs took 7.98 to 17.49 CPU-s each and its two pulse runs 23.03 and 19.33 CPU-s, 126 CPU-s in all. Each ramp run ends at the release that it measures, and each pulse run 10 us after its second release. The pulse deck's two runs and its fine steps cost little because VDDA is loaded by a capacitor (see Load of the pulse bench). The own-check line of the CI budget takes its wall time from CI.
 
 Running it
 ----------
@@ -769,4 +858,4 @@ Running it
 
 ``make`` builds ``build/rampgate.spice`` with the first command, and ``make check-ramp`` builds the netlist and the extracted ``puf8x8`` first where they are missing. The command prints the size it chose, for example ``rampgate: C 5 pF (16 units of 12.35 um), R 2 Mohm (16 segments of 16.98 um)``. The output must be named ``rampgate.spice``, after the block.
 
-The pictures of this guide and the device table are written by ``studies/rampgate_figures.py``, which runs the ramp bench once at tt in ``build/rampgate_figures/``. You can run it on cores of your choice, for example with ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py``, and add ``--pulses`` for the pulse tables above.
+The pictures of this guide and the device table are written by ``studies/rampgate_figures.py``, which runs the ramp bench once at tt in ``build/rampgate_figures/``. You can run it on cores of your choice, for example with ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py``, and add ``--pulses``, ``--mismatch 10`` and ``--load-check`` for the tables above.

@@ -4,6 +4,7 @@
 import argparse
 import re
 import sys
+import textwrap
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -58,6 +59,18 @@ RAMP_PULSE_LIMITS = {
 }
 READY_GLITCH_LIMITS = {"rst_glitch_ns": (None, 0.0), "ready_glitch_ns": (None, 0.0)}
 
+# One run from the ready state drives PWR_EN through two standard-cell inverters and loads each logic output
+# with two, at the case where the enable once stalled half set.
+DRIVEN_CASE = "ff_hot_highv"
+SOURCE_LINE = "Ven pwr_en 0 "
+
+# Device mismatch of the pulse deck at ff, 1.98 V, 125 C, where the enable once stalled half set, and at tt,
+# 1.8 V, 125 C, where it once rose more than once; one seed a run.
+MISMATCH_CORNERS = {
+    "ff_hot_highv": spice.Corner("ff_hot_highv", "ff", 1.98, 125.0, "low"),
+    "tt_hot": spice.Corner("tt_hot", "tt", 1.8, 125.0, "typ"),
+}
+
 # Each device name is its stem alone or with N or P and an index, as the block's gate helper names them.
 # The first six groups are drawn as devices, the rest as blocks of logic.
 GROUPS = [
@@ -69,7 +82,7 @@ GROUPS = [
     ("Hold and kick", ["HOLD", "KICK"]),
     ("Enable latch", ["SET", "EN", "ENB"]),
     ("ERASE driver", ["ER"]),
-    ("Timer", ["TCH", "RT", "TDS", "CT", "TD"]),
+    ("Timer", ["TGN", "TGP", "TGNF", "TGPF", "TCH", "RT", "TDS", "CT", "TSN", "TSP", "TSNF", "TSPF"]),
     ("Gate high", ["GH", "GHB"]),
     ("Arm delay", ["AD", "CA", "ARM"]),
     ("Detector latch", ["SETD", "LAT", "LATB"]),
@@ -240,17 +253,19 @@ def logic_box(axis, x, y, group, members, inputs, outputs):
 
     width = 3.0
     stems = list(dict.fromkeys(stem_of(part.name)[0] for part in members))
-    height = 0.75 + 0.4 * max(len(inputs), len(outputs), 1)
+    lines = textwrap.wrap(f"{', '.join(stems)} ({len(members)})", 36)
+    extra = 0.25 * (len(lines) - 1)
+    height = 0.75 + extra + 0.4 * max(len(inputs), len(outputs), 1)
     axis.add_patch(Rectangle((x, y - height), width, height, fill=False, linewidth=1))
     axis.text(x + width / 2, y - 0.2, group, fontsize=8, ha="center", va="center", weight="bold")
-    axis.text(x + width / 2, y - 0.47, f"{', '.join(stems)} ({len(members)})", fontsize=6.5, ha="center",
-              va="center", color="dimgray")
+    axis.text(x + width / 2, y - 0.36, "\n".join(lines), fontsize=6.5, ha="center", va="top", color="dimgray",
+              linespacing=1.1)
     for index, net in enumerate(inputs):
-        level = y - 0.9 - 0.4 * index
+        level = y - 0.9 - extra - 0.4 * index
         wire(axis, (x - 0.2, level), (x, level))
         net_label(axis, x, level, net, side="right")
     for index, net in enumerate(outputs):
-        level = y - 0.9 - 0.4 * index
+        level = y - 0.9 - extra - 0.4 * index
         wire(axis, (x + width, level), (x + width + 0.2, level))
         net_label(axis, x + width, level, net)
 
@@ -366,10 +381,14 @@ def draw_schematic(block, path):
 @dataclass(frozen=True)
 class WaveCase(ramp.Case):
     bench: Path = None
+    array_load: bool = False
 
     @property
     def deck(self):
         return self.bench
+
+    def includes(self, netlist, array):
+        return [netlist, array] if self.array_load else super().includes(netlist, array)
 
 
 def line_index(lines, wanted, source):
@@ -407,14 +426,35 @@ def ramp_control(pulse_at):
             "print erase_delay_ns"]
 
 
-def pulse_deck(folder, pulse_at, control=None):
-    """A copy of the pulse bench with the pulse moved to pulse_at and, if given, another control section."""
+def driven(lines, source):
+    """The deck's lines with PWR_EN driven through two sky130_fd_sc_hd__inv_2 and RST, READY and ERASE each
+    loaded by two sky130_fd_sc_hd__inv_1."""
+    found = [number for number, line in enumerate(lines) if line.startswith(SOURCE_LINE)]
+    if len(found) != 1:
+        raise FigureError(f"{source} has {len(found)} lines starting {SOURCE_LINE!r}, needs 1")
+    library = spice.kit_library().parents[2] / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise FigureError(f"{library} is missing")
+    index = found[0]
+    cells = [f".include {library}",
+             "Xdrive1 pwr_en_in 0 0 vdd vdd pwr_en_b sky130_fd_sc_hd__inv_2",
+             "Xdrive2 pwr_en_b 0 0 vdd vdd pwr_en sky130_fd_sc_hd__inv_2"]
+    cells += [f"Xload_{net}{count} {net} 0 0 vdd vdd {net}_load{count} sky130_fd_sc_hd__inv_1"
+              for net in ("rst", "ready", "erase") for count in (1, 2)]
+    return lines[:index] + [lines[index].replace(SOURCE_LINE, "Ven pwr_en_in 0 ", 1)] + cells + lines[index + 1:]
+
+
+def pulse_deck(folder, pulse_at, control=None, drive=False):
+    """A copy of the pulse bench with the pulse moved to pulse_at and, if given, another control section or the
+    standard-cell drive and loads."""
     source = ramp.PULSE_DECK
     lines = source.read_text().splitlines()
     lines[line_index(lines, PULSE_LINE, source)] = f".param pulse_at={pulse_at * 1e6:g}u"
     if control is not None:
         start, end = line_index(lines, ".control", source), line_index(lines, ".endc", source)
         lines[start + 1:end] = control
+    if drive:
+        lines = driven(lines, source)
     path = folder / f"{source.stem}_waves.sp"
     path.write_text("\n".join(with_probes(lines, PULSE_PROBES, source)) + "\n")
     return path
@@ -573,16 +613,20 @@ def reset_after_fall(case, times, waves):
             "gate_min_after_fall_v": min(value for time, value in zip(times, waves["gate"]) if fall <= time <= stop)}
 
 
-def pulse_from_ready(case, netlist_text, array, pulse_at):
+def pulse_from_ready(case, netlist_text, array, pulse_at, drive=False):
     folder = WORK / case.name
     folder.mkdir(parents=True, exist_ok=True)
-    copy = WaveCase(case.name, case.corner, "pulse", bench=pulse_deck(folder, pulse_at))
+    copy = WaveCase(case.name, case.corner, "pulse", bench=pulse_deck(folder, pulse_at, drive=drive))
     factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
     values, failures = ramp.judge(copy, spice.figures(log))
     times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
     values.update(reset_after_fall(case, times, waves))
     failures += ramp.limit_failures(case.name, values, READY_GLITCH_LIMITS)
     return factor, values, failures, cpu
+
+
+def pulse_from_ready_driven(case, netlist_text, array, pulse_at):
+    return pulse_from_ready(case, netlist_text, array, pulse_at, drive=True)
 
 
 def pulse_in_ramp(case, netlist_text, array, pulse_at):
@@ -605,6 +649,109 @@ def pulse_in_ramp(case, netlist_text, array, pulse_at):
     return factor, values, ramp.limit_failures(case.name, values, RAMP_PULSE_LIMITS), cpu
 
 
+def run_mismatch(netlist_text, array, seeds, jobs):
+    """The pulse deck with device mismatch at the mismatch corners, one run for each seed from 1 to seeds."""
+    runs = [(name, corner, seed) for name, corner in MISMATCH_CORNERS.items() for seed in range(1, seeds + 1)]
+
+    def one(run):
+        name, corner, seed = run
+        case = ramp.Case(f"mismatch_{name}_{seed}", corner, "pulse")
+        say(f"running {case.name}")
+        try:
+            factor, log, cpu = ramp.run_case(case, netlist_text, array, WORK / case.name, seed)
+            values, failures = ramp.judge(case, spice.figures(log))
+        except (ramp.CheckError, spice.SpiceError, OSError, ValueError) as error:
+            say(f"ERROR: {case.name}: {error}")
+            return case.name, None
+        return case.name, (factor, values, failures, cpu)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        results = list(pool.map(one, runs))
+    print_table(f"70 ns pulse at 30 us with device mismatch, seeds 1 to {seeds}",
+                [(name, *result[:2], result[3]) for name, result in results if result],
+                ["erase_high_us", "enable_low_us", "run_out_us", "enable_rises", "erase_falls", "resets", "releases",
+                 "largest_step_ns", "ramp_us", "release_after_us", "vdda_min_v"])
+    failed = [name for name, result in results if result is None or result[2]]
+    for name, result in results:
+        for failure in (result[2] if result else []):
+            say(failure)
+    say(f"{'FAIL' if failed else 'PASS'}: {len(runs) - len(failed)} of {len(runs)} mismatch runs within their "
+        f"limits" + (f", failed: {', '.join(failed)}" if failed else ""))
+    return len(failed)
+
+
+# The pulse deck loads VDDA with a capacitor for the charge that the extracted array draws; the load check
+# measures that charge and runs the deck at tt with the capacitor and with the extracted array.
+LOAD_LINE = "Cload vdda 0 0.54p"
+ARRAY_LINE = "Xarray " + "0 " * 24 + "vdda 0 puf8x8"
+CHARGE_DECK = [
+    "Xarray " + "0 " * 24 + "vdda 0 puf8x8",
+    "Vs vdda 0 pwl(0 0 1u {vdd} 3u {vdd})",
+    ".control",
+    "set num_threads=1",
+    "tran 1n 3u 0 2n",
+    "let q = -integ(i(vs))",
+    "meas tran q_ramp find q at=1u",
+    "meas tran q_end find q at=3u",
+    "let leak_ramp = (q_end - q_ramp) / 4",
+    "let supply_pf = (q_ramp - leak_ramp) / {vdd} * 1e12",
+    "let leak_ua = (q_end - q_ramp) / 2u * 1e6",
+    "print supply_pf leak_ua",
+    ".endc",
+    ".end",
+]
+
+
+def supply_charge(array):
+    """The array's supply charge over a 1 us ramp to VDD at tt, less the leakage over the ramp (half the
+    leakage at VDD, taken from the 2 us held at VDD), as a capacitance."""
+    corner = spice.corners()["tt"]
+    folder = WORK / "supply_charge"
+    head = spice.header("array supply charge at tt", corner, includes=[array])
+    body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in CHARGE_DECK]
+    usage = {}
+    found = spice.figures(spice.run("\n".join(head + body) + "\n", folder, usage=usage))
+    values = {}
+    for name in ("supply_pf", "leak_ua"):
+        if len(found.get(name, [])) != 1:
+            raise FigureError(f"supply charge: {len(found.get(name, []))} values of {name}, needs 1")
+        values[name] = found[name][0]
+    return values, usage["cpu_s"]
+
+
+def load_check(netlist_text, array, jobs):
+    """The array's supply charge, and the pulse deck at tt with the capacitor and with the extracted array."""
+    values, cpu = supply_charge(array)
+    say(f"array supply charge over a 1 us ramp at tt: {values['supply_pf']:.4f} pF less leakage, "
+        f"leakage {values['leak_ua']:.4g} uA at VDD, {cpu:.1f} CPU-s")
+    corner = spice.corners()["tt"]
+
+    def one(load):
+        folder = WORK / f"load_{load}"
+        folder.mkdir(parents=True, exist_ok=True)
+        source = ramp.PULSE_DECK
+        lines = source.read_text().splitlines()
+        if load == "array":
+            lines[line_index(lines, LOAD_LINE.lower(), source)] = ARRAY_LINE
+        bench = folder / source.name
+        bench.write_text("\n".join(lines) + "\n")
+        case = WaveCase(f"load_{load}", corner, "pulse", bench=bench, array_load=load == "array")
+        factor, log, cpu = ramp.run_case(case, netlist_text, array, folder)
+        values, failures = ramp.judge(case, spice.figures(log))
+        return f"pulse_tt, {load}", factor, values, cpu, failures
+
+    with ThreadPoolExecutor(min(jobs, 2)) as pool:
+        results = list(pool.map(one, ("capacitor", "array")))
+    print_table("70 ns pulse at 30 us at tt, VDDA loaded by the capacitor and by the extracted array",
+                [result[:4] for result in results],
+                ["erase_delay_ns", "erase_high_us", "enable_low_us", "enable_rises", "largest_step_ns", "ramp_us",
+                 "release_after_us", "vdda_min_v"])
+    failures = [failure for result in results for failure in result[4]]
+    for failure in failures:
+        say(failure)
+    return len(failures)
+
+
 def print_table(title, rows, columns):
     say(title)
     print("| case | r_scale | " + " | ".join(columns) + " | ngspice_cpu_s |")
@@ -615,10 +762,17 @@ def print_table(title, rows, columns):
 
 
 def run_pulses(netlist_text, array, jobs):
-    """The pulse deck outside CI: from the ready state at each corner and crossing, and during the ramp at the
-    two cases whose first release comes after the deck's own pulse time."""
+    """The pulse deck outside CI: from the ready state at each corner and crossing, the pulse cases' own
+    included, once more with standard-cell drive and loads, and during the ramp at the two cases whose first
+    release comes after the deck's own pulse time."""
     every = {case.name: case for case in ramp.cases() if case.kind == "ramp"}
+    known = {(case.corner.process, case.corner.vdd, case.corner.temp, case.corner.passives) for case in every.values()}
+    for case in ramp.cases():
+        if case.kind == "pulse" and (case.corner.process, case.corner.vdd, case.corner.temp,
+                                     case.corner.passives) not in known:
+            every[case.name.removeprefix("pulse_")] = case
     runs = [(f"pulse_{name}", case, pulse_from_ready, READY_PULSE_AT) for name, case in every.items()]
+    runs += [(f"pulse_{DRIVEN_CASE}_driven", every[DRIVEN_CASE], pulse_from_ready_driven, READY_PULSE_AT)]
     runs += [(f"ramp_pulse_{name}_{pulse_at * 1e6:g}u", every[name], pulse_in_ramp, pulse_at)
              for name in RAMP_PULSE_CASES for pulse_at in RAMP_PULSE_TIMES]
 
@@ -639,12 +793,13 @@ def run_pulses(netlist_text, array, jobs):
 
     # print both tables
     ready = [(name, *result[:2], result[3]) for name, function, result in results
-             if result and function is pulse_from_ready]
+             if result and function in (pulse_from_ready, pulse_from_ready_driven)]
     during = [(name, *result[:2], result[3]) for name, function, result in results
               if result and function is pulse_in_ramp]
     print_table(f"70 ns pulse at {READY_PULSE_AT * 1e6:g} us, from the ready state", ready,
                 ["ready_before_pulse_us", "erase_delay_ns", "rst_delay_ns", "erase_high_us", "enable_low_us",
-                 "ramp_us", "release_after_us", "vdda_min_v", "vdda_off_v", "rst_glitch_ns", "ready_glitch_ns",
+                 "run_out_us", "enable_rises", "erase_falls", "resets", "releases", "largest_step_ns", "ramp_us",
+                 "release_after_us", "vdda_min_v", "vdda_off_v", "rst_glitch_ns", "ready_glitch_ns",
                  "gate_min_after_fall_v"])
     print_table("70 ns pulse during the ramp", during,
                 ["vdda_at_fall_v", "gate_at_fall_v", "erase_delay_ns", "rst_low_ns", "ready_high_ns",
@@ -669,8 +824,16 @@ def main(argv=None):
     parser.add_argument("--pulses", action="store_true",
                         help="also run the 70 ns pulse deck from the ready state at every corner and crossing, "
                              "and during the ramp at ss_cold and ff_rc_high")
+    parser.add_argument("--mismatch", type=int, default=0, metavar="SEEDS",
+                        help="also run the pulse deck with device mismatch under seeds 1 to SEEDS at ff, 1.98 V, "
+                             "125 C and at tt, 1.8 V, 125 C")
+    parser.add_argument("--load-check", action="store_true",
+                        help="also measure the array's supply charge and run the pulse deck at tt with the "
+                             "capacitor and with the extracted array on VDDA")
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
+    if arguments.mismatch < 0:
+        parser.error("--mismatch must be at least 0")
     if not arguments.array.is_file():
         print(f"rampgate_figures: {arguments.array} is missing; run make extracted", file=sys.stderr)
         return 1
@@ -693,13 +856,18 @@ def main(argv=None):
         return 1
     draw_waves(corner, times, waves, values, marks, WAVES)
 
-    if arguments.pulses:
-        try:
-            return 1 if run_pulses(netlist_text, arguments.array, arguments.jobs) else 0
-        except (FigureError, OSError) as error:
-            print(f"rampgate_figures: ERROR: {error}", file=sys.stderr)
-            return 1
-    return 0
+    failed = 0
+    try:
+        if arguments.pulses:
+            failed += run_pulses(netlist_text, arguments.array, arguments.jobs)
+        if arguments.mismatch:
+            failed += run_mismatch(netlist_text, arguments.array, arguments.mismatch, arguments.jobs)
+        if arguments.load_check:
+            failed += load_check(netlist_text, arguments.array, arguments.jobs)
+    except (FigureError, ramp.CheckError, spice.SpiceError, OSError, ValueError) as error:
+        print(f"rampgate_figures: ERROR: {error}", file=sys.stderr)
+        return 1
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

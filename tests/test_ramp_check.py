@@ -200,6 +200,14 @@ def test_deck_at_ss(tmp_path):
     assert "Xgate vdd 0 pwr_en vdda rst ready erase rampgate" in lines
 
 
+@pytest.mark.parametrize("seed", [None, 7])
+def test_deck_with_mismatch_under_a_seed(tmp_path, seed):
+    lines = ramp.deck(CASE["pulse_ff_hot_highv"], tmp_path / "rampgate.spice", ARRAY, seed).splitlines()
+    assert (".param MC_MM_SWITCH=1" in lines) == (seed is not None)
+    assert (".param MC_MM_SWITCH=0" in lines) == (seed is None)
+    assert [line for line in lines if line.startswith(".option seed")] == ([f".option seed={seed}"] if seed else [])
+
+
 def test_pulse_deck_loads_vdda_with_a_capacitor(tmp_path):
     text = ramp.deck(CASE["pulse_ff_hot_highv"], tmp_path / "rampgate.spice", ARRAY)
     lines = text.splitlines()
@@ -224,14 +232,23 @@ def test_recorded_pulse_log_passes():
     print(values)
     assert failures == []
     assert values["erase_delay_ns"] == 0.75
-    assert values["enable_low_us"] == pytest.approx(18.55395)
-    assert values["largest_step_ns"] == pytest.approx(0.42535596988)
+    assert values["enable_low_us"] == pytest.approx(20.88959)
+    assert values["largest_step_ns"] == pytest.approx(0.40626179489)
+
+
+def test_recorded_pulse_log_at_ff_hot_highv_passes():
+    values, failures = ramp.judge(CASE["pulse_ff_hot_highv"], read_log("pulse_ff_hot_highv"))
+    print(values)
+    assert failures == []
+    assert values["enable_low_us"] == pytest.approx(15.35659)
+    assert values["largest_step_ns"] == pytest.approx(0.40626179489)
 
 
 def test_recorded_half_set_log_fails():
     values, failures = ramp.judge(CASE["pulse_ff_hot_highv"], read_log("pulse_ff_hot_highv_half_set"))
     print(values, failures)
-    assert failures == ["pulse_ff_hot_highv: largest_step_ns = 8.139, over 0.5"]
+    assert failures == ["pulse_ff_hot_highv: enable_rises = 22, over 1", "pulse_ff_hot_highv: erase_falls = 2, over 1",
+                        "pulse_ff_hot_highv: largest_step_ns = 20, over 0.5"]
 
 
 @pytest.mark.parametrize("name, failure", [
@@ -465,3 +482,30 @@ def test_planted_small_capacitor_fails(capsys, tmp_path):
     found = re.search(r"^ramp: FAIL: .*tt: ramp_us = (\S+), under 2", output, re.M)
     assert found, "ramp_us under 2 us is not named"
     assert float(found[1]) < 2.0
+
+
+# the timer of the ramp gate with a plain inverter on t and the charger on ERASE, simulated at ff, 1.98 V, 125 C
+def test_planted_plain_timer_inverter_fails(capsys, tmp_path):
+    lines, removed = [], []
+    for line in NETLIST.read_text().splitlines():
+        name = (line.split() or [""])[0]
+        if re.fullmatch(r"XT[GS][NP][12F]", name):
+            removed.append(name)
+            if name == "XTSN1":
+                lines += ["XTDN done t VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15",
+                          "XTDP done t VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1"]
+            continue
+        lines.append(re.sub(r"^(XTCH t|XTDS tdis) tcb ", r"\1 ERASE ", line))
+    text = "\n".join(lines) + "\n"
+    assert len(removed) == 12
+    assert "XTCH t ERASE VDD VDD" in text and "XTDS tdis ERASE VSS VSS" in text and "tcb" not in text
+    copy = tmp_path / "rampgate.spice"
+    copy.write_text("* Deliberate test bug, for the ramp check's tests only: the timer's Schmitt inverter is replaced\n"
+                    "* by a plain inverter (nfet 1/0.15, pfet 0.42/1), and ERASE drives the timer's charger and\n"
+                    "* discharge in place of the Schmitt inverter on the enable.\n" + text)
+    pending = tmp_path / "pending"
+    pending.write_text("kutsel:miss:*  a test case that fails and stays in\n")
+    code, output, errors = run_check(capsys, "--netlist", copy, "--cases", "pulse_ff_hot_highv", "--jobs", 1,
+                                     "--pending", pending, "--out", tmp_path / "run")
+    assert code == 1
+    assert re.search(r"^ramp: FAIL: pulse_ff_hot_highv: \w+ = ", output, re.M), "no figure of the case is named"

@@ -7,6 +7,7 @@ import pytest
 
 from kutsel import spice
 from kutsel.blocks import rampgate
+from kutsel.circuit import Circuit
 
 PARTS = ("rampgate_cap", "rampgate_res", "rampgate_timer")
 NON_NUMBERS = ["10u", None, True, math.nan, math.inf]
@@ -243,6 +244,71 @@ def test_every_device_is_a_kit_model():
 def test_no_multiplier():
     for line in default_netlist().splitlines():
         assert not re.search(r"(?i)(^|\s)m\s*=", line), line
+
+
+# the timer: charger and discharge behind a Schmitt inverter on the enable, done from another
+def devices_of_the_gate():
+    _, elements = cells(default_netlist())["rampgate"]
+    return {fields[0]: fields for fields in elements}
+
+
+def test_timer_charger_and_discharge_follow_the_enable_through_a_schmitt_inverter():
+    found = devices_of_the_gate()
+    assert found["XTCH"][:5] == ["XTCH", "t", "tcb", "VDD", "VDD"]
+    assert found["XTDS"][:5] == ["XTDS", "tdis", "tcb", "VSS", "VSS"]
+    assert [name for name, fields in found.items() if "t" in (fields[1], fields[3])] == ["XTCH", "XRT"]
+    assert not [name for name, fields in found.items() if name.startswith("XT") and fields[2] == "ERASE"]
+
+
+@pytest.mark.parametrize("stem, a, y, sizes", [("S", "gate", "released", rampgate.SCHMITT),
+                                               ("TG", "en", "tcb", rampgate.TIMER_SCHMITT),
+                                               ("TS", "t", "done", rampgate.TIMER_SCHMITT)])
+def test_schmitt_inverters(stem, a, y, sizes):
+    found = devices_of_the_gate()
+    low, high = f"{stem.lower()}n", f"{stem.lower()}p"
+    stack_n, stack_p, feedback_n, feedback_p = sizes
+    expected = {
+        f"X{stem}N1": ([low, a, "VSS", "VSS", "sky130_fd_pr__nfet_01v8"], stack_n),
+        f"X{stem}N2": ([y, a, low, "VSS", "sky130_fd_pr__nfet_01v8"], stack_n),
+        f"X{stem}NF": (["VDD", y, low, "VSS", "sky130_fd_pr__nfet_01v8"], feedback_n),
+        f"X{stem}P1": ([high, a, "VDD", "VDD", "sky130_fd_pr__pfet_01v8"], stack_p),
+        f"X{stem}P2": ([y, a, high, "VDD", "sky130_fd_pr__pfet_01v8"], stack_p),
+        f"X{stem}PF": (["VSS", y, high, "VDD", "sky130_fd_pr__pfet_01v8"], feedback_p),
+    }
+    for name, (nets, (w, l)) in expected.items():
+        assert found[name][1:6] == nets, name
+        assert keys(found[name]) == {"w": f"{w:g}", "l": f"{l:g}"}, name
+    drivers = [name for name, fields in found.items() if y in (fields[1], fields[3]) and fields[2] != y]
+    assert sorted(drivers) == [f"X{stem}N2", f"X{stem}P2"]
+
+
+# thresholds of the timer's gate inverter and Schmitt inverter, swept at tt
+def test_timer_thresholds_at_tt(tmp_path):
+    probe = Circuit("timer_probe", ["VDD", "VSS", "en", "tcb", "t", "done"])
+    gates = rampgate._Gates(probe)
+    gates.schmitt("TG", "en", "tcb", rampgate.TIMER_SCHMITT)
+    gates.schmitt("TS", "t", "done", rampgate.TIMER_SCHMITT)
+    corner = spice.corners()["tt"]
+    vdd = corner.vdd
+    lines = spice.header("rampgate test: timer thresholds at tt", corner)
+    lines += [probe.spice("test_rampgate"),
+              "Xprobe vdd 0 en tcb t done timer_probe",
+              f"Vdd vdd 0 {vdd:g}",
+              f"Ven en 0 pwl(0 0 10u {vdd:g})",
+              f"Vt t 0 pwl(0 0 10u {vdd:g} 20u 0)",
+              ".control",
+              "tran 5n 20u 0 5n",
+              f"meas tran gate_threshold find v(en) when v(tcb)={vdd / 2:g} fall=1",
+              f"meas tran schmitt_high find v(t) when v(done)={vdd / 2:g} fall=1",
+              f"meas tran schmitt_low find v(t) when v(done)={vdd / 2:g} rise=1 td=10u",
+              ".endc",
+              ".end"]
+    found = spice.figures(spice.run("\n".join(lines), tmp_path, timeout=300))
+    threshold, high, low = (found[name][0] for name in ("gate_threshold", "schmitt_high", "schmitt_low"))
+    print(f"tt: TG switches at {threshold:.3f} V rising, TS at {high:.3f} V rising and {low:.3f} V falling")
+    # tcb stays high until the enable is past 0.6 VDD, and done rises only once t is under 0.4 VDD
+    assert threshold > 0.6 * vdd
+    assert low < 0.4 * vdd < high - 0.2 * vdd
 
 
 # the resistor model behind RES_SLOPE and RES_OFFSET

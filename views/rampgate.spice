@@ -120,16 +120,26 @@ XKKN1 kick lat VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKKP2 kick ks kk_1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 XKKN2 kick ks VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKICK gate kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
-XTCH t ERASE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
-XTDS tdis ERASE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGN1 tgn en VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGN2 tcb en tgn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGNF VDD tcb tgn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTGP1 tgp en VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XTGP2 tcb en tgp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XTGPF VSS tcb tgp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XTCH t tcb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+XTDS tdis tcb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCT1 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
 XCT2 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
 XCT3 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
 XCT4 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
 XCT5 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
 XCT6 VSS t VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
-XTDN done t VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
-XTDP done t VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1
+XTSN1 tsn t VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTSN2 done t tsn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTSNF VDD done tsn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XTSP1 tsp t VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XTSP2 done t tsp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
+XTSPF VSS done tsp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XGHN ghb gate VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XGHP ghb gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15
 XGHBN gh ghb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

@@ -39,7 +39,7 @@ KICK_STOP = ((2.0, 0.15), (0.42, 2.0))      # nfet, pfet: low threshold on the d
 ARM_DELAY = ((0.42, 16.0), (0.42, 1.0))     # nfet, pfet
 ARM_CAP = (5.0, 5.0)
 GATE_HIGH = ((0.42, 2.0), (4.0, 0.15))      # nfet, pfet: high threshold on the gate
-SCHMITT = ((0.84, 0.15), (0.42, 0.15), (0.84, 0.15))    # nfet stack, pfet stack, both feedback devices
+SCHMITT = ((0.84, 0.15), (0.42, 0.15), (0.84, 0.15), (0.84, 0.15))   # nfet and pfet stacks, nfet and pfet feedback
 DRIVER = ((1.0, 0.15), (2.0, 0.15))
 RESET_DRIVER = ((2.0, 0.15), (2.0, 0.15))
 LOGIC = ((0.42, 0.15), (0.84, 0.15))
@@ -49,7 +49,7 @@ TIMER_SEGMENTS = 32
 TIMER_LENGTH = 16.98        # um, 4.0 Mohm in all
 TIMER_CAP = (10.0, 10.0)    # nfet gates as the timer capacitor
 TIMER_CAPS = 6
-TIMER_DETECT = ((1.0, 0.15), (0.42, 1.0))
+TIMER_SCHMITT = ((0.42, 0.15), (0.42, 0.5), (0.42, 0.15), (0.42, 0.5))  # as SCHMITT, for t and for the enable
 
 
 class RampgateError(ValueError):
@@ -179,6 +179,17 @@ class _Gates:
             self.pmos(f"{name}P{index}", y, a, "VDD", sizes[1])
             below = above
 
+    def schmitt(self, name, a, y, sizes):
+        """Schmitt inverter: two nfets and two pfets in series, each pair's middle node fed back from y."""
+        stack_n, stack_p, feedback_n, feedback_p = sizes
+        low, high = f"{name.lower()}n", f"{name.lower()}p"
+        self.nmos(f"{name}N1", low, a, "VSS", stack_n)
+        self.nmos(f"{name}N2", y, a, low, stack_n)
+        self.nmos(f"{name}NF", "VDD", y, low, feedback_n)
+        self.pmos(f"{name}P1", high, a, "VDD", stack_p)
+        self.pmos(f"{name}P2", y, a, high, stack_p)
+        self.pmos(f"{name}PF", "VSS", y, high, feedback_p)
+
     def nor(self, name, inputs, y):
         """The first input drives the device next to VDD."""
         above = "VDD"
@@ -235,13 +246,16 @@ def build(tau=TAU, cap=CAP):
         source = "VSS" if index == count - 1 else f"kick_{index + 1}"
         gates.nmos(f"KICK{index + 1}" if count > 1 else "KICK", drain, "kick", source, (w, l))
 
-    # minimum off time: t is held at VDD while enabled and runs down through the timer resistor when not
-    gates.pmos("TCH", "t", "ERASE", "VDD")
+    # Minimum off time: t is held at VDD while enabled and runs down through the timer resistor when not. The
+    # charger and the timer's discharge follow the enable through a Schmitt inverter, so a partly set enable
+    # cannot feed t, and another raises done, so the set of the enable is regenerative.
+    gates.schmitt("TG", "en", "tcb", TIMER_SCHMITT)
+    gates.pmos("TCH", "t", "tcb", "VDD")
     circuit.instances.append(Instance("RT", timer.name, ["t", "tdis", "VSS"]))
-    gates.nmos("TDS", "tdis", "ERASE", "VSS")
+    gates.nmos("TDS", "tdis", "tcb", "VSS")
     for index in range(TIMER_CAPS):
         gates.nmos(f"CT{index + 1}", "VSS", "t", "VSS", TIMER_CAP)
-    gates.inverter("TD", "t", "done", TIMER_DETECT)
+    gates.schmitt("TS", "t", "done", TIMER_SCHMITT)
 
     # gate back near VDD
     gates.inverter("GH", "gate", "ghb", GATE_HIGH)
@@ -254,13 +268,7 @@ def build(tau=TAU, cap=CAP):
     gates.inverter("ER", "en", "ERASE", DRIVER)
 
     # Schmitt inverter on the gate
-    stack_n, stack_p, feedback = SCHMITT
-    gates.nmos("SN1", "sn", "gate", "VSS", stack_n)
-    gates.nmos("SN2", "released", "gate", "sn", stack_n)
-    gates.nmos("SNF", "VDD", "released", "sn", feedback)
-    gates.pmos("SP1", "sp", "gate", "VDD", stack_p)
-    gates.pmos("SP2", "released", "gate", "sp", stack_p)
-    gates.pmos("SPF", "VSS", "released", "sp", feedback)
+    gates.schmitt("S", "gate", "released", SCHMITT)
     # RST is asserted as soon as the enable falls, because emptying VDDA drags the gate down through C
     gates.nand("RS", ["en", "released"], "RST", RESET_DRIVER)
     gates.inverter("RD", "RST", "READY", DRIVER)

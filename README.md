@@ -160,7 +160,7 @@ This writes the SPICE subcircuit of the ramp gate, which switches VDDA on from V
 | second fingerprint method | `checks/fingerprint_states.py` | the same three figures recomputed in Python from the exported power-up states of every fingerprint run, which must equal what the bench printed |
 | matching | `checks/matching.py` | finger count, W and L, gate centroids in x and y from the GDS, and the drain and source areas and perimeters from the extracted netlist of the primitives' fixtures, against its own table of each fixture's pattern |
 | passive values | `checks/passives.py` | the resistance of `res_6` and `res_2meg`, the capacitance of `mim_8` and `mim_5p` and the difference of VEB of `pnp_1x8` from their extracted netlists, against a hand calculation from the kit's model and its own table of each fixture (count, w and l of every unit), and against one ngspice run of all five, failing beyond 2 % (5 % for the pnp) |
-| ramp gate | `checks/ramp.py` (`make check-ramp`) | the ramp bench `benches/ramp.sp` at the three corners and four crossings and the 70 ns PWR_EN pulse of `benches/ramp_pulse.sp` at tt, with each `res_xhigh_po` length scaled by the kit's temperature coefficient, which ngspice leaves out, failing a ramp outside 2 to 40 us, a release before VDDA passes 90 %, VDDA below -0.1 V, a release step above 0.30 V, an off time under 10 us or a tt ramp more than 25 % from 0.8 VDD C / I_R |
+| ramp gate | `checks/ramp.py` (`make check-ramp`) | the ramp bench `benches/ramp.sp` at the three corners and four crossings and the 70 ns PWR_EN pulse of `benches/ramp_pulse.sp` at tt and at ff, 1.98 V, 125 C, with each `res_xhigh_po` length scaled by the kit's temperature coefficient, which ngspice leaves out, failing a ramp outside 2 to 40 us, a release before VDDA passes 90 %, VDDA below -0.1 V, a release step above 0.30 V, an off time under 10 us, more or fewer than one edge of the enable, ERASE or RST after the pulse, a solver step over 0.5 ns while the enable sets, or a tt ramp more than 25 % from 0.8 VDD C / I_R; a case named by a `kutsel:miss:CASE` row of `signoff/pending` is reported and does not fail it |
 | noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
