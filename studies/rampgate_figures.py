@@ -671,13 +671,7 @@ def run_mismatch(netlist_text, array, seeds, jobs):
                 [(name, *result[:2], result[3]) for name, result in results if result],
                 ["erase_high_us", "enable_low_us", "run_out_us", "enable_rises", "erase_falls", "resets", "releases",
                  "largest_step_ns", "ramp_us", "release_after_us", "vdda_min_v"])
-    failed = [name for name, result in results if result is None or result[2]]
-    for name, result in results:
-        for failure in (result[2] if result else []):
-            say(failure)
-    say(f"{'FAIL' if failed else 'PASS'}: {len(runs) - len(failed)} of {len(runs)} mismatch runs within their "
-        f"limits" + (f", failed: {', '.join(failed)}" if failed else ""))
-    return len(failed)
+    return verdict([(name, result[2] if result else None) for name, result in results], "mismatch runs")
 
 
 # The pulse deck loads VDDA with a capacitor for the charge that the extracted array draws; the load check
@@ -746,10 +740,21 @@ def load_check(netlist_text, array, jobs):
                 [result[:4] for result in results],
                 ["erase_delay_ns", "erase_high_us", "enable_low_us", "enable_rises", "largest_step_ns", "ramp_us",
                  "release_after_us", "vdda_min_v"])
-    failures = [failure for result in results for failure in result[4]]
-    for failure in failures:
-        say(failure)
-    return len(failures)
+    return verdict([(result[0], result[4]) for result in results], "load runs")
+
+
+def verdict(runs, noun):
+    """Print the failures of each (name, failures) run, None for one that could not be judged, and the verdict
+    line; return the number of runs that failed or could not be judged."""
+    failed = []
+    for name, failures in runs:
+        for failure in failures or []:
+            say(failure)
+        if failures is None or failures:
+            failed.append(name)
+    say(f"{'FAIL' if failed else 'PASS'}: {len(runs) - len(failed)} of {len(runs)} {noun} within their limits"
+        + (f", failed: {', '.join(failed)}" if failed else ""))
+    return len(failed)
 
 
 def print_table(title, rows, columns):
@@ -805,16 +810,7 @@ def run_pulses(netlist_text, array, jobs):
                 ["vdda_at_fall_v", "gate_at_fall_v", "erase_delay_ns", "rst_low_ns", "ready_high_ns",
                  "released_high_ns", "gate_min_v", "vdda_min_v"])
 
-    # judge every run
-    failed = [name for name, _, result in results if result is None]
-    for name, _, result in results:
-        if result and result[2]:
-            for failure in result[2]:
-                say(failure)
-            failed.append(name)
-    say(f"{'FAIL' if failed else 'PASS'}: {len(runs) - len(failed)} of {len(runs)} pulse runs within their limits"
-        + (f", failed: {', '.join(failed)}" if failed else ""))
-    return len(failed)
+    return verdict([(name, result[2] if result else None) for name, _, result in results], "pulse runs")
 
 
 def main(argv=None):
