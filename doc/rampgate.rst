@@ -465,6 +465,12 @@ Results
      - 125
      - low
      - 0.795
+   * - ff_hot_highv_rc_high (pulse study only)
+     - ff
+     - 1.98
+     - 125
+     - high
+     - 0.765
 
 The rows marked check are from ``make check-ramp``, which ran ``python checks/ramp.py --netlist build/rampgate.spice --array build/extracted/puf8x8.spice --jobs 2`` on 2 cores while other jobs ran on four other cores. The rows marked signoff are from ``signoff sim signoff/puf.toml ramp --corner tt,ss,ff -j 3``, on the kit's model without the coefficient. Both ran on the circuit of this guide. signoff's plain decks print no ngspice CPU time, so the CPU column comes from the check's runs alone.
 
@@ -585,15 +591,16 @@ The kit gives the body of ``res_xhigh_po`` a tc1 of -1.47e-3 - 5e-7 rs per K, wh
 Short pulses at each case
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-CI runs the 70 ns pulse at tt and at ff, 1.98 V, 125 C. ``python studies/rampgate_figures.py --pulses`` runs the pulse deck outside CI at each corner and crossing and at ff, 1.98 V, 125 C, with the resistor scaled as the check scales it. It makes three kinds of run from a copy of the deck.
+CI runs the 70 ns pulse at tt and at ff, 1.98 V, 125 C. ``python studies/rampgate_figures.py --pulses`` runs the pulse deck outside CI at each corner and crossing and at ff, 1.98 V, 125 C with R and C low and high, with the resistor scaled as the check scales it. It makes these runs from a copy of the deck.
 
 * From the ready state, the line ``.param pulse_at=30u`` is replaced by 55 us in every case, because the first release comes after 30 us at ss_cold (39.75 us) and ff_rc_high (37.00 us). The deck's own control section runs both its runs, with the fine steps, on to 10 us after the second release.
-* Once more from the ready state at ff, 1.98 V, 125 C, with PWR_EN driven through two ``sky130_fd_sc_hd__inv_2`` and RST, READY and ERASE each loaded by two ``sky130_fd_sc_hd__inv_1``.
+* From the ready state at ff, 1.98 V, 125 C with R and C high (R scaled by 0.765), a crossing of the passives against the transistors.
+* Once more from the ready state at ff, 1.98 V, 125 C with R and C low, with PWR_EN driven through two ``sky130_fd_sc_hd__inv_2`` and RST, READY and ERASE each loaded by two ``sky130_fd_sc_hd__inv_1``.
 * During the first ramp, at ss_cold and ff_rc_high, the pulse comes at 10 us and at the deck's own 30 us, and the control section is replaced by a plain ``tran 2n`` to 3 us after the pulse, without stops. It measures the ERASE delay and the least gate voltage and VDDA after the fall.
 
 Each run is also judged on RST and READY in the 500 ns after PWR_EN falls. The RST glitch is the time that RST spends below VDD/2 after it has first been above VDD/2 in that window, and the READY glitch is the time that READY spends above VDD/2 after it has first been below. Both must be 0. A run from the ready state must also meet the pulse limits of ``make check-ramp``, and a run during the ramp its limits of ERASE delay and least VDDA. The command exits with status 1 if any run fails.
 
-The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --pulses --jobs 4``, in which all 13 runs passed. Four runs went side by side, so the CPU of each run varies with the load. The RST delay runs from PWR_EN falling to RST rising through VDD/2. The largest step is the solver's, from ``done`` rising through VDD/10 to the enable rising through VDD/2.
+The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/rampgate_figures.py --pulses --jobs 4``, in which all 14 runs passed. Four runs went side by side, so the CPU of each run varies with the load. The RST delay runs from PWR_EN falling to RST rising through VDD/2. The largest step is the solver's, from ``done`` rising through VDD/10 to the enable rising through VDD/2.
 
 .. list-table:: 70 ns pulse on PWR_EN at 55 us, from the ready state
    :header-rows: 1
@@ -625,7 +632,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -7.73
      - 0
      - 0
-     - 23.3
+     - 31.5
    * - ss
      - 1.24
      - 1.27
@@ -639,7 +646,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -7.16
      - 0
      - 0
-     - 20.4
+     - 30.9
    * - ff
      - 0.44
      - 0.44
@@ -653,7 +660,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -4.22
      - 0
      - 0
-     - 22.8
+     - 32.5
    * - ss_cold
      - 1.47
      - 1.47
@@ -667,7 +674,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -5.31
      - 0
      - 0
-     - 22.3
+     - 33.8
    * - ff_hot_1v62
      - 0.71
      - 0.73
@@ -681,7 +688,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -1.26
      - 0
      - 0
-     - 21.7
+     - 28.3
    * - ff_rc_high
      - 0.44
      - 0.44
@@ -695,7 +702,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -3.82
      - 0
      - 0
-     - 26.2
+     - 36.7
    * - ss_rc_low
      - 1.24
      - 1.27
@@ -709,7 +716,7 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -7.92
      - 0
      - 0
-     - 21.4
+     - 27.1
    * - ff_hot_highv
      - 0.56
      - 0.60
@@ -723,7 +730,21 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -0.76
      - 0
      - 0
-     - 23.0
+     - 29.8
+   * - ff_hot_highv_rc_high
+     - 0.56
+     - 0.60
+     - 20.55
+     - 20.55
+     - 1
+     - 1
+     - 0.416
+     - 9.918
+     - 14.06
+     - -0.23
+     - 0
+     - 0
+     - 28.8
    * - ff_hot_highv, driven
      - 0.58
      - 0.63
@@ -737,9 +758,9 @@ The tables below are from one run of ``taskset -c 4-7 .venv/bin/python studies/r
      - -1.22
      - 0
      - 0
-     - 24.5
+     - 29.7
 
-The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47 ns after PWR_EN fell, together with ERASE, and neither RST nor READY glitched. As DIS emptied VDDA, the gate was dragged down to between -0.22 V (ff) and 0.20 V (ff_hot_highv, driven) in the 500 ns after the fall. The enable stayed low for 12.8 to 30.6 us, above the provisional 10 us in all nine runs. In every run the enable rose once and ERASE fell once after the pulse, RST rose once and fell once, and the timer ran out (``done`` through VDD/10) 1.8 to 52 ns before the enable rose through VDD/2, with the solver's step at most 0.43 ns in between.
+The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47 ns after PWR_EN fell, together with ERASE, and neither RST nor READY glitched. As DIS emptied VDDA, the gate was dragged down to between -0.22 V (ff) and 0.23 V (ff_hot_highv_rc_high) in the 500 ns after the fall. The enable stayed low for 12.8 to 30.6 us, above the provisional 10 us in all ten runs. In every run the enable rose once and ERASE fell once after the pulse, RST rose once and fell once, and the timer ran out (``done`` through VDD/10) 1.8 to 52 ns before the enable rose through VDD/2, with the solver's step at most 0.43 ns in between.
 
 .. list-table:: 70 ns pulse on PWR_EN during the first ramp
    :header-rows: 1
@@ -765,7 +786,7 @@ The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47
      - -0.033
      - 0
      - 0
-     - 1.71
+     - 2.10
    * - ss_cold
      - 30
      - 1.574
@@ -776,7 +797,7 @@ The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47
      - -0.643
      - 0
      - 0
-     - 2.88
+     - 4.07
    * - ff_rc_high
      - 10
      - 0.864
@@ -787,7 +808,7 @@ The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47
      - -0.057
      - 0
      - 0
-     - 1.56
+     - 2.30
    * - ff_rc_high
      - 30
      - 1.980
@@ -798,7 +819,7 @@ The first release came 15.25 to 40.37 us before the pulse. RST rose 0.44 to 1.47
      - -0.386
      - 0
      - 0
-     - 3.06
+     - 3.50
 
 The Schmitt output column is the time that ``released`` spent above VDD/2 in the 500 ns after the fall, which RST followed before it took the enable. At 30 us the gate fell from 0.81 to 0.18 V at ss_cold and from 0.92 to 0.40 V at ff_rc_high, and the Schmitt output rose for 21.5 and 10.0 ns while RST stayed high. At 10 us VDDA had risen only to 0.55 V (ss_cold) and 0.86 V (ff_rc_high), the gate stayed above the threshold of the Schmitt inverter and its output did not rise.
 

@@ -64,6 +64,10 @@ READY_GLITCH_LIMITS = {"rst_glitch_ns": (None, 0.0), "ready_glitch_ns": (None, 0
 DRIVEN_CASE = "ff_hot_highv"
 SOURCE_LINE = "Ven pwr_en 0 "
 
+# One more ready-state run at ff, 1.98 V, 125 C with R and C high, a crossing of the passives against the
+# transistors where the enable once stalled half set as well.
+EXTRA_PULSE_CORNERS = {"ff_hot_highv_rc_high": spice.Corner("ff_hot_highv_rc_high", "ff", 1.98, 125.0, "high")}
+
 # Device mismatch of the pulse deck at ff, 1.98 V, 125 C, where the enable once stalled half set, and at tt,
 # 1.8 V, 125 C, where it once rose more than once; one seed a run.
 MISMATCH_CORNERS = {
@@ -776,6 +780,7 @@ def run_pulses(netlist_text, array, jobs):
         if case.kind == "pulse" and (case.corner.process, case.corner.vdd, case.corner.temp,
                                      case.corner.passives) not in known:
             every[case.name.removeprefix("pulse_")] = case
+    every.update({name: ramp.Case(name, corner, "pulse") for name, corner in EXTRA_PULSE_CORNERS.items()})
     runs = [(f"pulse_{name}", case, pulse_from_ready, READY_PULSE_AT) for name, case in every.items()]
     runs += [(f"pulse_{DRIVEN_CASE}_driven", every[DRIVEN_CASE], pulse_from_ready_driven, READY_PULSE_AT)]
     runs += [(f"ramp_pulse_{name}_{pulse_at * 1e6:g}u", every[name], pulse_in_ramp, pulse_at)
