@@ -633,17 +633,21 @@ def pulse_from_ready_driven(case, netlist_text, array, pulse_at):
     return pulse_from_ready(case, netlist_text, array, pulse_at, drive=True)
 
 
+def single_figures(log, names, where):
+    """The named figures of a log, each of which must appear exactly once."""
+    figures = spice.figures(log)
+    for name in names:
+        if len(figures.get(name, [])) != 1:
+            raise FigureError(f"{where}: {len(figures.get(name, []))} values of {name} in the log, needs 1")
+    return {name: figures[name][0] for name in names}
+
+
 def pulse_in_ramp(case, netlist_text, array, pulse_at):
     folder = WORK / case.name
     folder.mkdir(parents=True, exist_ok=True)
     copy = WaveCase(case.name, case.corner, "pulse", bench=pulse_deck(folder, pulse_at, ramp_control(pulse_at)))
     factor, log, cpu = ramp.run_case(copy, netlist_text, array, folder)
-    figures = spice.figures(log)
-    values = {}
-    for name in ("erase_delay_ns", "gate_min_v", "vdda_min_v"):
-        if len(figures.get(name, [])) != 1:
-            raise FigureError(f"{case.name}: {len(figures.get(name, []))} values of {name} in the log, needs 1")
-        values[name] = figures[name][0]
+    values = single_figures(log, ("erase_delay_ns", "gate_min_v", "vdda_min_v"), case.name)
     times, waves = read_waves(folder / "waves.txt", PULSE_PROBES)
     after = reset_after_fall(case, times, waves)
     if after["rst_delay_ns"]:
@@ -683,7 +687,7 @@ def run_mismatch(netlist_text, array, seeds, jobs):
 LOAD_LINE = "Cload vdda 0 0.54p"
 ARRAY_LINE = "Xarray " + "0 " * 24 + "vdda 0 puf8x8"
 CHARGE_DECK = [
-    "Xarray " + "0 " * 24 + "vdda 0 puf8x8",
+    ARRAY_LINE,
     "Vs vdda 0 pwl(0 0 1u {vdd} 3u {vdd})",
     ".control",
     "set num_threads=1",
@@ -708,13 +712,8 @@ def supply_charge(array):
     head = spice.header("array supply charge at tt", corner, includes=[array])
     body = [line.replace("{vdd}", f"{corner.vdd:g}") for line in CHARGE_DECK]
     usage = {}
-    found = spice.figures(spice.run("\n".join(head + body) + "\n", folder, usage=usage))
-    values = {}
-    for name in ("supply_pf", "leak_ua"):
-        if len(found.get(name, [])) != 1:
-            raise FigureError(f"supply charge: {len(found.get(name, []))} values of {name}, needs 1")
-        values[name] = found[name][0]
-    return values, usage["cpu_s"]
+    log = spice.run("\n".join(head + body) + "\n", folder, usage=usage)
+    return single_figures(log, ("supply_pf", "leak_ua"), "supply charge"), usage["cpu_s"]
 
 
 def load_check(netlist_text, array, jobs):
@@ -775,10 +774,12 @@ def run_pulses(netlist_text, array, jobs):
     included, once more with standard-cell drive and loads, and during the ramp at the two cases whose first
     release comes after the deck's own pulse time."""
     every = {case.name: case for case in ramp.cases() if case.kind == "ramp"}
-    known = {(case.corner.process, case.corner.vdd, case.corner.temp, case.corner.passives) for case in every.values()}
+    def conditions(case):
+        return case.corner.process, case.corner.vdd, case.corner.temp, case.corner.passives
+
+    known = {conditions(case) for case in every.values()}
     for case in ramp.cases():
-        if case.kind == "pulse" and (case.corner.process, case.corner.vdd, case.corner.temp,
-                                     case.corner.passives) not in known:
+        if case.kind == "pulse" and conditions(case) not in known:
             every[case.name.removeprefix("pulse_")] = case
     every.update({name: ramp.Case(name, corner, "pulse") for name, corner in EXTRA_PULSE_CORNERS.items()})
     runs = [(f"pulse_{name}", case, pulse_from_ready, READY_PULSE_AT) for name, case in every.items()]
