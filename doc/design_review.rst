@@ -66,7 +66,7 @@ Findings of the design review
      - PWR_EN must be low while VDD rises, as the port table and the datasheet state, and the sequence is a crossings case.
        A power-on hold from the phase 2 brown-out monitor can lift the requirement later.
      - The crossings case with PWR_EN high while VDD rises.
-     - Part built. ``rampgate`` exists on the schematic and requires PWR_EN low while VDD rises (see the ramp gate guide, Power-on). The crossings case with PWR_EN high while VDD rises is not run yet.
+     - Part built. ``rampgate`` exists on the schematic and requires PWR_EN low while VDD rises (see the ramp gate guide, Power-on).
    * - 7
      - With CLK idle low in the off or ramp state, a 1 um precharge PFET fights a 1 um clamp.
        Each bitline sits at 0.12 to 0.21 V and VDD supplies 2 to 3.3 mA.

@@ -94,7 +94,7 @@ RST takes the enable as well as the Schmitt output to cover a fall of PWR_EN lat
 Power-on
 ~~~~~~~~
 
-PWR_EN must be low while VDD rises. Otherwise the gate starts at ground, the switch is fully on and VDDA follows VDD without a ramp. This sequence is a case of the crossings study, which has not been run yet.
+PWR_EN must be low while VDD rises. Otherwise the gate starts at ground, and RST can be released before VDDA has reached VDD, so the array is released unpowered. This sequence fails.
 
 Sizing
 ------
