@@ -32,7 +32,7 @@ FINGERPRINT_ARGS = --chips '$(CHIPS)' --power-ups '$(POWERUPS)' --corner '$(CORN
 export PATH := $(BIN):$(PATH)
 
 .PHONY: all install layouts extracted test unit checks check-symmetry-cell check-symmetry-array check-noise-tables \
-	check-matching check-passives check-ramp prims-pictures \
+	check-matching check-passives check-ramp check-implants prims-pictures \
 	signoff pending study-cell study-steps fingerprint noise-tables clean
 
 all: layouts
@@ -111,7 +111,8 @@ unit: install extracted
 	@echo "== unit tests"
 	pytest -q -p no:cacheprovider -n 2 tests
 
-checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching check-passives check-ramp
+checks: check-symmetry-cell check-symmetry-array check-noise-tables check-matching check-passives check-ramp \
+	check-implants
 
 check-symmetry-cell: layouts extracted
 	@echo "== symmetry of the extracted bitcell"
@@ -128,6 +129,10 @@ check-matching: layouts extracted
 check-passives: layouts extracted
 	@echo "== values of the capacitor, resistor and pnp arrays"
 	python checks/passives.py $(PASSIVES)
+
+check-implants: layouts
+	@echo "== source and drain implants against the kit's n/psd rules"
+	python checks/implants.py $(CELLS) $(ARRAYS) $(PRIMS) $(PASSIVES)
 
 check-ramp: layouts extracted
 	@echo "== ramp gate with the resistor's temperature coefficient, at the corners, crossings and a 70 ns pulse"

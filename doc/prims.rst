@@ -77,11 +77,11 @@ The devices are named A1, A2, B1, B2 and so on in the circuit, one per finger, a
 
 .. figure:: prims_pair_n.png
 
-   ``kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated``, 3.08 um by 4.115 um. The gate tracks GA and GB lie above the row, and S, DA, DB and the body tap below it.
+   ``kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated``, 3.08 um by 4.195 um. The gate tracks GA and GB lie above the row, and S, DA, DB and the body tap below it.
 
 .. figure:: prims_pair_p_cc_ntap.png
 
-   ``kutsel pair pfet_01v8 --w 0.84 --l 0.15 --fingers 4 --style common_centroid --ring ntap``, 8.17 um by 9.985 um.
+   ``kutsel pair pfet_01v8 --w 0.84 --l 0.15 --fingers 4 --style common_centroid --ring ntap``, 8.33 um by 10.145 um.
 
 Mirror
 ------
@@ -116,7 +116,7 @@ The reference is diode-connected, and the output has ``ratio`` units to the refe
 
 .. figure:: prims_mirror_n_1x4_ptap.png
 
-   ``kutsel mirror nfet_01v8 --w 0.84 --l 0.5 --ratio 1:4 --ring ptap``, 12.64 um by 5.355 um.
+   ``kutsel mirror nfet_01v8 --w 0.84 --l 0.5 --ratio 1:4 --ring ptap``, 12.89 um by 5.435 um.
 
 Guard ring
 ----------
@@ -129,7 +129,7 @@ A ring of the type of the enclosed cell's body is that body's tie, so it takes t
 
 .. figure:: prims_pair_n_ptap.png
 
-   ``kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated --ring ptap``, 4.92 um by 5.955 um.
+   ``kutsel pair nfet_01v8 --w 0.84 --l 0.15 --fingers 2 --style interdigitated --ring ptap``, 4.92 um by 6.035 um.
 
 MiM capacitor array
 -------------------
@@ -209,7 +209,7 @@ The kit's generator accepts 0.5 um, but Magic extracts the body 80 nm short at e
 
 .. figure:: prims_res_6.png
 
-   ``kutsel res res_xhigh_po_0p35 --segments 6``, six segments of 10 um in series between two dummies, 6.56 um by 15.175 um.
+   ``kutsel res res_xhigh_po_0p35 --segments 6``, six segments of 10 um in series between two dummies, 6.81 um by 15.255 um.
 
 Pnp array
 ---------
@@ -267,17 +267,17 @@ Sign-off fixtures
      - Size (um)
      - Area (um2)
    * - ``pair_n``
-     - 3.08 x 4.115
-     - 12.674
+     - 3.08 x 4.195
+     - 12.921
    * - ``pair_n_ptap``
-     - 4.92 x 5.955
-     - 29.299
+     - 4.92 x 6.035
+     - 29.692
    * - ``pair_p_cc_ntap``
-     - 8.17 x 9.985
-     - 81.577
+     - 8.33 x 10.145
+     - 84.508
    * - ``mirror_n_1x4_ptap``
-     - 12.64 x 5.355
-     - 67.687
+     - 12.89 x 5.435
+     - 70.057
    * - ``mim_8``
      - 69.28 x 45.98
      - 3185.5
@@ -285,11 +285,11 @@ Sign-off fixtures
      - 55.615 x 55.38
      - 3080
    * - ``res_6``
-     - 6.56 x 15.175
-     - 99.548
+     - 6.81 x 15.255
+     - 103.89
    * - ``res_2meg``
-     - 14.86 x 22.15
-     - 329.15
+     - 15.11 x 22.23
+     - 335.9
    * - ``pnp_1x8``
      - 20.62 x 18.89
      - 389.51

@@ -6,7 +6,7 @@ Bitcell puf6t
 Floorplan
 ---------
 
-The pull-up devices lie in n-well bands along the top and bottom edges, which merge with the wells of the mirrored rows above and below. The pull-down and access devices share one n-diffusion row across the middle of the cell, with the ground contact at the centre. PU1 and PD1 share one vertical poly line, which continues past the n-diffusion row and ends in a poly contact that QB reaches on li1, and the same holds for PU2, PD2 and Q after rotation. Each half holds one ntap in its well band and one ptap between the well band and the n-diffusion row.
+The pull-up devices lie in n-well bands along the top and bottom edges, which merge with the wells of the mirrored rows above and below. The pull-down and access devices share one n-diffusion row across the middle of the cell, with the ground contact at the centre. PU1 and PD1 share one vertical poly line, which continues past the n-diffusion row and ends in a poly contact that QB reaches on li1, and the same holds for PU2, PD2 and Q after rotation. Each half holds one ntap in its well band and one ptap between the well band and the n-diffusion row. The pull-up and the ptap of each half lie under one p implant sheet, drawn as an L round the ntap's implant, which encloses every diffusion and tap by at least 0.125 um and keeps at least 0.13 um from those of the other type.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The pull-up devices lie in n-well bands along the top and bottom edges, which me
      - met1
      - landing pads for probes, otherwise li1
 
-No contact or via lies on the cell edge, and the wells, implants and rails that reach the edge merge with those of a mirrored neighbour. A 3 by 3 tiling with every other row and column mirrored passed ``signoff run --only drc`` (KLayout and Magic) on a scratch configuration outside the repository. The array generator will carry that check when it is built.
+No contact or via lies on the cell edge, and the wells, implants and rails that reach the edge merge with those of a mirrored neighbour. ``signoff run signoff/puf.toml`` runs DRC (KLayout and Magic) on the cell and on ``puf8x8``, whose rows and columns are mirrored every other one, and ``checks/implants.py`` checks the implants of both.
 
 Measured figures
 ----------------

@@ -138,10 +138,11 @@ def tap(drawing, kind, x0, y0, x1, y1, contacts=None):
         raise LayoutError(f"{kind} of {width} x {height} nm cannot hold a contact")
     drawing.rect(tech.TAP, x0, y0, x1, y1)
 
-    # implant at least one rule width across
+    # implant round the tap by its enclosure on every side, and at least one rule width across
     implant = tech.NSDM if kind == "ntap" else tech.PSDM
-    grow_x = snap_up(-(-max(0, tech.rule("nsdm.2") - width) // 2))
-    grow_y = snap_up(-(-max(0, tech.rule("nsdm.2") - height) // 2))
+    enclosure = tech.rule("nsd.5b")
+    grow_x = max(enclosure, snap_up(-(-max(0, tech.rule("nsdm.2") - width) // 2)))
+    grow_y = max(enclosure, snap_up(-(-max(0, tech.rule("nsdm.2") - height) // 2)))
     drawing.rect(implant, x0 - grow_x, y0 - grow_y, x1 + grow_x, y1 + grow_y)
 
     # contacts spread along the long side

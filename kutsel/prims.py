@@ -747,7 +747,7 @@ def _layer_boxes(drawing):
 def ring_clearance(boxes, width, height, kind, joined):
     """Distance in nm from a cell's bounding box to the inner edge of a ring's tap, the largest that any
     of the kit's spacings asks for on any side."""
-    implant = tech.rule("nsd.5a")
+    implant = tech.rule("nsd.5b")
     well = ring_well(kind)
     needs = []
 
@@ -793,7 +793,7 @@ def _ring_drawer(name, kind, outer_x, outer_y, filled):
                  (0, tap, tap, outer_y - tap), (outer_x - tap, tap, outer_x, outer_y - tap)]
         for box in sides:
             drawing.rect(tech.TAP, *box)
-        margin = tech.rule("nsd.5a")
+        margin = tech.rule("nsd.5b")
         implant = tech.PSDM if kind == "ptap" else tech.NSDM
         _frame(drawing, implant, -margin, -margin, outer_x + margin, outer_y + margin, tap + 2 * margin)
         if kind == "ntap":
@@ -850,7 +850,7 @@ def guard_ring(cell, kind="ptap", port=None, name=None):
     inner = cell.layout(labels=False)
     boxes = _layer_boxes(inner)
     gap = ring_clearance(boxes, cell.width, cell.height, kind, joined)
-    margin = max(tech.rule("nsd.5a"), ring_well(kind))
+    margin = max(tech.rule("nsd.5b"), ring_well(kind))
     inset = margin + RING_TAP + gap
     outer_x, outer_y = cell.width + 2 * (RING_TAP + gap), cell.height + 2 * (RING_TAP + gap)
     width, height = outer_x + 2 * margin, outer_y + 2 * margin

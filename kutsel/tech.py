@@ -91,6 +91,7 @@ _RULES = [
     Rule("npc.1", 270, "npc width"),
     Rule("npc.2", 270, "npc spacing"),
     Rule("nsd.5a", 125, "implant enclosure of diff"),
+    Rule("nsd.5b", 125, "implant enclosure of tap"),
     Rule("nsdm.2", 380, "implant width"),
     Rule("li.1", 170, "li width"),
     Rule("li.3", 170, "li spacing"),

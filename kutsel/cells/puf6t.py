@@ -61,7 +61,6 @@ def _draw(drawing, dummy, labels):
     # pull-up band, shared with the mirrored row below
     drawing.rect(tech.NWELL, 0, 0, WIDTH, 840)
     drawing.rect(tech.DIFF, 565, 235, 1290, 655)
-    drawing.rect(tech.PSDM, 565, 235, 1290, 655)
     licon_diff(drawing, 690, 445)
     licon_diff(drawing, 1165, 445, "x")
 
@@ -70,9 +69,14 @@ def _draw(drawing, dummy, labels):
     if not dummy:
         drawing.rect(tech.LI, 1000, 360, 1930, 530)
 
-    # substrate tie; its implant runs to the cell edge to merge with the mirrored neighbour's
+    # substrate tie
     tap(drawing, "ptap", 1700, 970, 2195, 1220)
-    drawing.rect(tech.PSDM, 1700, 905, WIDTH, 1285)
+
+    # One p implant sheet over the pull-up and the substrate tie, in an L round the well tie's implant. It
+    # encloses both by at least 125 nm, stays 130 nm from the well tie and 145 nm from the n diffusion, and
+    # runs to the cell edges, where it merges with the mirrored neighbours' sheets.
+    drawing.rect(tech.PSDM, 440, 0, 1425, 1345)
+    drawing.rect(tech.PSDM, 1425, 700, WIDTH, 1345)
 
     # pull-down and access row
     drawing.rect(tech.DIFF, 135, 1490, 625, 1910)

@@ -161,7 +161,10 @@ This writes the SPICE subcircuit of the ramp gate, which switches VDDA on from V
 | matching | `checks/matching.py` | finger count, W and L, gate centroids in x and y from the GDS, and the drain and source areas and perimeters from the extracted netlist of the primitives' fixtures, against its own table of each fixture's pattern |
 | passive values | `checks/passives.py` | the resistance of `res_6` and `res_2meg`, the capacitance of `mim_8` and `mim_5p` and the difference of VEB of `pnp_1x8` from their extracted netlists, against a hand calculation from the kit's model and its own table of each fixture (count, w and l of every unit), and against one ngspice run of all five, failing beyond 2 % (5 % for the pnp) |
 | ramp gate | `checks/ramp.py` (`make check-ramp`) | the ramp bench `benches/ramp.sp` at the three corners and four crossings and the 70 ns PWR_EN pulse of `benches/ramp_pulse.sp` at tt and at ff, 1.98 V, 125 C, with each `res_xhigh_po` length scaled by the kit's temperature coefficient, which ngspice leaves out, failing a ramp outside 2 to 40 us, a release before VDDA passes 90 %, VDDA below -0.1 V, a release step above 0.30 V, an off time under 10 us, more or fewer than one edge of the enable, ERASE or RST after the pulse, a solver step over 0.5 ns while the enable sets, or a tt ramp more than 25 % from 0.8 VDD C / I_R; a case named by a `kutsel:miss:CASE` row of `signoff/pending` is reported and does not fail it |
+| implants | `checks/implants.py` (`make check-implants`) | the source and drain implants of every cell and fixture against the kit's rules that signoff's decks leave out: enclosure of diff (n/psd.5a) and tap (n/psd.5b) by 0.125 um and spacing of 0.13 um to diff or tap of the other type (n/psd.7), each except at a butting edge, no diff or tap under both implants (n/psd.8) or under neither (n/psd.9), and the least implant areas of 0.265 um2 (nsd.10a) and 0.255 um2 (psd.10b) |
 | noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
+
+signoff's DRC, the kit's KLayout deck and Magic's rules, does not check how the implants cover diff and taps, and passes a tap whose implant ends flush with it. The KLayout deck checks the implants' own width and spacing. The implant check reads each GDS under `build/` with KLayout and prints every broken rule with its places in the cell's own um. It measures an enclosure or spacing straight out from each diff or tap edge, so a corner is not measured on the diagonal. A cell without diff or tap, such as a MiM array, is said to have nothing to judge. A missing or unreadable GDS, or one without exactly one top cell with shapes, fails the check.
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
 
