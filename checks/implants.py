@@ -10,6 +10,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from checks import gds  # noqa: E402
 from checks.verdict import finish  # noqa: E402
 
 # GDS layers of the kit
@@ -33,14 +34,7 @@ class InputError(Exception):
 
 def read_cell(path):
     """The merged diff, tap and implant regions of the one top cell of a GDS file, and its database unit."""
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"{path} is missing")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path} cannot be read as a layout: {error}") from None
+    layout = gds.read(path, InputError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise InputError(f"{path} holds {len(tops)} top cells, not one")

@@ -14,6 +14,7 @@ import klayout.db as kdb
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from checks import gds  # noqa: E402
 from checks.verdict import finish  # noqa: E402
 from kutsel import spice, tech  # noqa: E402
 
@@ -255,13 +256,7 @@ def terminal_net(device, terminal):
 
 
 def read_gates(path, cell_name, cell):
-    if not path.is_file():
-        raise InputError(f"{path}: no such GDS")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise InputError(f"{path}: cannot read the GDS ({error})") from None
+    layout = gds.read(path, InputError)
     if not layout.has_cell(cell_name):
         raise InputError(f"{path}: no cell {cell_name}")
     top = layout.cell(cell_name)
