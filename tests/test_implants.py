@@ -196,15 +196,9 @@ def test_missing_garbled_or_empty_input_fails(tmp_path, capsys):
 
 
 # the library's own cells
-def _gds(tmp_path, drawing):
+def _written(tmp_path, drawing):
     path = tmp_path / f"{drawing.cell.name}.gds"
     drawing.layout.write(str(path))
-    return path
-
-
-def _primitive(tmp_path, primitive):
-    path = tmp_path / f"{primitive.name}.gds"
-    primitive.layout().layout.write(str(path))
     return path
 
 
@@ -233,22 +227,19 @@ def _variants():
     return cases
 
 
-VARIANTS = sorted(_variants())
+VARIANTS = _variants()
 
 
-@pytest.mark.parametrize("name", VARIANTS)
+@pytest.mark.parametrize("name", sorted(VARIANTS))
 def test_library_primitives_keep_the_implant_rules(tmp_path, name):
-    path = _primitive(tmp_path, _variants()[name])
-    assert broken(path) == []
+    assert broken(_written(tmp_path, VARIANTS[name].layout())) == []
 
 
 def test_bitcell_and_dummy_keep_the_implant_rules(tmp_path):
-    assert broken(_gds(tmp_path, puf6t.layout())) == []
-    assert broken(_gds(tmp_path, puf6t.dummy_layout())) == []
+    assert broken(_written(tmp_path, puf6t.layout())) == []
+    assert broken(_written(tmp_path, puf6t.dummy_layout())) == []
 
 
 @pytest.mark.parametrize("rows, cols", [(1, 1), (2, 3), (8, 8)])
 def test_arrays_keep_the_implant_rules(tmp_path, rows, cols):
-    path = tmp_path / f"{arrays.cell_name(rows, cols)}.gds"
-    export.to_layout(*arrays.design(rows, cols)).layout.write(str(path))
-    assert broken(path) == []
+    assert broken(_written(tmp_path, export.to_layout(*arrays.design(rows, cols)))) == []

@@ -164,7 +164,7 @@ This writes the SPICE subcircuit of the ramp gate, which switches VDDA on from V
 | implants | `checks/implants.py` (`make check-implants`) | the source and drain implants of every cell and fixture against the kit's rules that signoff's decks leave out: enclosure of diff (n/psd.5a) and tap (n/psd.5b) by 0.125 um and spacing of 0.13 um to diff or tap of the other type (n/psd.7), each except at a butting edge, no diff or tap under both implants (n/psd.8) or under neither (n/psd.9), and the least implant areas of 0.265 um2 (nsd.10a) and 0.255 um2 (psd.10b) |
 | noise tables | `checks/noise_table.py` | each corner's noise table against 4 k T (gm_n + gm_p) at full supply and 2 q (I_PD + I_PU) at its low check point (0.45 V at tt and ss, 0.6 V at ff), failing outside 0.8 to 1.6 times either or where the entry at a check point is raised to the shot-noise floor |
 
-signoff's DRC, the kit's KLayout deck and Magic's rules, does not check how the implants cover diff and taps, and passes a tap whose implant ends flush with it. The KLayout deck checks the implants' own width and spacing. The implant check reads each GDS under `build/` with KLayout and prints every broken rule with its places in the cell's own um. It measures an enclosure or spacing straight out from each diff or tap edge, so a corner is not measured on the diagonal. A cell without diff or tap, such as a MiM array, is said to have nothing to judge. A missing or unreadable GDS, or one without exactly one top cell with shapes, fails the check.
+signoff's DRC, the kit's KLayout deck and Magic's rules, does not check how the implants cover diff and taps, and passes a tap whose implant ends flush with it. The KLayout deck checks the implants' own width and spacing. The implant check reads each GDS under `build/` with KLayout and prints each broken rule with its count and up to three places, in the cell's own um. It measures an enclosure or spacing straight out from each diff or tap edge, so a corner is not measured on the diagonal. A cell without diff or tap, such as a MiM array, is said to have nothing to judge. A missing or unreadable GDS, or one without exactly one top cell with shapes, fails the check.
 
 The symmetry check reads the extracted netlist with spicelib and prints the worst cell of each test with both capacitances. It converts each capacitor value itself and refuses a value with trailing letters, a missing value, an extra field, a negative value and a name given twice, because spicelib accepts each of these without a message. A missing or garbled netlist, or a `q_r_c` or `qb_r_c` that is missing or lies outside the given size, stops the check with an error.
 
